@@ -1,0 +1,265 @@
+"""PDK facts for IHP SG13G2: paths, layers, grid, rule values, device names.
+
+Every other module asks this one for kit facts; none hard-codes a kit path or a layer
+number of its own. Lengths are in micrometres unless a name says otherwise.
+"""
+from __future__ import annotations
+
+import functools
+import json
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+PDK_NAME = "ihp-sg13g2"
+"""The only kit dalnac knows. A description naming another kit is refused."""
+
+GRID_UM = 0.005
+"""Manufacturing grid, um. Every coordinate is rounded (not truncated) onto it."""
+
+DBU_UM = 0.001
+"""Database unit of every layout dalnac writes, um."""
+
+TECH_NAME = "sg13g2"
+PCELL_LIB = "SG13_dev"
+
+# (layer, datatype) of the drawing layers dalnac draws on. Pins: datatype 2 for the pin
+# shape, datatype 25 for the text the LVS deck reads net names from.
+LAYERS: dict[str, tuple[int, int]] = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal5": (67, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "PolyRes": (128, 0),
+    "SalBlock": (28, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+"""Routing metals, bottom up."""
+
+# The cut between each pair of neighbouring metals, bottom up.
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
+        ("Metal5", "TopMetal1"): "TopVia1"}
+
+
+def cut_rules(cut: str) -> dict[str, float]:
+    """Size, space and metal enclosures (lower, upper) of a cut layer, um.
+
+    Enclosures are the kit's larger (end-cap) values on every side, so one square pad
+    satisfies every direction.
+    """
+    if cut == "Via1":
+        return {"size": rule("V1_a"), "space": rule("V1_b"),
+                "enc_lo": rule("V1_c1"), "enc_up": rule("Vn_c1")}
+    if cut in ("Via2", "Via3", "Via4"):
+        return {"size": rule("Vn_a"), "space": rule("Vn_b"),
+                "enc_lo": rule("Vn_c1"), "enc_up": rule("Vn_c1")}
+    if cut == "TopVia1":
+        return {"size": rule("TV1_a"), "space": rule("TV1_b"),
+                "enc_lo": rule("TV1_c"), "enc_up": rule("TV1_d")}
+    raise KitError(f"pdk: no cut named {cut!r}")
+
+
+def metal_rules(metal: str) -> dict[str, float]:
+    """Least width and space of a routing metal, um."""
+    if metal == "Metal1":
+        return {"width": rule("M1_a"), "space": rule("M1_b")}
+    if metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        return {"width": rule("Mn_a"), "space": rule("Mn_b")}
+    if metal == "TopMetal1":
+        return {"width": rule("TM1_a"), "space": rule("TM1_b")}
+    raise KitError(f"pdk: no metal named {metal!r}")
+
+# Device names as the kit's LVS deck and ngspice models spell them.
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+RPPD = "rppd"
+CMIM = "cap_cmim"
+DEVICES = (NMOS, PMOS, RPPD, CMIM)
+PCELL_OF = {NMOS: "nmos", PMOS: "pmos", RPPD: "rppd", CMIM: "cmim"}
+
+RPPD_SHEET_OHM = 260.0
+"""rppd sheet resistance at res_typ, ohm/square (cornerRES.lib, rsh_rppd)."""
+CMIM_F_PER_UM2 = 1.5e-15
+"""cap_cmim area capacitance, F/um^2 (the PCell's Cspec of 1.5 fF/um^2)."""
+
+VDD_V = 1.2
+"""Nominal supply of the low-voltage devices, V."""
+
+
+class KitError(ValueError):
+    """A request names a kit, a file or a fact of the kit that is not there."""
+
+
+def check_kit(name: str) -> str:
+    """Return ``name`` if it is the kit dalnac supports, else raise KitError naming it."""
+    if name != PDK_NAME:
+        raise KitError(f"pdk: unknown kit {name!r}; dalnac supports only {PDK_NAME!r}")
+    return name
+
+
+def pdk_root() -> Path:
+    """$PDK_ROOT, the folder holding the kit (not the kit itself)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    return Path(root)
+
+
+def kit_dir() -> Path:
+    """The kit folder, $PDK_ROOT/ihp-sg13g2 (never $PDK: this machine's PDK names another kit)."""
+    path = pdk_root() / PDK_NAME
+    if not path.is_dir():
+        raise KitError(f"kit folder not found: {path}")
+    return path
+
+
+def tech_dir() -> Path:
+    return kit_dir() / "libs.tech"
+
+
+def klayout_tech_dir() -> Path:
+    return tech_dir() / "klayout" / "tech"
+
+
+def drc_script() -> Path:
+    return klayout_tech_dir() / "drc" / "run_drc.py"
+
+
+def lvs_script() -> Path:
+    return klayout_tech_dir() / "lvs" / "run_lvs.py"
+
+
+def ngspice_models_dir() -> Path:
+    return tech_dir() / "ngspice" / "models"
+
+
+def spiceinit() -> Path:
+    return tech_dir() / "ngspice" / ".spiceinit"
+
+
+def corner_lib(kind: str) -> Path:
+    """Path of the kit's corner library for ``kind`` in {'mos', 'res', 'cap'}."""
+    name = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}[kind]
+    return ngspice_models_dir() / name
+
+
+def tool_env(extra: dict[str, str] | None = None) -> dict[str, str]:
+    """Environment for a kit tool: PDK pinned to ihp-sg13g2, one thread per process."""
+    env = dict(os.environ)
+    env["PDK"] = PDK_NAME
+    env["PDK_ROOT"] = str(pdk_root())
+    env["KLAYOUT"] = "1"
+    env["OMP_NUM_THREADS"] = "1"
+    env["OPENBLAS_NUM_THREADS"] = "1"
+    if extra:
+        env.update(extra)
+    return env
+
+
+def copy_spiceinit(folder: Path) -> Path:
+    """Copy the kit's .spiceinit beside a deck in ``folder``; return the copy's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    dest = folder / ".spiceinit"
+    shutil.copyfile(spiceinit(), dest)
+    return dest
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's run_drc.py and run_lvs.py ($PYTHON_EXE: it has klayout)."""
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not exe:
+        raise KitError("no Python for the kit's scripts: set PYTHON_EXE")
+    return exe
+
+
+@functools.cache
+def rules() -> dict[str, float]:
+    """The kit DRC deck's rule values (um, or counts), read from its default JSON."""
+    path = klayout_tech_dir() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    if not path.is_file():
+        raise KitError(f"kit rule table not found: {path}")
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def rule(name: str) -> float:
+    """One rule value by the kit's name, e.g. rule('M1_b') -> 0.18 (um)."""
+    table = rules()
+    if name not in table:
+        raise KitError(f"pdk: no rule named {name!r} in the kit's table")
+    return float(table[name])
+
+
+def min_w_um(device: str) -> float:
+    """Least drawn width the kit allows for ``device``, um."""
+    return {NMOS: rule("Act_a"), PMOS: rule("Act_a"), RPPD: rule("Rppd_a"),
+            CMIM: rule("Mim_a")}[device]
+
+
+def min_l_um(device: str) -> float:
+    """Least drawn length the kit allows for ``device``, um."""
+    return {NMOS: rule("Gat_a"), PMOS: rule("Gat_a"), RPPD: rule("Rppd_e"),
+            CMIM: rule("Mim_a")}[device]
+
+
+def snap(value_um: float) -> float:
+    """Round ``value_um`` to the nearest grid point, halves away from zero (never truncate), um."""
+    steps = abs(value_um) / GRID_UM
+    n = math.floor(steps + 0.5 + 1e-9)
+    return round(math.copysign(n * GRID_UM, value_um), 6) if n else 0.0
+
+
+def to_dbu(value_um: float) -> int:
+    """``value_um`` on the grid, in database units (integers)."""
+    return int(round(snap(value_um) / DBU_UM))
+
+
+def layer(name: str) -> tuple[int, int]:
+    """(layer, datatype) of a drawing layer by the kit's name (numbers as in sg13g2.map)."""
+    found = LAYERS.get(name)
+    if found is None:
+        raise KitError(f"pdk: no layer named {name!r}")
+    return found
+
+
+@functools.cache
+def pcell_library():
+    """Load the kit's SG13_dev PCell library into this process's klayout module."""
+    os.environ["KLAYOUT"] = "1"  # before import: some PCells change their parameters otherwise
+    os.environ.setdefault("PDK", PDK_NAME)
+    base = tech_dir() / "klayout" / "python"
+    for sub in (base, base / "pycell4klayout-api" / "source" / "python"):
+        if not sub.is_dir():
+            raise KitError(f"kit PCell folder not found: {sub}")
+        if str(sub) not in sys.path:
+            sys.path.insert(0, str(sub))
+    import klayout.db as kdb
+    import sg13g2_pycell_lib  # noqa: F401  (registers the library)
+
+    lib = kdb.Library.library_by_name(PCELL_LIB)
+    if lib is None:
+        raise KitError(f"PCell library {PCELL_LIB} did not register")
+    return lib
