@@ -83,13 +83,13 @@ def cut_rules(cut: str) -> dict[str, float]:
 
 
 def metal_rules(metal: str) -> dict[str, float]:
-    """Least width and space of a routing metal, um."""
+    """Least width and space (um) and least area (um^2) of a routing metal."""
     if metal == "Metal1":
-        return {"width": rule("M1_a"), "space": rule("M1_b")}
+        return {"width": rule("M1_a"), "space": rule("M1_b"), "area": rule("M1_d")}
     if metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        return {"width": rule("Mn_a"), "space": rule("Mn_b")}
+        return {"width": rule("Mn_a"), "space": rule("Mn_b"), "area": rule("Mn_d")}
     if metal == "TopMetal1":
-        return {"width": rule("TM1_a"), "space": rule("TM1_b")}
+        return {"width": rule("TM1_a"), "space": rule("TM1_b"), "area": 0.0}
     raise KitError(f"pdk: no metal named {metal!r}")
 
 # Device names as the kit's LVS deck and ngspice models spell them.

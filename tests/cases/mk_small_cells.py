@@ -154,7 +154,7 @@ def nmos_pair(folder: Path, name: str = "nn2", w_um: float = 1.0, l_um: float = 
 
 
 def res_cap(folder: Path, name: str = "rc", r_w_um: float = 0.5, r_l_um: float = 2.0,
-            c_w_um: float = 2.0, c_l_um: float = 2.0) -> SmallCell:
+            c_w_um: float = 3.0, c_l_um: float = 3.0) -> SmallCell:
     """One rppd (P, N, bulk SUB) and one cap_cmim (T on TopMetal1, BOT on Metal5)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -135,6 +135,8 @@ class Cell:
     shapes: list[Shape] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
     nets: set[str] = field(default_factory=set)
+    marks: dict[str, Box] = field(default_factory=dict)
+    """Named boxes a generator leaves for its users (e.g. 'ring_inner'), um."""
 
     def __post_init__(self) -> None:
         try:
@@ -195,6 +197,8 @@ class Cell:
                                    pdk.snap(d.x + dx), pdk.snap(d.y + dy), d.rot, d.dummy))
         for s in other.shapes:
             self.add_shape(s.layer, s.box.moved(dx, dy), net_of(s.net))
+        for key, box in other.marks.items():
+            self.marks[f"{other.name}.{key}"] = box.moved(dx, dy)
 
     # -- checks -------------------------------------------------------------------------
     def check(self) -> None:

@@ -74,12 +74,12 @@ def via_stack(cell: Cell, x: float, y: float, lower: str, upper: str, net: str,
     pad = Box.of(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
     for i in range(lo, up + 1):
         metal = pdk.METALS[i]
-        mpad = pad
-        least_m = pdk.metal_rules(metal)["width"]
-        if mpad.w < least_m or mpad.h < least_m:
-            mpad = Box.of(x - max(w, least_m) / 2, y - max(h, least_m) / 2,
-                          x + max(w, least_m) / 2, y + max(h, least_m) / 2)
-        cell.add_shape(metal, mpad, net)
+        mr = pdk.metal_rules(metal)
+        side = max(mr["width"], math.sqrt(mr["area"]) + pdk.GRID_UM)
+        mw, mh = max(w, mr["width"]), max(h, mr["width"])
+        if mw * mh < mr["area"]:
+            mw, mh = max(mw, side), max(mh, side)
+        cell.add_shape(metal, Box.of(x - mw / 2, y - mh / 2, x + mw / 2, y + mh / 2), net)
     for c in cuts:
         cut_array(cell, c, pad, net)
     return pad

@@ -72,10 +72,13 @@ def _r(name: str) -> float:
 
 
 def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_NAME,
-               ring: bool = True) -> Cell:
+               ring: bool = True, s_side: str = "left", s_to_ring: bool = False) -> Cell:
     """An sg13_lv_nmos array of ``nf`` fingers, each ``w_um`` x ``l_um``, with ports
     D, G, S, B (B is the guard ring). Device names are ``{name}_{k}``, dummies ``{name}_DL``
-    and ``{name}_DR``."""
+    and ``{name}_DR``. The S port leaves on ``s_side`` ('left' or 'right');
+    ``s_to_ring`` ties the source to the ring where its strap crosses it (S and B one net)."""
+    if s_side not in ("left", "right"):
+        raise DescriptionError(f"{name}.s_side", s_side, "'left' or 'right'")
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise DescriptionError(f"{name}.nf", nf, "an array needs a whole number of fingers >= 1")
     cell = Cell(name, kit=kit)
@@ -92,10 +95,12 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     top = g.activ.y1
     bot = g.activ.y0
 
-    # Net of each S/D strip j = 0..nu: outer strips and odd strips are S.
+    # Net of each S/D strip j = 0..nu: odd strips are S, even ones D, so the outer strips
+    # (j = 0 and j = nu) of the dummies go to D: a dummy is an off device (gate on S)
+    # between D and S, never one with all terminals on one net (LVS drops such a device).
     def strip_net(j: int) -> str:
         if j == 0 or j == nu:
-            return "S"
+            return "D"
         return "S" if (j - 1) % 2 == 0 else "D"
 
     for k in range(nu):
@@ -106,7 +111,7 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
         # The PCell's left strip is one terminal, the right the other; MOS is symmetric.
         d, s = (right, left) if left == "S" else (left, right)
         cell.add_device(Device(dev_name, model, {"w": w_s, "l": l_s, "ng": "1", "m": "1"},
-                               {"d": d, "g": gate, "s": s, "b": "B"}, x=k * p, y=0.0,
+                               {"d": d, "g": gate, "s": s, "b": "S" if s_to_ring else "B"}, x=k * p, y=0.0,
                                dummy=dummy))
 
     def strip_box(j: int) -> Box:
@@ -150,7 +155,10 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     sbar_y1 = pdk.snap(min(sy0 + enc_poly + cnt + m1_end, bot - m1_sp))
     sbar_y0 = pdk.snap(sy0 + enc_poly - m1_end - 0.1)
     sx1 = strip_box(nu).x1
-    cell.add_shape("Metal1", Box.of(x_left - 0.3, sbar_y0, sx1, sbar_y1), "S")
+    x_right = pdk.snap(sx1 + 1.0)
+    s_via_x = x_left if s_side == "left" else x_right
+    cell.add_shape("Metal1", Box.of(min(x_left - 0.3, s_via_x - 0.3), sbar_y0,
+                                    max(sx1, s_via_x + 0.3), sbar_y1), "S")
     for j in range(nu + 1):
         if strip_net(j) == "S":
             sb = strip_box(j)
@@ -162,7 +170,6 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     dbar_y0 = pdk.snap(gm1_y1 + 0.3)
     dbar_y1 = pdk.snap(dbar_y0 + max(0.5, vpad))
     d_strips = [j for j in range(nu + 1) if strip_net(j) == "D"]
-    x_right = pdk.snap(sx1 + 1.0)
     for j in d_strips:
         sb = strip_box(j)
         col = Box.of(sb.cx - vpad / 2, sb.y0, sb.cx + vpad / 2, sb.y1)
@@ -174,8 +181,10 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
 
     # -- guard ring -------------------------------------------------------------------
     inner = Box.of(x_left - 1.0, sbar_y0 - 0.8, x_right + 1.0, dbar_y1 + 0.8)
+    cell.marks["array"] = Box.of(g.activ.x0, g.activ.y0, strip_box(nu).x1 + (g.activ.x1 - g.strip_right.x1), g.activ.y1)
     if ring:
-        guard_ring(cell, inner, "B")
+        cell.marks["ring_inner"] = inner
+        cell.marks["ring_outer"] = guard_ring(cell, inner, "S" if s_to_ring else "B")
 
     # -- ports: Metal2 stubs across the ring, pins just outside it ----------------------
     ring_w = RING_WIDTH
@@ -186,14 +195,19 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     dy = pdk.snap((dbar_y0 + dbar_y1) / 2)
     router.via_stack(cell, x_left, gy, "Metal1", "Metal2", "G")
     router.wire(cell, "Metal2", out_l, gy, x_left, gy, vpad, "G")
-    router.via_stack(cell, x_left, sy, "Metal1", "Metal2", "S")
-    router.wire(cell, "Metal2", out_l, sy, x_left, sy, vpad, "S")
+    s_out = out_l if s_side == "left" else out_r
+    router.via_stack(cell, s_via_x, sy, "Metal1", "Metal2", "S")
+    router.wire(cell, "Metal2", s_out, sy, s_via_x, sy, vpad, "S")
     router.wire(cell, "Metal2", x_right, dy, out_r, dy, vpad, "D")
+    if s_to_ring and ring:
+        ring_x = inner.x0 - ring_w / 2 if s_side == "left" else inner.x1 + ring_w / 2
+        router.cut_array(cell, "Via1", Box.of(ring_x - ring_w / 2, sy - vpad / 2,
+                                              ring_x + ring_w / 2, sy + vpad / 2), "S")
     half = 0.2
     cell.add_pin("G", "Metal2", Box.of(out_l - half, gy - half, out_l + half, gy + half))
-    cell.add_pin("S", "Metal2", Box.of(out_l - half, sy - half, out_l + half, sy + half))
+    cell.add_pin("S", "Metal2", Box.of(s_out - half, sy - half, s_out + half, sy + half))
     cell.add_pin("D", "Metal2", Box.of(out_r - half, dy - half, out_r + half, dy + half))
-    if ring:
+    if ring and not s_to_ring:
         cell.add_pin("B", "Metal1", Box.of(inner.cx - half, inner.y0 - ring_w,
                                            inner.cx + half, inner.y0))
     router.check_shorts(cell)

@@ -1,0 +1,208 @@
+"""DRC sign-off: the kit's KLayout DRC deck (run_drc.py) and a count read from its report.
+
+What is run: every rule table of ihp-sg13g2.drc (FEOL, BEOL, pin, forbidden, off-grid, angle),
+the extra rules (rule_decks/sg13g2_maximal.drc) and the antenna rules (rule_decks/antenna.drc,
+--antenna); density is left out (--no_density): it is judged only on a finished tile.
+
+With --mp=1 run_drc.py runs three KLayout jobs (main, antenna, sg13g2_maximal), each writing
+'<stem>_<top>_<job>.lyrdb', then merges them into '<stem>_<top>_full.lyrdb' and deletes the
+parts (with --mp>1 it runs one job per table plus antenna and sg13g2_maximal, and a job that
+fails is only logged). The verdict is the number of items in the merged report. Its exit code
+is never the verdict: it is 1 both for violations and for a crash. A missing layout, a missing
+or unreadable report, a report without a categories section, an item whose category is not
+declared, a job whose categories are absent from the merged report, or a crash raise DrcError.
+
+Measured on this machine (KLayout 0.30.8): a two-transistor cell took 16 s with --mp=1 and
+66 s with --mp=2; a flat 120 um x 143 um array of 56k polygons took 40 s with --mp=1 and
+84 s with --mp=2 (one KLayout start per table). So --mp=1 is used; ``cores`` only sets the
+deck's thread count (--density_thr), which its tiled steps use.
+"""
+from __future__ import annotations
+
+import collections
+import dataclasses
+import functools
+import re
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import klayout.db as kdb
+
+from dalnac import pdk
+
+JOBS = ("main", "antenna", "sg13g2_maximal")
+"""The KLayout jobs run_drc.py starts with --mp=1 and --antenna --no_density."""
+
+_CRASH_MARKS = ("Traceback (most recent call last)", "generated an exception",
+                "did not generate any result database", "CalledProcessError")
+
+
+class DrcError(RuntimeError):
+    """DRC could not be run or its report could not be read; never a count of 0."""
+
+
+@dataclasses.dataclass(frozen=True)
+class DrcResult:
+    """count: violation markers in the merged report; by_rule: rule name -> markers (only
+    rules with markers); report: the merged .lyrdb; seconds: wall time of the kit run, s."""
+
+    count: int
+    by_rule: dict[str, int]
+    report: Path
+    seconds: float
+
+
+_OUTPUT = re.compile(r"\.output\(\s*['\"]([^'\"#]+)['\"]")
+
+
+@functools.cache
+def _deck_rules() -> dict[str, frozenset[str]]:
+    """Fixed rule names each job's deck outputs (names built at run time are left out)."""
+    root = pdk.drc_script().parent / "rule_decks"
+
+    def names(paths) -> frozenset[str]:
+        out: set[str] = set()
+        for p in paths:
+            out.update(_OUTPUT.findall(p.read_text(errors="replace")))
+        return frozenset(out)
+
+    table_dirs = ("feol", "beol", "pin", "forbidden", "geometry")
+    got = {
+        "main": names(p for d in table_dirs for p in sorted((root / d).glob("*.drc"))),
+        "antenna": names([root / "antenna.drc"]),
+        "sg13g2_maximal": names([root / "sg13g2_maximal.drc"]),
+    }
+    for job, rules in got.items():
+        if not rules:
+            raise DrcError(f"no rule names found in the kit's {job} deck under {root}")
+    return got
+
+
+def _job_of(rule: str, decks: dict[str, frozenset[str]]) -> str | None:
+    for job, rules in decks.items():
+        if rule in rules:
+            return job
+    if rule.startswith("Ant."):
+        return "antenna"
+    return None
+
+
+def _item_category(text: str | None) -> str:
+    """'M1.b' or 'A'.'b' (a sub-category path) -> M1.b or A.b."""
+    if text is None:
+        raise DrcError("report item without a category")
+    parts = re.findall(r"'((?:[^'\\]|\\.)*)'|([^.']+)", text.strip())
+    if not parts:
+        raise DrcError(f"report item with an unreadable category {text!r}")
+    return ".".join(a or b for a, b in parts)
+
+
+def read_lyrdb(report: Path, jobs: tuple[str, ...] = JOBS) -> tuple[int, dict[str, int]]:
+    """(count, by_rule) from a KLayout report database; raise DrcError if it cannot decide.
+
+    Every job in ``jobs`` must have left at least one of its categories in the report (a job
+    that did not run leaves none), and every item must name a declared category.
+    """
+    report = Path(report)
+    if not report.is_file() or report.stat().st_size == 0:
+        raise DrcError(f"DRC report missing or empty: {report}")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as exc:
+        raise DrcError(f"DRC report unreadable (truncated?): {report}: {exc}") from exc
+    if root.tag != "report-database":
+        raise DrcError(f"not a KLayout report database: {report}")
+    cats = root.find("categories")
+    items = root.find("items")
+    if cats is None:
+        raise DrcError(f"DRC report has no categories section: {report}")
+    if items is None:
+        raise DrcError(f"DRC report has no items section: {report}")
+    declared: set[str] = set()
+
+    def walk(node: ET.Element, prefix: str) -> None:
+        for cat in node.findall("category"):
+            name = cat.findtext("name")
+            if not name:
+                raise DrcError(f"DRC report has a category without a name: {report}")
+            full = f"{prefix}{name}"
+            declared.add(full)
+            sub = cat.find("categories")
+            if sub is not None:
+                walk(sub, full + ".")
+
+    walk(cats, "")
+    if not declared:
+        raise DrcError(f"DRC report declares no categories: {report}")
+    decks = _deck_rules()
+    ran = {_job_of(name, decks) for name in declared}
+    missing = [j for j in jobs if j not in ran]
+    if missing:
+        raise DrcError(f"DRC report lacks every category of job(s) {missing} (did they run?): {report}")
+    counts: collections.Counter[str] = collections.Counter()
+    for item in items.findall("item"):
+        cat = _item_category(item.findtext("category"))
+        if cat not in declared:
+            raise DrcError(f"DRC report item names undeclared category {cat!r}: {report}")
+        counts[cat] += 1
+    return sum(counts.values()), dict(sorted(counts.items()))
+
+
+def _check_path(p: Path, what: str) -> None:
+    if any(ch.isspace() or ch in "'\"" for ch in str(p)):
+        raise DrcError(f"{what} path has white space or quotes, which run_drc.py cannot pass: {p}")
+
+
+def run_drc(gds: Path, topcell: str, run_dir: Path, cores: int = 2,
+            timeout_s: float | None = None) -> DrcResult:
+    """Run the kit's full DRC (all tables, extra rules, antenna; no density) on ``topcell``."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise DrcError(f"layout not found: {gds}")
+    if cores < 1:
+        raise DrcError(f"cores must be >= 1, got {cores}")
+    _check_path(gds, "layout")
+    _check_path(run_dir, "run folder")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as exc:
+        raise DrcError(f"cannot read layout {gds}: {exc}") from exc
+    if ly.cell(topcell) is None:
+        raise DrcError(f"cell {topcell!r} not in {gds}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    prefix = f"{gds.stem}_{topcell}_"
+    for old in run_dir.glob(f"{prefix}*.lyrdb"):
+        old.unlink()  # a stale report must never be read as this run's
+    report = run_dir / f"{prefix}full.lyrdb"
+    cmd = [pdk.kit_python(), str(pdk.drc_script()), f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--run_mode=deep", "--antenna", "--no_density", "--mp=1",
+           f"--density_thr={cores}"]
+    out = run_dir / "run_drc.out"
+    t0 = time.monotonic()
+    try:
+        with out.open("w") as fh:
+            proc = subprocess.run(cmd, cwd=run_dir, env=pdk.tool_env(), stdout=fh,
+                                  stderr=subprocess.STDOUT, timeout=timeout_s, check=False)
+    except subprocess.TimeoutExpired as exc:
+        raise DrcError(f"run_drc.py timed out after {timeout_s} s; see {out}") from exc
+    except OSError as exc:
+        raise DrcError(f"cannot start run_drc.py: {exc}") from exc
+    seconds = time.monotonic() - t0
+    log = out.read_text(errors="replace")
+    if proc.returncode not in (0, 1):
+        raise DrcError(f"run_drc.py crashed (exit {proc.returncode}); see {out}")
+    for mark in _CRASH_MARKS:
+        if mark in log:
+            raise DrcError(f"run_drc.py reported a failure ({mark!r}); see {out}")
+    for job in JOBS:
+        if not (run_dir / f"{prefix}{job}.log").is_file():
+            raise DrcError(f"DRC job {job} left no log in {run_dir}; see {out}")
+    count, by_rule = read_lyrdb(report)
+    if proc.returncode == 1 and count == 0:
+        raise DrcError(f"run_drc.py exited 1 but its report holds no violation; see {out}")
+    if proc.returncode == 0 and count != 0:
+        raise DrcError(f"run_drc.py exited 0 but its report holds {count} markers; see {out}")
+    return DrcResult(count, by_rule, report, seconds)
