@@ -135,6 +135,11 @@ def build(s: CoreSizes | None = None) -> Cell:
     return cell
 
 
+def bias() -> dict[str, float]:
+    """Bench bias of the core, V: VDD, VB (gate of M1 through Rb) and VCAS."""
+    return size_core().bias
+
+
 def main(argv: list[str]) -> int:
     out = Path(argv[1]) if len(argv) > 1 else Path("build") / NAME
     gds, spice = emit(build(), out)

@@ -182,9 +182,10 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     # -- guard ring -------------------------------------------------------------------
     inner = Box.of(x_left - 1.0, sbar_y0 - 0.8, x_right + 1.0, dbar_y1 + 0.8)
     cell.marks["array"] = Box.of(g.activ.x0, g.activ.y0, strip_box(nu).x1 + (g.activ.x1 - g.strip_right.x1), g.activ.y1)
+    cell.marks["ring_inner"] = inner
+    cell.marks["ring_outer"] = inner.grown(RING_WIDTH)
     if ring:
-        cell.marks["ring_inner"] = inner
-        cell.marks["ring_outer"] = guard_ring(cell, inner, "S" if s_to_ring else "B")
+        guard_ring(cell, inner, "S" if s_to_ring else "B")
 
     # -- ports: Metal2 stubs across the ring, pins just outside it ----------------------
     ring_w = RING_WIDTH

@@ -60,7 +60,7 @@ _OUTPUT = re.compile(r"\.output\(\s*['\"]([^'\"#]+)['\"]")
 @functools.cache
 def _deck_rules() -> dict[str, frozenset[str]]:
     """Fixed rule names each job's deck outputs (names built at run time are left out)."""
-    root = pdk.drc_script().parent / "rule_decks"
+    root = pdk.klayout_tech_dir() / "drc" / "rule_decks"
 
     def names(paths) -> frozenset[str]:
         out: set[str] = set()

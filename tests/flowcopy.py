@@ -1,0 +1,61 @@
+"""Test helpers: copy the project, plant a fault patch in the copy, run flow steps there.
+
+The product is never patched: every fault lives in tests/faults/ as a patch and is applied
+to a fresh copy of the project's files in a temporary folder.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def project_files(root: Path = ROOT) -> list[str]:
+    """Files git tracks plus untracked ones it does not ignore (the working tree's project)."""
+    out = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=root,
+                         capture_output=True, text=True, check=True).stdout.split("\n")
+    return [f for f in out if f and (root / f).is_file()]
+
+
+def copy_project(dest: Path, patch: Path | None = None) -> Path:
+    """Copy the project into ``dest``; apply ``patch`` (must apply cleanly) if given."""
+    dest.mkdir(parents=True, exist_ok=True)
+    for rel in project_files():
+        target = dest / rel
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / rel, target)
+    if patch is not None:
+        p = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i", str(patch)],
+                           cwd=dest, capture_output=True, text=True)
+        if p.returncode != 0:
+            raise RuntimeError(f"fault patch {patch.name} does not apply:\n{p.stdout}{p.stderr}")
+    return dest
+
+
+def run_flow(copy: Path, steps: str, cell: str = "lna_core_small",
+             timeout_s: float = 1800) -> dict:
+    """Run ``python -m dalnac.flow`` from the copy's own sources; return its flow.json."""
+    env = dict(os.environ)
+    env["PYTHONPATH"] = str(copy / "src")
+    env["PDK"] = "ihp-sg13g2"
+    build = copy / "build"
+    who = subprocess.run([sys.executable, "-c", "import dalnac; print(dalnac.__file__)"],
+                         env=env, cwd=copy, capture_output=True, text=True, check=True).stdout
+    if not Path(who.strip()).resolve().is_relative_to(copy.resolve()):
+        raise RuntimeError(f"the copy's flow would import dalnac from {who.strip()}, not the copy")
+    p = subprocess.run([sys.executable, "-m", "dalnac.flow", cell, "--build", str(build),
+                        "--steps", steps, "--cores", "2"],
+                       env=env, cwd=copy, capture_output=True, text=True, timeout=timeout_s)
+    rec_path = build / cell / "flow.json"
+    if not rec_path.is_file():
+        raise RuntimeError(f"flow wrote no record (exit {p.returncode}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")
+    rec = json.loads(rec_path.read_text())
+    rec["exit"] = p.returncode
+    rec["log"] = p.stdout[-4000:] + p.stderr[-4000:]
+    return rec

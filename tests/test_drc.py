@@ -1,0 +1,296 @@
+"""Tests of dalnac.signoff.drc: the kit DRC run (flow) and the strict reader of its report.
+
+Layouts are written into tmp_path at test time by tests/cases/mk_small_cells.py; report
+databases for the reader tests are either built here or copied from a flow run and garbled.
+"""
+from __future__ import annotations
+
+import stat
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from cases import mk_small_cells
+from dalnac import pdk
+from dalnac.signoff import drc
+from dalnac.signoff.drc import DrcError
+
+
+# --- report reader, on reports built here ---------------------------------------------------
+
+def _one_rule(job: str) -> str:
+    return sorted(drc._deck_rules()[job])[0]
+
+
+def _lyrdb(path: Path, categories: list[str], items: list[str], sections=("categories", "items")) -> Path:
+    cats = "".join(f"<category><name>{c}</name><description>d</description><categories/></category>"
+                   for c in categories)
+    its = "".join(f"<item><tags/><category>'{c}'</category><cell>top</cell><visited>false</visited>"
+                  f"<multiplicity>1</multiplicity><values/></item>" for c in items)
+    body = "<report-database><description>t</description><top-cell>top</top-cell>"
+    if "categories" in sections:
+        body += f"<categories>{cats}</categories>"
+    body += "<cells><cell><name>top</name><variant/><references/></cell></cells>"
+    if "items" in sections:
+        body += f"<items>{its}</items>"
+    body += "</report-database>"
+    path.write_text("<?xml version='1.0' encoding='utf-8'?>\n" + body)
+    return path
+
+
+@pytest.fixture
+def all_jobs() -> list[str]:
+    return [_one_rule(j) for j in drc.JOBS]
+
+
+def test_reader_counts_items_per_rule(tmp_path, all_jobs):
+    main, ant, mx = all_jobs
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [main, ant, ant, mx, ant])
+    count, by_rule = drc.read_lyrdb(rep)
+    assert count == 5
+    assert by_rule == {main: 1, ant: 3, mx: 1}
+
+
+def test_reader_zero_items_is_zero(tmp_path, all_jobs):
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [])
+    assert drc.read_lyrdb(rep) == (0, {})
+
+
+def test_reader_one_item_is_one(tmp_path, all_jobs):
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [all_jobs[0]])
+    assert drc.read_lyrdb(rep) == (1, {all_jobs[0]: 1})
+
+
+def test_reader_sub_category_path(tmp_path, all_jobs):
+    sub = ("<category><name>grp</name><description>d</description><categories>"
+           "<category><name>x</name><description>d</description><categories/></category>"
+           "</categories></category>")
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [])
+    text = rep.read_text().replace("<categories><category>", "<categories>" + sub + "<category>", 1)
+    text = text.replace("<items></items>", "<items><item><category>'grp'.'x'</category></item></items>")
+    rep.write_text(text)
+    assert drc.read_lyrdb(rep) == (1, {"grp.x": 1})
+
+
+def test_reader_missing_report_raises(tmp_path):
+    with pytest.raises(DrcError, match="missing"):
+        drc.read_lyrdb(tmp_path / "none.lyrdb")
+
+
+def test_reader_empty_report_raises(tmp_path):
+    (tmp_path / "e.lyrdb").write_text("")
+    with pytest.raises(DrcError, match="missing or empty"):
+        drc.read_lyrdb(tmp_path / "e.lyrdb")
+
+
+def test_reader_truncated_report_raises(tmp_path, all_jobs):
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [all_jobs[0]])
+    text = rep.read_text()
+    rep.write_text(text[: len(text) // 2])
+    with pytest.raises(DrcError, match="unreadable"):
+        drc.read_lyrdb(rep)
+
+
+def test_reader_no_categories_section_raises(tmp_path, all_jobs):
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [], sections=("items",))
+    with pytest.raises(DrcError, match="no categories section"):
+        drc.read_lyrdb(rep)
+
+
+def test_reader_no_items_section_raises(tmp_path, all_jobs):
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, [], sections=("categories",))
+    with pytest.raises(DrcError, match="no items section"):
+        drc.read_lyrdb(rep)
+
+
+@pytest.mark.parametrize("job", drc.JOBS)
+def test_reader_missing_job_raises(tmp_path, job):
+    cats = [_one_rule(j) for j in drc.JOBS if j != job]
+    rep = _lyrdb(tmp_path / "r.lyrdb", cats, [])
+    with pytest.raises(DrcError, match=job):
+        drc.read_lyrdb(rep)
+
+
+def test_reader_undeclared_item_category_raises(tmp_path, all_jobs):
+    rep = _lyrdb(tmp_path / "r.lyrdb", all_jobs, ["NoSuch.rule"])
+    with pytest.raises(DrcError, match="undeclared"):
+        drc.read_lyrdb(rep)
+
+
+def test_reader_not_a_report_raises(tmp_path):
+    (tmp_path / "x.lyrdb").write_text("<?xml version='1.0'?><html/>")
+    with pytest.raises(DrcError, match="not a KLayout report"):
+        drc.read_lyrdb(tmp_path / "x.lyrdb")
+
+
+# --- inputs refused before the kit runs -------------------------------------------------------
+
+def test_missing_gds_raises(tmp_path):
+    with pytest.raises(DrcError, match="layout not found"):
+        drc.run_drc(tmp_path / "none.gds", "top", tmp_path / "run")
+
+
+def test_garbage_gds_raises(tmp_path):
+    (tmp_path / "junk.gds").write_bytes(b"not a layout at all" * 10)
+    with pytest.raises(DrcError, match="cannot read layout"):
+        drc.run_drc(tmp_path / "junk.gds", "top", tmp_path / "run")
+
+
+def test_unknown_topcell_raises(tmp_path):
+    cell = mk_small_cells.metal_pair(tmp_path / "cell", 0.18)
+    with pytest.raises(DrcError, match="not in"):
+        drc.run_drc(cell.gds, "nokit_top", tmp_path / "run")
+
+
+def test_zero_cores_raises(tmp_path):
+    cell = mk_small_cells.metal_pair(tmp_path / "cell", 0.18)
+    with pytest.raises(DrcError, match="cores"):
+        drc.run_drc(cell.gds, cell.cell, tmp_path / "run", cores=0)
+
+
+# --- a stand-in for run_drc.py that misbehaves (no kit deck runs) ----------------------------
+
+def _fake_script(tmp_path: Path, body: str) -> Path:
+    p = tmp_path / "fake_run_drc.py"
+    p.write_text(textwrap.dedent(body))
+    p.chmod(p.stat().st_mode | stat.S_IXUSR)
+    return p
+
+
+def _run_fake(tmp_path, monkeypatch, body: str):
+    cell = mk_small_cells.metal_pair(tmp_path / "cell", 0.18)
+    monkeypatch.setattr(pdk, "drc_script", lambda: _fake_script(tmp_path, body))
+    return drc.run_drc(cell.gds, cell.cell, tmp_path / "run")
+
+
+def test_tool_exits_0_without_report_raises(tmp_path, monkeypatch):
+    with pytest.raises(DrcError):
+        _run_fake(tmp_path, monkeypatch, "import sys\nsys.exit(0)\n")
+
+
+def test_tool_crash_exit_code_raises(tmp_path, monkeypatch):
+    with pytest.raises(DrcError, match="exit 3"):
+        _run_fake(tmp_path, monkeypatch, "import sys\nsys.exit(3)\n")
+
+
+def test_tool_traceback_raises_even_with_clean_report(tmp_path, monkeypatch):
+    cats = ", ".join(repr(_one_rule(j)) for j in drc.JOBS)
+    body = f"""
+    import sys
+    from pathlib import Path
+    args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
+    run = Path(args["run_dir"]); stem = Path(args["path"]).stem; top = args["topcell"]
+    for job in ("main", "antenna", "sg13g2_maximal"):
+        (run / f"{{stem}}_{{top}}_{{job}}.log").write_text("ok")
+    cats = "".join(f"<category><name>{{c}}</name></category>" for c in [{cats}])
+    (run / f"{{stem}}_{{top}}_full.lyrdb").write_text(
+        f"<report-database><categories>{{cats}}</categories><items/></report-database>")
+    print("Traceback (most recent call last):\\n  main generated an exception")
+    sys.exit(0)
+    """
+    with pytest.raises(DrcError, match="failure"):
+        _run_fake(tmp_path, monkeypatch, body)
+
+
+def test_fake_clean_run_is_read(tmp_path, monkeypatch):
+    """The same stand-in without the crash message gives count 0: the reader path works."""
+    cats = ", ".join(repr(_one_rule(j)) for j in drc.JOBS)
+    body = f"""
+    import sys
+    from pathlib import Path
+    args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
+    run = Path(args["run_dir"]); stem = Path(args["path"]).stem; top = args["topcell"]
+    for job in ("main", "antenna", "sg13g2_maximal"):
+        (run / f"{{stem}}_{{top}}_{{job}}.log").write_text("ok")
+    cats = "".join(f"<category><name>{{c}}</name></category>" for c in [{cats}])
+    (run / f"{{stem}}_{{top}}_full.lyrdb").write_text(
+        f"<report-database><categories>{{cats}}</categories><items/></report-database>")
+    sys.exit(0)
+    """
+    assert _run_fake(tmp_path, monkeypatch, body).count == 0
+
+
+def test_stale_report_is_not_read(tmp_path, monkeypatch):
+    """A report left by an earlier run is deleted first; a tool writing none then raises."""
+    cell = mk_small_cells.metal_pair(tmp_path / "cell", 0.18)
+    run = tmp_path / "run"
+    run.mkdir()
+    _lyrdb(run / f"{cell.gds.stem}_{cell.cell}_full.lyrdb", [_one_rule(j) for j in drc.JOBS], [])
+    monkeypatch.setattr(pdk, "drc_script", lambda: _fake_script(tmp_path, "import sys\nsys.exit(0)\n"))
+    with pytest.raises(DrcError):
+        drc.run_drc(cell.gds, cell.cell, run)
+
+
+# --- the kit deck ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def nmos_pair_drc(tmp_path_factory):
+    d = tmp_path_factory.mktemp("drc_nn2")
+    cell = mk_small_cells.nmos_pair(d / "cell")
+    return drc.run_drc(cell.gds, cell.cell, d / "run")
+
+
+@pytest.mark.flow
+def test_nmos_pair_is_clean(nmos_pair_drc):
+    assert nmos_pair_drc.count == 0, nmos_pair_drc.by_rule
+    assert nmos_pair_drc.by_rule == {}
+    assert nmos_pair_drc.report.name == "nn2_nn2_full.lyrdb"
+
+
+@pytest.mark.flow
+def test_real_report_truncated_raises(nmos_pair_drc, tmp_path):
+    text = nmos_pair_drc.report.read_text()
+    for frac in (0.5, 0.99):
+        bad = tmp_path / f"t{frac}.lyrdb"
+        bad.write_text(text[: int(len(text) * frac)])
+        with pytest.raises(DrcError, match="unreadable"):
+            drc.read_lyrdb(bad)
+
+
+@pytest.mark.flow
+def test_real_report_without_categories_raises(nmos_pair_drc, tmp_path):
+    text = nmos_pair_drc.report.read_text()
+    start, end = text.index("<categories>"), text.rindex("</categories>") + len("</categories>")
+    bad = tmp_path / "nocat.lyrdb"
+    bad.write_text(text[:start] + text[end:])
+    with pytest.raises(DrcError, match="no categories section"):
+        drc.read_lyrdb(bad)
+
+
+@pytest.mark.flow
+def test_real_report_without_antenna_categories_raises(nmos_pair_drc, tmp_path):
+    import xml.etree.ElementTree as ET
+    tree = ET.parse(nmos_pair_drc.report)
+    cats = tree.getroot().find("categories")
+    for c in list(cats):
+        if c.findtext("name", "").startswith("Ant."):
+            cats.remove(c)
+    bad = tmp_path / "noant.lyrdb"
+    tree.write(bad)
+    with pytest.raises(DrcError, match="antenna"):
+        drc.read_lyrdb(bad)
+
+
+@pytest.mark.flow
+def test_res_cap_is_clean(tmp_path):
+    cell = mk_small_cells.res_cap(tmp_path / "cell")
+    res = drc.run_drc(cell.gds, cell.cell, tmp_path / "run")
+    assert res.count == 0, res.by_rule
+
+
+@pytest.mark.flow
+def test_metal1_space_at_limit_is_clean(tmp_path):
+    space = pdk.rule("M1_b")
+    cell = mk_small_cells.metal_pair(tmp_path / "cell", space)
+    res = drc.run_drc(cell.gds, cell.cell, tmp_path / "run")
+    assert res.count == 0, res.by_rule
+
+
+@pytest.mark.flow
+def test_metal1_space_one_grid_below_limit_fails(tmp_path):
+    space = pdk.rule("M1_b") - pdk.GRID_UM
+    cell = mk_small_cells.metal_pair(tmp_path / "cell", space)
+    res = drc.run_drc(cell.gds, cell.cell, tmp_path / "run")
+    assert res.count == 1
+    assert res.by_rule == {"M1.b": 1}
