@@ -208,7 +208,7 @@ def test_netlist_w_just_past_tolerance_fails(tmp_path, sign):
     rel = lvs.lvs_tolerance(pdk.NMOS).relative
     res = _wrapped(tmp_path, netlist_w_um=(1.0, 1.0 * (1 + sign * 1.5 * rel)))
     assert not res.match
-    assert any("device" in d for d in res.details) or any("NoMatch" in d for d in res.details)
+    assert "circuit nn2/NN2: NoMatch" in res.details, res.details
 
 
 @pytest.mark.flow
@@ -223,6 +223,7 @@ def test_netlist_w_within_tolerance_matches(tmp_path, sign):
 def test_layout_device_one_grid_wider_fails(tmp_path):
     res = _wrapped(tmp_path, layout_w_um=(1.0, 1.0 + pdk.GRID_UM))
     assert not res.match
+    assert "circuit nn2/NN2: NoMatch" in res.details, res.details
 
 
 @pytest.mark.flow
@@ -233,6 +234,17 @@ def test_res_cap_wrapped_matches(tmp_path):
     extracted = (tmp_path / "run" / "rc_lvs_extracted.cir").read_text()
     assert f"{pdk.RPPD} w=0.5u l=2u" in extracted
     assert f"{pdk.CMIM} w=3u l=3u" in extracted
+
+
+@pytest.mark.flow
+def test_cmim_w_l_swap_is_not_seen(tmp_path):
+    """The deck compares cap_cmim by area and perimeter only (w, l are secondary)."""
+    cell = mk_small_cells.res_cap(tmp_path / "cell", c_w_um=3.0, c_l_um=4.0)
+    text = cell.netlist.read_text()
+    assert "w=3u l=4u" in text
+    cell.netlist.write_text(text.replace("w=3u l=4u", "w=4u l=3u"))
+    res = lvs.run_lvs_wrapped(cell.gds, cell.netlist, cell.cell, cell.ports, tmp_path / "run")
+    assert res.match, res.details
 
 
 @pytest.mark.flow

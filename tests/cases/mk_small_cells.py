@@ -68,13 +68,14 @@ def _pin(ly: kdb.Layout, top: kdb.Cell, metal: str, box: kdb.Box, net: str) -> N
 
 
 def _ptap(ly: kdb.Layout, top: kdb.Cell, x0: int, x1: int, y_top: int) -> kdb.Box:
-    """A plain ptap strip (no Substrate marker, so the deck sees a short to pwell); its Metal1."""
+    """A plain ptap strip (no Substrate marker: the deck sees a short to pwell); returns its
+    Activ box, which the caller covers with Metal1 as the SUB pin."""
     h = _um(0.36)
     act = kdb.Box(x0, y_top - h, x1, y_top)
     top.shapes(_layer(ly, "Activ")).insert(act)
     top.shapes(_layer(ly, "pSD")).insert(act.enlarged(_um(pdk.rule("pSD_c1")), _um(pdk.rule("pSD_c1"))))
     c = _um(pdk.rule("Cnt_a"))
-    pitch = c + _um(pdk.rule("Cnt_b")) + _um(0.14)
+    pitch = c + _um(pdk.rule("Cnt_b1")) + _um(0.12)  # space 0.32 um, above Cnt_b and Cnt_b1
     cy = act.center().y
     x = x0 + _um(0.1)
     while x + c <= x1 - _um(0.1):

@@ -1,0 +1,44 @@
+# dalnac: the spine flow for IHP SG13G2. `make setup lna` on a fresh machine, then `make test`.
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT  # from the environment: the folder holding ihp-sg13g2
+CELL ?= lna_core_small
+BUILD ?= build
+VENV := .venv
+PY := $(VENV)/bin/python
+FLOW := $(PY) -m dalnac.flow $(CELL) --build $(BUILD)
+
+.PHONY: setup lna drc lvs guard pex corners judge report test clean
+
+setup:
+	bash scripts/setup.sh
+
+lna:            ## generate, sign off, extract, simulate at the CI corners, judge
+	$(FLOW) --corners ci
+
+drc:
+	$(FLOW) --steps gen,drc
+
+lvs:
+	$(FLOW) --steps gen,lvs
+
+guard:
+	$(FLOW) --steps gen,guard
+
+pex:
+	$(FLOW) --steps gen,pex
+
+corners:        ## all 17 corner combinations of the specification
+	$(FLOW) --corners full
+
+judge:
+	$(PY) -m dalnac.judge --figures $(BUILD)/$(CELL)/figures.json --record reports/met.toml
+
+report:         ## copy the last run's report into reports/ (committed)
+	cp $(BUILD)/$(CELL)/report.md reports/$(CELL).md
+
+test:
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf $(BUILD)
