@@ -61,13 +61,13 @@ def _region(ly: kdb.Layout, top: kdb.Cell, name: str) -> kdb.Region:
     return kdb.Region(top.begin_shapes_rec(li)).merged()
 
 
-def _closes_around(ring: kdb.Region, target: kdb.Box) -> kdb.Polygon | None:
-    """The polygon of ``ring`` one of whose holes contains ``target``, if any."""
+def _closes_around(ring: kdb.Region, target: kdb.Box) -> tuple[kdb.Polygon, kdb.Box] | None:
+    """(polygon of ``ring``, bbox of its hole) for a hole that contains ``target``, if any."""
     for poly in ring.each():
         for h in range(poly.holes()):
             hole = kdb.Polygon(list(poly.each_point_hole(h)))
             if (kdb.Region(target) - kdb.Region(hole)).is_empty():
-                return poly
+                return poly, hole.bbox()
     return None
 
 
@@ -91,21 +91,22 @@ def check_layout(ly: kdb.Layout, top: kdb.Cell) -> GuardRingResult:
             box = arr.bbox()
             n_gates = (kdb.Region(arr) & gates).count()
             bbox_um = tuple(v * ly.dbu for v in (box.left, box.bottom, box.right, box.top))
-            ring = _closes_around(tie, box)
-            if ring is None:
+            found = _closes_around(tie, box)
+            if found is None:
                 result.arrays.append(ArrayVerdict(kind, bbox_um, n_gates, False,
                                                   "no closed substrate-tie ring around it"))
                 continue
+            ring, hb = found
             if _closes_around(m1 & kdb.Region(ring), box) is None:
                 result.arrays.append(ArrayVerdict(kind, bbox_um, n_gates, False,
                                                   "the ring's Metal1 does not close around it"))
                 continue
             rb = ring.bbox()
-            sides = {
-                "bottom": kdb.Box(rb.left, rb.bottom, rb.right, box.bottom),
-                "top": kdb.Box(rb.left, box.top, rb.right, rb.top),
-                "left": kdb.Box(rb.left, rb.bottom, box.left, rb.top),
-                "right": kdb.Box(box.right, rb.bottom, rb.right, rb.top),
+            sides = {  # the ring's four straight sides, corners excluded
+                "bottom": kdb.Box(hb.left, rb.bottom, hb.right, hb.bottom),
+                "top": kdb.Box(hb.left, hb.top, hb.right, rb.top),
+                "left": kdb.Box(rb.left, hb.bottom, hb.left, hb.top),
+                "right": kdb.Box(hb.right, hb.bottom, rb.right, hb.top),
             }
             ring_cont = cont & kdb.Region(ring)
             bare = [s for s, b in sides.items() if (ring_cont & kdb.Region(b)).is_empty()]

@@ -92,7 +92,7 @@ def _check_path(p: Path, what: str) -> None:
         raise LvsError(f"{what} path contains white space, which run_lvs.py cannot pass: {p}")
 
 
-def _top_cells(gds: Path) -> list[str]:
+def _cell_names(gds: Path) -> list[str]:
     ly = kdb.Layout()
     try:
         ly.read(str(gds))
@@ -111,7 +111,7 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
         raise LvsError(f"schematic netlist not found: {netlist}")
     for p, what in ((gds, "layout"), (netlist, "netlist"), (run_dir, "run folder")):
         _check_path(p, what)
-    if topcell not in _top_cells(gds):
+    if topcell not in _cell_names(gds):
         raise LvsError(f"cell {topcell!r} not in {gds}")
     run_dir.mkdir(parents=True, exist_ok=True)
     lvsdb = _lvsdb_path(gds, run_dir)
