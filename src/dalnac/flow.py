@@ -137,7 +137,7 @@ class Flow:
         st.summary = ", ".join(f"C({n}) = {c * 1e15:.2f} fF" for n, c in caps.items())
 
     def sim(self, st: Step) -> None:
-        from dalnac.benches.run import run_corners
+        from dalnac.benches import run_corners
         from dalnac.spec import load_limits
 
         limits = load_limits()

@@ -241,24 +241,17 @@ def guard_ring(cell: Cell, inner: Box, net: str, width: float = RING_WIDTH) -> B
     pitch = cnt + sp
     mid = width / 2
 
-    def row(x0: float, x1: float, y: float) -> None:
-        n = int(math.floor((x1 - x0 - cnt) / pitch + 1e-9)) + 1
-        span = n * cnt + (n - 1) * sp
-        start = pdk.snap((x0 + x1) / 2 - span / 2)
+    def line(a0: float, a1: float, at: float, horizontal: bool) -> None:
+        """Contacts centred on ``at``, spread evenly from a0 to a1 along the side."""
+        n = int(math.floor((a1 - a0 - cnt) / pitch + 1e-9)) + 1
+        start = pdk.snap((a0 + a1) / 2 - (n * cnt + (n - 1) * sp) / 2)
         for i in range(n):
-            xa = start + i * pitch
-            cell.add_shape("Cont", Box.of(xa, y - cnt / 2, xa + cnt, y + cnt / 2), net)
+            a = start + i * pitch
+            cell.add_shape("Cont", Box.of(a, at - cnt / 2, a + cnt, at + cnt / 2) if horizontal
+                           else Box.of(at - cnt / 2, a, at + cnt / 2, a + cnt), net)
 
-    def col(y0: float, y1: float, x: float) -> None:
-        n = int(math.floor((y1 - y0 - cnt) / pitch + 1e-9)) + 1
-        span = n * cnt + (n - 1) * sp
-        start = pdk.snap((y0 + y1) / 2 - span / 2)
-        for i in range(n):
-            ya = start + i * pitch
-            cell.add_shape("Cont", Box.of(x - cnt / 2, ya, x + cnt / 2, ya + cnt), net)
-
-    row(outer.x0 + 0.1, outer.x1 - 0.1, outer.y0 + mid)
-    row(outer.x0 + 0.1, outer.x1 - 0.1, outer.y1 - mid)
-    col(inner.y0 + sp, inner.y1 - sp, outer.x0 + mid)
-    col(inner.y0 + sp, inner.y1 - sp, outer.x1 - mid)
+    line(outer.x0 + 0.1, outer.x1 - 0.1, outer.y0 + mid, True)
+    line(outer.x0 + 0.1, outer.x1 - 0.1, outer.y1 - mid, True)
+    line(inner.y0 + sp, inner.y1 - sp, outer.x0 + mid, False)
+    line(inner.y0 + sp, inner.y1 - sp, outer.x1 - mid, False)
     return outer

@@ -23,14 +23,13 @@ import collections
 import dataclasses
 import functools
 import re
-import subprocess
-import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as kdb
 
 from dalnac import pdk
+from dalnac.signoff.kitrun import run_logged
 
 JOBS = ("main", "antenna", "sg13g2_maximal")
 """The KLayout jobs run_drc.py starts with --mp=1 and --antenna --no_density."""
@@ -180,20 +179,10 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, cores: int = 2,
     cmd = [pdk.kit_python(), str(pdk.drc_script()), f"--path={gds}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--run_mode=deep", "--antenna", "--no_density", "--mp=1",
            f"--density_thr={cores}"]
-    out = run_dir / "run_drc.out"
-    t0 = time.monotonic()
-    try:
-        with out.open("w") as fh:
-            proc = subprocess.run(cmd, cwd=run_dir, env=pdk.tool_env(), stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=timeout_s, check=False)
-    except subprocess.TimeoutExpired as exc:
-        raise DrcError(f"run_drc.py timed out after {timeout_s} s; see {out}") from exc
-    except OSError as exc:
-        raise DrcError(f"cannot start run_drc.py: {exc}") from exc
-    seconds = time.monotonic() - t0
+    rc, seconds, out = run_logged(cmd, run_dir, "run_drc.out", timeout_s, DrcError)
     log = out.read_text(errors="replace")
-    if proc.returncode not in (0, 1):
-        raise DrcError(f"run_drc.py crashed (exit {proc.returncode}); see {out}")
+    if rc not in (0, 1):
+        raise DrcError(f"run_drc.py crashed (exit {rc}); see {out}")
     for mark in _CRASH_MARKS:
         if mark in log:
             raise DrcError(f"run_drc.py reported a failure ({mark!r}); see {out}")
@@ -201,8 +190,8 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, cores: int = 2,
         if not (run_dir / f"{prefix}{job}.log").is_file():
             raise DrcError(f"DRC job {job} left no log in {run_dir}; see {out}")
     count, by_rule = read_lyrdb(report)
-    if proc.returncode == 1 and count == 0:
+    if rc == 1 and count == 0:
         raise DrcError(f"run_drc.py exited 1 but its report holds no violation; see {out}")
-    if proc.returncode == 0 and count != 0:
+    if rc == 0 and count != 0:
         raise DrcError(f"run_drc.py exited 0 but its report holds {count} markers; see {out}")
     return DrcResult(count, by_rule, report, seconds)

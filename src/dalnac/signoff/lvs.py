@@ -15,14 +15,13 @@ from __future__ import annotations
 
 import dataclasses
 import re
-import subprocess
-import time
 from pathlib import Path
 from typing import Sequence
 
 import klayout.db as kdb
 
 from dalnac import pdk
+from dalnac.signoff.kitrun import run_logged
 
 
 class LvsError(RuntimeError):
@@ -120,19 +119,9 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
         old.unlink(missing_ok=True)  # a stale database must never be read as this run's
     cmd = [pdk.kit_python(), str(pdk.lvs_script()), f"--layout={gds}", f"--netlist={netlist}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    out = run_dir / "run_lvs.out"
-    t0 = time.monotonic()
-    try:
-        with out.open("w") as fh:
-            proc = subprocess.run(cmd, cwd=run_dir, env=pdk.tool_env(), stdout=fh,
-                                  stderr=subprocess.STDOUT, timeout=timeout_s, check=False)
-    except subprocess.TimeoutExpired as exc:
-        raise LvsError(f"run_lvs.py timed out after {timeout_s} s; see {out}") from exc
-    except OSError as exc:
-        raise LvsError(f"cannot start run_lvs.py: {exc}") from exc
-    seconds = time.monotonic() - t0
-    if proc.returncode != 0:
-        raise LvsError(f"run_lvs.py failed (exit {proc.returncode}); see {out}")
+    rc, seconds, out = run_logged(cmd, run_dir, "run_lvs.out", timeout_s, LvsError)
+    if rc != 0:
+        raise LvsError(f"run_lvs.py failed (exit {rc}); see {out}")
     match, details = read_lvsdb(lvsdb, topcell)
     return LvsResult(match, details, lvsdb, seconds)
 
