@@ -88,6 +88,7 @@ class PreparedNetlist:
     parasitic_r: int = 0
     parasitic_c: int = 0
     renamed: dict[str, str] = field(default_factory=dict)  # original node/name -> new
+    merged: int = 0           # instances folded into a parallel twin's m
 
 
 def _logical_lines(text: str) -> list[tuple[int, str]]:
@@ -203,8 +204,44 @@ def _kit_params(dev: KitDevice, params: dict[str, str], num: int) -> dict[str, f
     return {k: v for k, v in values.items() if k not in dev.dropped}
 
 
+@dataclass
+class _KitLine:
+    """A kit device instance before it is written (parallel copies may merge)."""
+
+    inst: str
+    nodes: tuple[str, ...]
+    model: str
+    values: dict[str, float]
+
+    def key(self) -> tuple:
+        return (self.model, self.nodes,
+                tuple(sorted((k, v) for k, v in self.values.items() if k != "m")))
+
+    def text(self) -> str:
+        ptxt = " ".join(f"{k}={_fmt(v)}" for k, v in self.values.items())
+        return " ".join([self.inst, *self.nodes, self.model, ptxt]).rstrip()
+
+
+def _merge_parallel(items: list, out: PreparedNetlist) -> list[str]:
+    """Write a subcircuit body; kit devices identical in model, nodes and parameters (but m)
+    become one instance with m = the sum of their m, at the first one's place."""
+    first: dict[tuple, _KitLine] = {}
+    kept: list = []
+    for item in items:
+        if isinstance(item, _KitLine):
+            k = item.key()
+            if k in first:
+                host = first[k]
+                host.values["m"] = host.values.get("m", 1.0) + item.values.get("m", 1.0)
+                out.merged += 1
+                continue
+            first[k] = item
+        kept.append(item)
+    return [i.text() if isinstance(i, _KitLine) else i for i in kept]
+
+
 def _convert_line(num: int, line: str, scope: _Scope, out: PreparedNetlist,
-                  local_cells: set[str], subckt_ports: dict[str, int]) -> str:
+                  local_cells: set[str], subckt_ports: dict[str, int]) -> "str | _KitLine":
     tokens = line.split()
     name = tokens[0]
     kind = name[0].upper()
@@ -248,15 +285,20 @@ def _convert_line(num: int, line: str, scope: _Scope, out: PreparedNetlist,
         values = _kit_params(dev, params, num)
         inst = scope.instance(name if kind == "X" else "X" + name, num)
         out.devices[dev.name] = out.devices.get(dev.name, 0) + 1
-        ptxt = " ".join(f"{k}={_fmt(v)}" for k, v in values.items())
-        return " ".join([inst, *(scope.node(n, num) for n in nodes), dev.name, ptxt]).rstrip()
+        return _KitLine(inst, tuple(scope.node(n, num) for n in nodes), dev.name, values)
 
     raise NetlistError(f"line {num}: cannot convert {line!r} (only kit devices, subcircuit "
                        "calls and plain parasitic R/C are allowed in the DUT)")
 
 
-def prepare_text(text: str, cell: str) -> PreparedNetlist:
-    """Convert netlist ``text`` whose top subcircuit is ``cell``; raise on any unparsed line."""
+def prepare_text(text: str, cell: str, merge_parallel: bool = True) -> PreparedNetlist:
+    """Convert netlist ``text`` whose top subcircuit is ``cell``; raise on any unparsed line.
+
+    ``merge_parallel``: kit devices in parallel with equal parameters (same model, same nodes
+    in the same order, same parameters but m) become one instance with m = the sum of their
+    m, as LVS combines them. The circuit is the same; the simulation is faster (the LNA core
+    has one unit device per finger). ``PreparedNetlist.merged`` counts the folded instances.
+    """
     lines = _logical_lines(text)
     # first pass: subcircuit names and port counts
     subckt_ports: dict[str, int] = {}
@@ -277,6 +319,7 @@ def prepare_text(text: str, cell: str) -> PreparedNetlist:
     out = PreparedNetlist(text="", cell=cell, ports=[])
     body: list[str] = [f"* simulation netlist of {cell}, written by dalnac.benches.netlist_prep"]
     scope: _Scope | None = None
+    items: list = []
     ended = False
     for num, line in lines:
         tok = line.split()
@@ -300,6 +343,9 @@ def prepare_text(text: str, cell: str) -> PreparedNetlist:
             if scope is None:
                 raise NetlistError(f"line {num}: .ends without .subckt")
             scope = None
+            body.extend(_merge_parallel(items, out) if merge_parallel
+                        else [i.text() if isinstance(i, _KitLine) else i for i in items])
+            items = []
             body.append(".ends")
         elif head == ".end":
             ended = True
@@ -308,7 +354,13 @@ def prepare_text(text: str, cell: str) -> PreparedNetlist:
         else:
             if scope is None:
                 raise NetlistError(f"line {num}: element outside a .subckt: {line!r}")
-            body.append(_convert_line(num, line, scope, out, set(subckt_ports), subckt_ports))
+            try:
+                items.append(_convert_line(num, line, scope, out, set(subckt_ports),
+                                           subckt_ports))
+            except NetlistError as exc:
+                if str(exc).startswith("line "):
+                    raise
+                raise NetlistError(f"line {num}: {exc}") from exc
     if scope is not None:
         raise NetlistError("netlist ends inside a .subckt (no .ends)")
     if not out.devices:
@@ -317,11 +369,12 @@ def prepare_text(text: str, cell: str) -> PreparedNetlist:
     return out
 
 
-def prepare_file(src: Path, cell: str, dest: Path) -> PreparedNetlist:
+def prepare_file(src: Path, cell: str, dest: Path, merge_parallel: bool = True
+                 ) -> PreparedNetlist:
     """Convert the netlist file ``src`` and write the simulation netlist to ``dest``."""
     src = Path(src)
     if not src.is_file():
         raise NetlistError(f"DUT netlist not found: {src}")
-    prepared = prepare_text(src.read_text(), cell)
+    prepared = prepare_text(src.read_text(), cell, merge_parallel)
     Path(dest).write_text(prepared.text)
     return prepared

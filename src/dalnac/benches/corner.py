@@ -1,0 +1,143 @@
+"""All benches of one corner -> CornerFigures; many corners spread over worker processes.
+
+Folder layout under a corner's ``run_dir``: op/, sp/, noise/, ac/, tran/<settings+level>/ (one
+ngspice run each, its own .spiceinit beside the deck) and report.json (every number behind the
+figures: both PDC parts, the full S-parameter sweep, the IIP3 fit and convergence, the cross-
+check deltas and each run's wall time in seconds).
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import json
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from ..figures import Corner, CornerFigures, Sweep
+from ..spec import load_limits
+from .crosscheck import (ground_current_mismatch, nf_mismatch_db, run_ac, s21_mismatch_db,
+                         s21_phase_mismatch_deg)
+from .dc import run_op
+from .noise import run_noise
+from .runner import BenchError
+from .setup import Bench
+from .sparams import db20, run_sp
+from .two_tone import TranSettings, TwoToneConfig, TwoToneSpec, measure_iip3
+
+NF_AGREE_DB = 0.05
+"""Largest allowed gap between .noise and .sp noise figures (same definition), dB."""
+S21_AGREE_DB = 0.01
+"""Largest allowed gap between .sp and .ac |S21|, dB."""
+S21_AGREE_DEG = 0.1
+"""Largest allowed gap between .sp and .ac S21 phase, degrees."""
+KCL_REL = 1e-6
+"""Largest allowed relative gap between the ground current and the sources' sum."""
+
+
+def check_agreement(checks: dict[str, float], what: str = "") -> None:
+    """Raise BenchError unless the cross-checks of a corner agree within their limits."""
+    limits = {"nf_noise_vs_sp_db": NF_AGREE_DB, "s21_sp_vs_ac_db": S21_AGREE_DB,
+              "s21_sp_vs_ac_deg": S21_AGREE_DEG, "ground_current_rel": KCL_REL}
+    for key, limit in limits.items():
+        if key not in checks:
+            raise BenchError(f"{what}: cross-check {key} missing")
+        value = checks[key]
+        if not np.isfinite(value) or value > limit:
+            raise BenchError(f"{what}: cross-check {key} = {value:.3g} exceeds {limit:g}")
+
+
+def corner_tag(corner: Corner) -> str:
+    """Folder name of a corner, e.g. 'mos_tt-res_typ-cap_typ'."""
+    return f"{corner.mos}-{corner.res}-{corner.cap}"
+
+
+def _ghz(freq_hz: np.ndarray) -> list[float]:
+    return [round(f / 1e9, 9) for f in freq_hz]
+
+
+def run_corner(dut_netlist: Path, cell: str, corner: Corner, bias: dict, run_dir: Path, *,
+               spec: TwoToneSpec | None = None, config: TwoToneConfig = TwoToneConfig(),
+               settings: TranSettings = TranSettings(), jobs: int = 1) -> CornerFigures:
+    """Run every bench of ``cell`` (netlist ``dut_netlist``) at ``corner`` with ``bias``
+    ({'VB': V, 'VCAS': V}, optionally 'VDD': 1.2) in ``run_dir``; ``jobs`` ngspice runs at
+    once. ``spec`` None: the [two_tone] table of the project's limits copy. Raises BenchError
+    on any failed run, undecided result or failed cross-check."""
+    run_dir = Path(run_dir)
+    t0 = time.monotonic()
+    if spec is None:
+        spec = TwoToneSpec.from_limits(load_limits().two_tone)
+    bench = Bench.from_files(dut_netlist, cell, corner, bias, run_dir)
+    dc = run_op(bench, run_dir / "op")
+    sp = run_sp(bench, run_dir / "sp")
+    noise = run_noise(bench, run_dir / "noise")
+    ac = run_ac(bench, run_dir / "ac")
+    checks = {"nf_noise_vs_sp_db": nf_mismatch_db(noise, sp),
+              "s21_sp_vs_ac_db": s21_mismatch_db(sp, ac),
+              "s21_sp_vs_ac_deg": s21_phase_mismatch_deg(sp, ac),
+              "ground_current_rel": ground_current_mismatch(dc)}
+    check_agreement(checks, corner.name)
+    iip3 = measure_iip3(bench, run_dir / "tran", spec, config, settings, jobs)
+    figures = CornerFigures(
+        corner=corner,
+        s21_db=Sweep(_ghz(sp.band_hz), sp.s21_db.tolist()),
+        s11_db=Sweep(_ghz(sp.band_hz), sp.s11_db.tolist()),
+        nf_db=Sweep(_ghz(noise.freq_hz), noise.nf_db.tolist()),
+        k=Sweep(_ghz(sp.stab_hz), sp.k.tolist()),
+        delta=Sweep(_ghz(sp.stab_hz), sp.delta.tolist()),
+        iip3_dbm=iip3.iip3_dbm, pdc_mw=dc.pdc_mw,
+        runs={"op": str(run_dir / "op"), "sp": str(run_dir / "sp"),
+              "noise": str(run_dir / "noise"), "ac": str(run_dir / "ac"),
+              "tran": str(run_dir / "tran"), "report": str(run_dir / "report.json")})
+    net = sp.network
+    report = {
+        "corner": corner.name, "cell": cell, "bias_v": bench.bias, "temp_c": bench.temp_c,
+        "dut": {"devices": bench.prepared.devices, "parasitic_r": bench.prepared.parasitic_r,
+                "parasitic_c": bench.prepared.parasitic_c, "renamed": bench.prepared.renamed,
+                "merged_parallel": bench.prepared.merged},
+        "pdc": {"supply_mw": dc.pdc_supply_mw, "total_mw": dc.pdc_mw, "i_vdd_a": dc.i_vdd,
+                "i_vb_a": dc.i_vb, "i_vcas_a": dc.i_vcas, "i_gnd_a": dc.i_gnd,
+                "v_out_v": dc.v_out},
+        "sp_full": {"freq_ghz": _ghz(net.f),
+                    **{f"s{i + 1}{j + 1}_db": db20(net.s[:, i, j]).tolist()
+                       for i in range(2) for j in range(2)}},
+        "nf_sim_temp_db": noise.nf_sim_temp_db.tolist(),
+        "nf_sp_db": sp.nf_sp_db.tolist(),
+        "iip3": iip3.to_json(),
+        "checks": checks,
+        "seconds": {"op": dc.run.seconds, "sp": sp.run.seconds, "noise": noise.run.seconds,
+                    "ac": ac.run.seconds, "tran_runs_sum": iip3.seconds_total,
+                    "wall": time.monotonic() - t0},
+        "figures": figures.to_json(),
+    }
+    (run_dir / "report.json").write_text(json.dumps(report, indent=1, default=_json_default))
+    return figures
+
+
+def _json_default(obj):
+    if isinstance(obj, np.generic):
+        return obj.item()
+    if hasattr(obj, "__dataclass_fields__"):
+        return asdict(obj)
+    raise TypeError(f"not JSON: {type(obj)}")
+
+
+def run_corners(dut_netlist: Path, cell: str, corners: list[Corner], bias: dict, run_dir: Path,
+                workers: int, **kwargs) -> list[CornerFigures]:
+    """Run :func:`run_corner` for every corner in ``run_dir/<corner tag>``, on ``workers``
+    processes in all (each corner's process runs workers // len(corners) ngspice jobs at once,
+    at least one). Results in the order of ``corners``; the first failure raises."""
+    if workers < 1:
+        raise BenchError("run_corners: workers must be at least 1")
+    if not corners:
+        raise BenchError("run_corners: no corners")
+    if len(set(corners)) != len(corners):
+        raise BenchError("run_corners: a corner is listed twice")
+    run_dir = Path(run_dir)
+    procs = min(workers, len(corners))
+    jobs = max(1, workers // procs)
+    with cf.ProcessPoolExecutor(max_workers=procs) as pool:
+        futs = [pool.submit(run_corner, Path(dut_netlist), cell, c, bias,
+                            run_dir / corner_tag(c), jobs=jobs, **kwargs) for c in corners]
+        return [f.result() for f in futs]

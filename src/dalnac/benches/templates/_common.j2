@@ -1,0 +1,29 @@
+{#- Shared part of every bench: kit corner libraries, the DUT, supply and bias sources.
+    The bench's own sources are ideal; they stand in for the 1.2 V supply and the bias cell. #}
+.lib cornerMOSlv.lib {{ corner.mos }}
+.lib cornerRES.lib {{ corner.res }}
+.lib cornerCAP.lib {{ corner.cap }}
+.include dut.spice
+.options temp={{ temp_c | num }}
+
+{% if norton %}
+* Norton form of the supply and bias (current source with {{ r_norton | num }} ohm across): no
+* branch-current unknowns, which stall the transient's step control ("timestep too small")
+* when parasitic capacitance hangs on an ideal voltage source
+IVDD 0 vdd dc {{ (vdd / r_norton) | num }}
+RVDD vdd 0 {{ r_norton | num }} noisy=0
+IVB 0 vb dc {{ (bias.VB / r_norton) | num }}
+RVB vb 0 {{ r_norton | num }} noisy=0
+IVCAS 0 vcas dc {{ (bias.VCAS / r_norton) | num }}
+RVCAS vcas 0 {{ r_norton | num }} noisy=0
+{% else %}
+VDD vdd 0 dc {{ vdd | num }}
+VB vb 0 dc {{ bias.VB | num }}
+VCAS vcas 0 dc {{ bias.VCAS | num }}
+{% endif %}
+{% if ground_probe %}
+* VSS through a 0 V source so the ground current can be read (DC bench only: in the
+* transient this branch stalls the step control)
+VGND vss 0 dc 0
+{% endif %}
+XDUT {{ dut_nodes | join(' ') }} {{ cell }}

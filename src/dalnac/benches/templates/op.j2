@@ -1,0 +1,17 @@
+* dalnac bench: DC operating point at {{ corner.name }}
+{% include '_common.j2' %}
+* input and output terminated as in the RF benches (50 ohm; ideal output DC-block)
+RSRC in 0 {{ z0 | num }}
+CDC out outl {{ c_block | num }}
+RLOAD outl 0 {{ z0 | num }}
+
+.control
+set num_threads=1
+op
+{% for name, expr in probes %}
+let {{ name }} = {{ expr }}
+{% endfor %}
+set numdgt=12
+print i(vdd) i(vb) i(vcas) i(vgnd) v(out) v(in){% for name, expr in probes %} {{ name }}{% endfor %} > op.txt
+.endc
+.end
