@@ -174,9 +174,11 @@ def test_tool_crash_exit_code_raises(tmp_path, monkeypatch):
         _run_fake(tmp_path, monkeypatch, "import sys\nsys.exit(3)\n")
 
 
-def test_tool_traceback_raises_even_with_clean_report(tmp_path, monkeypatch):
+def _stand_in(last_words: str = "") -> str:
+    """A stand-in run_drc.py that writes every job's log and a clean merged report, prints
+    ``last_words`` and exits 0."""
     cats = ", ".join(repr(_one_rule(j)) for j in drc.JOBS)
-    body = f"""
+    return f"""
     import sys
     from pathlib import Path
     args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
@@ -186,28 +188,20 @@ def test_tool_traceback_raises_even_with_clean_report(tmp_path, monkeypatch):
     cats = "".join(f"<category><name>{{c}}</name></category>" for c in [{cats}])
     (run / f"{{stem}}_{{top}}_full.lyrdb").write_text(
         f"<report-database><categories>{{cats}}</categories><items/></report-database>")
-    print("Traceback (most recent call last):\\n  main generated an exception")
+    print({last_words!r})
     sys.exit(0)
     """
+
+
+def test_tool_traceback_raises_even_with_clean_report(tmp_path, monkeypatch):
+    body = _stand_in("Traceback (most recent call last):\n  main generated an exception")
     with pytest.raises(DrcError, match="failure"):
         _run_fake(tmp_path, monkeypatch, body)
 
 
 def test_fake_clean_run_is_read(tmp_path, monkeypatch):
     """The same stand-in without the crash message gives count 0: the reader path works."""
-    cats = ", ".join(repr(_one_rule(j)) for j in drc.JOBS)
-    body = f"""
-    import sys
-    from pathlib import Path
-    args = dict(a[2:].split("=", 1) for a in sys.argv[1:] if "=" in a)
-    run = Path(args["run_dir"]); stem = Path(args["path"]).stem; top = args["topcell"]
-    for job in ("main", "antenna", "sg13g2_maximal"):
-        (run / f"{{stem}}_{{top}}_{{job}}.log").write_text("ok")
-    cats = "".join(f"<category><name>{{c}}</name></category>" for c in [{cats}])
-    (run / f"{{stem}}_{{top}}_full.lyrdb").write_text(
-        f"<report-database><categories>{{cats}}</categories><items/></report-database>")
-    sys.exit(0)
-    """
+    body = _stand_in()
     assert _run_fake(tmp_path, monkeypatch, body).count == 0
 
 

@@ -78,16 +78,22 @@ def test_wrap_refuses_ports_not_on_the_subckt_line(tmp_path):
         lvs.wrap_for_lvs(cell.gds, cell.netlist, cell.cell, ("A", "B", "G1", "G2"), tmp_path / "w")
 
 
-def test_wrap_refuses_port_without_pin_text(tmp_path):
+def _pair_without_label(tmp_path, name: str):
+    """The two-transistor test cell with the pin text ``name`` erased from its GDS."""
     cell = mk_small_cells.nmos_pair(tmp_path / "cell")
     ly = kdb.Layout()
     ly.read(str(cell.gds))
     c = ly.cell(cell.cell)
     li = ly.find_layer(pdk.LAYERS["Metal1"][0], pdk.TEXT_DATATYPE)
     for s in list(c.shapes(li).each(kdb.Shapes.STexts)):
-        if s.text_string == "G2":
+        if s.text_string == name:
             c.shapes(li).erase(s)
     ly.write(str(cell.gds))
+    return cell
+
+
+def test_wrap_refuses_port_without_pin_text(tmp_path):
+    cell = _pair_without_label(tmp_path, "G2")
     with pytest.raises(LvsError, match="no pin text"):
         lvs.wrap_for_lvs(cell.gds, cell.netlist, cell.cell, PORTS, tmp_path / "w")
 
@@ -250,15 +256,7 @@ def test_cmim_w_l_swap_is_not_seen(tmp_path):
 @pytest.mark.flow
 def test_missing_pin_label_fails(tmp_path):
     """A schematic pin with no label in the layout is flagged by the deck's strict port mode."""
-    cell = mk_small_cells.nmos_pair(tmp_path / "cell")
-    ly = kdb.Layout()
-    ly.read(str(cell.gds))
-    c = ly.cell(cell.cell)
-    li = ly.find_layer(pdk.LAYERS["Metal1"][0], pdk.TEXT_DATATYPE)
-    for s in list(c.shapes(li).each(kdb.Shapes.STexts)):
-        if s.text_string == "A":
-            c.shapes(li).erase(s)
-    ly.write(str(cell.gds))
+    cell = _pair_without_label(tmp_path, "A")
     res = lvs.run_lvs(cell.gds, cell.netlist, cell.cell, tmp_path / "run")
     assert not res.match
     assert any("Port mismatch" in d for d in res.details), res.details

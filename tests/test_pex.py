@@ -45,6 +45,18 @@ def _itf_stack() -> list[tuple[str, str, float, float, dict[str, str]]]:
     return stack
 
 
+def _t_over_er(stack, idx: int) -> float:
+    """Sum of thickness / permittivity of the dielectrics from the conductor at ``idx`` down
+    to the top of the trench oxide, um."""
+    t_over_er = 0.0
+    for kind, name, t, er, _ in stack[idx + 1:]:
+        if name == "Trench":
+            break
+        if kind == "DIELECTRIC":
+            t_over_er += t / er
+    return t_over_er
+
+
 def hand_wire_cap_f(metal: str, length_um: float, width_um: float) -> float:
     """Hand estimate of a lone wire's capacitance to the substrate, F: parallel plate over the
     series of the kit ITF's dielectrics between the silicon surface (top of the trench oxide)
@@ -53,12 +65,7 @@ def hand_wire_cap_f(metal: str, length_um: float, width_um: float) -> float:
     stack = _itf_stack()
     idx = next(i for i, s in enumerate(stack) if s[0] == "CONDUCTOR" and s[1] == metal)
     thickness = stack[idx][2]
-    t_over_er = 0.0
-    for kind, name, t, er, _ in stack[idx + 1:]:
-        if name == "Trench":
-            break
-        if kind == "DIELECTRIC":
-            t_over_er += t / er
+    t_over_er = _t_over_er(stack, idx)
     k = stack[idx + 1][3]  # the oxide right under the wire
     h_eq = k * t_over_er  # um of that oxide giving the same area capacitance
     area = EPS0_F_PER_UM / t_over_er * length_um * width_um
@@ -71,12 +78,7 @@ def test_hand_estimate_matches_kit_table_for_metal2_area():
     the magic extraction table) within 2 %: the hand estimate reads the stack right."""
     stack = _itf_stack()
     idx = next(i for i, s in enumerate(stack) if s[1] == "Metal2")
-    t_over_er = 0.0
-    for kind, name, t, er, _ in stack[idx + 1:]:
-        if name == "Trench":
-            break
-        if kind == "DIELECTRIC":
-            t_over_er += t / er
+    t_over_er = _t_over_er(stack, idx)
     assert EPS0_F_PER_UM / t_over_er * 1e18 == pytest.approx(18.18, rel=0.02)
 
 

@@ -81,8 +81,10 @@ def run_corner(dut_netlist: Path, cell: str, corner: Corner, bias: dict, run_dir
     iip3 = measure_iip3(bench, run_dir / "tran", spec, config, settings, jobs)
     figures = CornerFigures(
         corner=corner,
-        s21_db=Sweep(_ghz(sp.band_hz), sp.s21_db.tolist()),
-        s11_db=Sweep(_ghz(sp.band_hz), sp.s11_db.tolist()),
+        # S21 and S11 over the whole .sp sweep (0.1-20 GHz): the judge takes the band for the
+        # binding rows and 3.1-10.6 GHz for the stretch rows from the same sweep.
+        s21_db=Sweep(_ghz(sp.network.f), db20(sp.network.s[:, 1, 0]).tolist()),
+        s11_db=Sweep(_ghz(sp.network.f), db20(sp.network.s[:, 0, 0]).tolist()),
         nf_db=Sweep(_ghz(noise.freq_hz), noise.nf_db.tolist()),
         k=Sweep(_ghz(sp.stab_hz), sp.k.tolist()),
         delta=Sweep(_ghz(sp.stab_hz), sp.delta.tolist()),
