@@ -54,6 +54,15 @@ def render(rec: dict, judge_md: str | None) -> str:
                      + ", ".join(f"{n} {c * 1e15:.2f} fF" for n, c in caps.items()))
     else:
         lines.append(f"- Extraction: {_verdict(pex)}; {pex.get('summary', '')}")
+    lines += ["", "## Not run here", "",
+              "- DRC density and fill rules: judged only on a finished tile (the issue's rule); "
+              "a lone cell always fails them.",
+              "- Monte Carlo (the specification's 30 CI / 300 full samples): not built yet.",
+              "- Corners: " + ("all 17 combinations ran." if rec["corner_set"] == "full" else
+                               "the typical combination and two extremes ran (CI set); the other "
+                               "14 extremes run with `make corners`, not in this run."),
+              "- Post-layout resistance: kpex ran in capacitance-only (CC) mode; wire resistance "
+              "is not in the simulated netlist."]
     lines += ["", "## Figures", ""]
     if judge_md:
         lines.append(judge_md.strip())
