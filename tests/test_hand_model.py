@@ -59,6 +59,7 @@ def test_cmim_side_from_area_capacitance():
 def test_sizing_solves_its_own_equations():
     s = size_core()
     rlp = s.rl * 50 / (s.rl + 50)
-    assert (s.rf + rlp) / (1 + s.gm1 * rlp) == pytest.approx(50.0)
+    r_in = (s.rf + rlp) / (1 + s.gm1 * rlp)
+    assert r_in * s.rb / (r_in + s.rb) == pytest.approx(50.0)
     assert s.rl * s.i_d == pytest.approx(pdk.VDD_V - 0.6)
     assert s.nf1 % 2 == 0 and s.nf1 * s.finger_w >= hm.nmos_width_for(s.i_d, 0.35)

@@ -1,8 +1,8 @@
 """S11 of lna_core_small at 4 GHz from ngspice's .sp against the hand model of its input
 network (dalnac.designs.sizing.input_impedance), on the schematic netlist at mos_tt.
 
-The tolerance (20 % of |Zin|) is shown to catch a factor of 2 in Rf, Cin or gm: each such
-error in the hand model lands outside it."""
+The tolerance (15 % of |Zin|) is shown to catch a factor of 2 in Rf, Cin, gm or Rb: each
+such error in the hand model lands outside it."""
 from __future__ import annotations
 
 from dataclasses import replace
@@ -18,7 +18,7 @@ from dalnac.figures import Corner
 from dalnac.netlist import emit
 
 F_HZ = 4e9
-TOL = 0.20
+TOL = 0.15
 
 
 def _off(z_hand: complex, z_sim: complex) -> float:
@@ -50,7 +50,7 @@ def test_s11_matches_hand_model(z_sim):
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("field,factor", [("rf", 2.0), ("rf", 0.5), ("cin", 0.5), ("gm1", 2.0),
+@pytest.mark.parametrize("field,factor", [("rf", 2.0), ("rf", 0.5), ("cin", 0.5), ("gm1", 2.0), ("rb", 0.5),
                                           ("gm1", 0.5)])
 def test_tolerance_catches_a_factor_of_two(z_sim, field, factor):
     s = size_core()

@@ -117,14 +117,20 @@ def build(s: CoreSizes | None = None) -> Cell:
                  ["Metal3", "Metal4"], WIDE)
     router.via_stack(cell, rb_a.cx, rb_a.cy, "Metal1", "Metal3", "VB")
     _pin_at(cell, "VB", "Metal3", rb_a.cx, rb_a.cy)
-    # Cin: bottom plate (G1) reaches the trunk on Metal5; top plate carries the IN pin.
-    x_cin1 = pdk.snap(x_rb - s.rb_geom[0] / 2 - GAP - 1.0)
+    # Cin: the top plate carries the IN pin; the bottom plate (G1) reaches the gate trunk
+    # through a TopMetal1 jumper, so that while Metal1-Metal5 are etched the plate is not yet
+    # tied to the gate and the kit's cumulative antenna ratio (Ant.b) does not count it.
+    tm1 = pdk.metal_rules("TopMetal1")
+    x_cin1 = pdk.snap(x_rb - s.rb_geom[0] / 2 - GAP - 3.0)
     cin_side = pdk.snap(s.cin_side)
     cin_mim, cin_m5, cin_tm1 = _cmim(cell, "CIN", cin_side, "IN", "G1",
                                      x_cin1 - cin_side, pdk.snap(rb_b.cy - cin_side / 2))
     y_tab = pdk.snap(rb_b.cy - 2.0)
-    router.wire(cell, "Metal5", cin_m5.x1 - 1.0, y_tab, x_t, y_tab, WIDE, "G1")
-    router.via_stack(cell, x_t, y_tab, "Metal4", "Metal5", "G1")
+    x_q = pdk.snap(cin_tm1.x1 + tm1["space"] + tm1["width"] / 2 + 0.1)
+    router.wire(cell, "Metal5", cin_m5.x1 - 1.0, y_tab, x_q, y_tab, WIDE, "G1")
+    router.via_stack(cell, x_q, y_tab, "Metal5", "TopMetal1", "G1")
+    router.wire(cell, "TopMetal1", x_q, y_tab, x_t, y_tab, tm1["width"], "G1")
+    router.via_stack(cell, x_t, y_tab, "Metal4", "TopMetal1", "G1")
     router.wire(cell, "Metal4", x_t, y_tab, x_t, rb_b.cy, WIDE, "G1")
     _pin_at(cell, "IN", "TopMetal1", cin_tm1.cx, cin_tm1.cy, half=1.0)
 

@@ -4,8 +4,10 @@ The core is a cascode common-source stage with a resistive load RL, a shunt feed
 branch Rf + Cf from the output to the gate, an input DC-block Cin and a gate-bias resistor
 Rb from VB. For a resistive-feedback stage loaded by RL' = RL || 50 ohm, the input
 resistance is Rin = (Rf + RL') / (1 + gm RL') and the voltage gain is about
--(gm - 1/Rf) RL' (Razavi, RF Microelectronics, resistive-feedback LNA). Rf is solved for
-Rin = 50 ohm. The inductively degenerated form of the full LNA (UWB LNA linearized by
+-(gm - 1/Rf) RL' (Razavi, RF Microelectronics, resistive-feedback LNA). The bias resistor Rb
+sits in parallel with Rin at RF (VB is an AC ground); it is kept low (5 x 50 ohm) so that
+the input stays lossy where the DC blocks open up below 1 GHz, which holds Rollett's K
+above 1 down to 0.1 GHz. Rf is then solved for Rin || Rb = 50 ohm. The inductively degenerated form of the full LNA (UWB LNA linearized by
 adjusted derivative superposition, section II) adds Ls1/Ls2; this small core has none.
 """
 from __future__ import annotations
@@ -31,11 +33,11 @@ class CoreTargets:
     l: float = 0.13              # channel length, um
     f_low: float = 3.1e9         # band low edge, Hz (specification [band])
     f_high: float = 4.8e9        # band high edge, Hz
-    cin_x_frac: float = 0.3      # |X(Cin)| at f_low as a fraction of 50 ohm
-    cf_x_frac: float = 0.5       # |X(Cf)| at f_low as a fraction of Rf
-    rb: float = 5.0e3            # gate-bias resistor, ohm (>> 50 ohm so it barely loads IN)
+    cin_x_frac: float = 0.15     # |X(Cin)| at f_low as a fraction of 50 ohm
+    cf_x_frac: float = 0.15      # |X(Cf)| at f_low as a fraction of Rf
+    rb: float = 250.0            # gate-bias resistor, ohm (5 x 50 ohm: low-frequency loss)
     r_wide: float = 4.0          # width of the low-value rppd (RL, Rf), um
-    r_narrow: float = 0.5        # width of the bias rppd, um
+    r_narrow: float = 2.0        # width of the bias rppd, um
 
 
 @dataclass
@@ -87,7 +89,8 @@ def size_core(t: CoreTargets = CoreTargets()) -> CoreSizes:
     vcas = t.v_x + hm.NMOS_VT_V + body_shift + vov2
     rl = (pdk.VDD_V - t.v_out) / t.i_d
     rlp = rl * Z0 / (rl + Z0)
-    rf = Z0 * (1 + gm1 * rlp) - rlp
+    r_in_fb = Z0 * t.rb / (t.rb - Z0)            # Rin of the feedback stage, Rin || Rb = 50
+    rf = r_in_fb * (1 + gm1 * rlp) - rlp
     cin = 1 / (2 * math.pi * t.f_low * t.cin_x_frac * Z0)
     cf = 1 / (2 * math.pi * t.f_low * t.cf_x_frac * rf)
     rl_geom = (t.r_wide, hm.rppd_length(rl, t.r_wide))
