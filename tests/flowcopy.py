@@ -30,6 +30,9 @@ def copy_project(dest: Path, patch: Path | None = None) -> Path:
         target = dest / rel
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / rel, target)
+    kpex = ROOT / ".venv-kpex"
+    if kpex.is_dir():  # the extraction tool's venv, shared rather than copied
+        (dest / ".venv-kpex").symlink_to(kpex, target_is_directory=True)
     if patch is not None:
         p = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i", str(patch)],
                            cwd=dest, capture_output=True, text=True)

@@ -5,6 +5,9 @@
 .lib cornerCAP.lib {{ corner.cap }}
 .include dut.spice
 .options temp={{ temp_c | num }}
+* 1 Tohm from every node to ground: a node left floating (an open in a damaged layout) then
+* gives a result instead of a singular matrix; it is far above every impedance in the DUT
+.options rshunt=1e12
 
 {% if norton %}
 * Norton form of the supply and bias (current source with {{ r_norton | num }} ohm across): no
