@@ -261,8 +261,12 @@ def test_run_corner_bench_dut(tmp_path):
     fig = corner_mod.run_corner(DUT, CELL, TT, BIAS, tmp_path, jobs=2,
                                 settings=TranSettings(settle_s=40e-9))
     assert isinstance(fig, CornerFigures) and fig.corner == TT
-    assert fig.s21_db.freq_ghz[0] == 3.1 and fig.s21_db.freq_ghz[-1] == 4.8
-    assert fig.nf_db.freq_ghz == fig.s21_db.freq_ghz
+    # S21 and S11 span the whole .sp sweep (the judge cuts the band and 3.1-10.6 GHz from it)
+    for sw in (fig.s21_db, fig.s11_db):
+        assert sw.freq_ghz[0] == 0.1 and sw.freq_ghz[-1] == 20.0
+        assert 3.1 in sw.freq_ghz and 4.8 in sw.freq_ghz and 10.6 in sw.freq_ghz
+    assert fig.nf_db.freq_ghz[0] == 3.1 and fig.nf_db.freq_ghz[-1] == 4.8
+    assert set(fig.nf_db.freq_ghz) <= set(fig.s21_db.freq_ghz)
     assert fig.k.freq_ghz[0] == 0.1 and fig.k.freq_ghz[-1] == 20.0
     assert -20 < fig.iip3_dbm < 20 and 1 < fig.pdc_mw < 12
     report = json.loads(Path(fig.runs["report"]).read_text())

@@ -162,6 +162,7 @@ class Flow:
         p = subprocess.run(cmd, capture_output=True, text=True)
         print(p.stdout, end="")
         print(p.stderr, end="", file=sys.stderr)
+        (self.dir / "judge.txt").write_text(p.stdout + p.stderr)
         st.data = {"exit": p.returncode, "md": str(md), "stdout": p.stdout}
         st.ok = p.returncode == 0
         st.summary = {0: "judged; no regression of a met row", 1: "REGRESSION of a met row",

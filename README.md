@@ -67,6 +67,26 @@ All the named Python packages are served by PyPI here; none was replaced.
 
 ## Status
 
-The spine cell `lna_core_small` has no inductors yet, so its figures fall short of the
-specification; the shortfalls are printed in the list of unmet figures on every run and in
-`reports/lna_core_small.md`, with the run that measured them.
+The spine cell `lna_core_small` has no inductors yet. Its figures, from the run recorded in
+`reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --corners ci`, extracted
+netlist, typical corner and the two CI extremes), worst over band and corners:
+
+| row | worst | limit | verdict |
+|---|---|---|---|
+| S21 | -4.14 dB (ss/wcs/wcs, 4.8 GHz) | >= 10 dB | missed |
+| S11 | -11.06 dB (ss/wcs/wcs, 4.8 GHz) | <= -10 dB | met |
+| NF | 8.78 dB (ss/wcs/wcs, 4.8 GHz) | <= 4 dB | missed |
+| IIP3 | +1.84 dBm (ff/bcs/bcs) | >= -8 dBm | met |
+| PDC | 9.71 mW (ff/bcs/bcs) | <= 12 mW | met |
+| K, \|Delta\| | 1.51 (tt, 0.17 GHz); 0.34 | > 1, < 1 | met |
+
+S21 and NF fall short: a resistively loaded cascode driving 50 ohm has too little gain at
+this current, and the inductively degenerated LNA of later issues is what is meant to meet
+them. Met rows are recorded in `reports/met.toml`; CI fails if one is missed again. Every
+unmet row, and every cell and fault of the specification not built yet, is printed at the
+end of each CI run.
+
+Built so far of the specification's cells: ARRAY_NMOS (three sizes, `tests/test_arrays.py`).
+Planted faults (patches in `tests/faults/`, caught in `tests/test_faults.py` on
+`lna_core_small`): MAIN_FINGER_WIDE, GUARD_RING_DROPPED, CMIM_SPACING, RF_OPEN,
+DEVICE_SIZE_PAST_TOLERANCE, PORTS_SWAPPED.

@@ -1,15 +1,15 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --corners ci` finished 2026-12-17T10:35:44+00:00 (UTC). Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --corners ci` finished 2026-12-17T10:59:49+00:00 (UTC). Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 1.0 | 121 devices, 139.6 x 57.9 um (0.0081 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 35.9 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 8.7 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 1.4 | 121 devices, 179.0 x 83.9 um (0.0150 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 33.3 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 8.2 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, --blackbox True | PASS | 30.1 | C(IN) = 10.85 fF, C(OUT) = 26.27 fF |
-| sim | ngspice benches on the extracted netlist (.sp, .noise, two-tone .tran, .op) | PASS | 659.7 | 3 corners simulated on the extracted netlist |
+| pex | klayout-pex 2.5D extraction, --blackbox True | PASS | 31.0 | C(IN) = 13.22 fF, C(OUT) = 30.09 fF |
+| sim | ngspice benches on the extracted netlist (.sp, .noise, two-tone .tran, .op) | PASS | 365.3 | 3 corners simulated on the extracted netlist |
 | judge | judge against the specification; met-record regression check | PASS | 0.3 | judged; no regression of a met row |
 
 ## Sign-off
@@ -24,7 +24,7 @@ guard-ring rule: 2 array(s) checked
   nmos array at (0.000,6.020)-(29.880,8.020) um, 58 gate(s): PASS - closed ptap ring with Metal1 and 347 contacts
 guard-ring rule: PASS
 ```
-- Extracted capacitance (kpex 2.5D, to ground plus coupling): IN 10.85 fF, OUT 26.27 fF
+- Extracted capacitance (kpex 2.5D, to ground plus coupling): IN 13.22 fF, OUT 30.09 fF
 
 ## Not run here
 
@@ -41,29 +41,27 @@ Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, 
 
 | row | worst | unit | corner | f/GHz | limit | margin | status |
 |---|---|---|---|---|---|---|---|
-| S21 | -5.066 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | >= 10 | -15.07 | missed |
-| S11 | -7.108 | dB | mos_ff/res_bcs/cap_bcs | 3.1 | <= -10 | -2.892 | missed |
-| NF | 9.087 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 4 | -5.087 | missed |
-| IIP3 | 2.254 | dBm | mos_ff/res_bcs/cap_bcs | 4 | >= -8 | +10.25 | met |
+| S21 | -4.144 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | >= 10 | -14.14 | missed |
+| S11 | -11.06 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= -10 | +1.06 | met |
+| NF | 8.777 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 4 | -4.777 | missed |
+| IIP3 | 1.842 | dBm | mos_ff/res_bcs/cap_bcs | 4 | >= -8 | +9.842 | met |
 | PDC | 9.706 | mW | mos_ff/res_bcs/cap_bcs | - | <= 12 | +2.294 | met |
-| K | 0.2812 |  | mos_tt/res_typ/cap_typ | 0.11 | > 1 | -0.7188 | missed |
-|  | \|Delta\| 0.3112 |  | mos_ss/res_wcs/cap_wcs | 20 | < 1 | +0.6888 |  |
-| S21_UWB | -5.694 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | >= 10 | -15.69 | missed |
-| S11_UWB | -7.093 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | <= -10 | -2.907 | missed |
-| NF_LOW | 9.087 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 2.5 | -6.587 | missed |
-| IIP3_HIGH | 2.911 | dBm | mos_tt/res_typ/cap_typ | 4 | >= 5 | -2.089 | missed |
-| AREA | 0.008082 | mm2 | layout | - | <= 0.4 | +0.3919 | met |
+| K | 1.51 |  | mos_tt/res_typ/cap_typ | 0.17 | > 1 | +0.5097 | met |
+|  | \|Delta\| 0.3355 |  | mos_ss/res_wcs/cap_wcs | 20 | < 1 | +0.6645 |  |
+| S21_UWB | -4.984 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | >= 10 | -14.98 | missed |
+| S11_UWB | -7.052 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | <= -10 | -2.948 | missed |
+| NF_LOW | 8.777 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 2.5 | -6.277 | missed |
+| IIP3_HIGH | 3.036 | dBm | mos_tt/res_typ/cap_typ | 4 | >= 5 | -1.964 | missed |
+| AREA | 0.01502 | mm2 | layout | - | <= 0.4 | +0.385 | met |
 
-## Unmet figures (24)
+## Unmet figures (21)
 
-- binding **S21**: worst S21 -5.066 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; S21 margin -15.1 dB
-- binding **S11**: worst S11 -7.108 dB at mos_ff/res_bcs/cap_bcs, 3.1 GHz; S11 margin -2.89 dB
-- binding **NF**: worst NF 9.087 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF margin -5.09 dB
-- binding **K**: worst K 0.2812 at mos_tt/res_typ/cap_typ, 0.11 GHz; worst \|Delta\| 0.3112 at mos_ss/res_wcs/cap_wcs, 20 GHz; K margin -0.719
-- stretch **S21_UWB**: worst S21_UWB -5.694 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S21_UWB margin -15.7 dB
-- stretch **S11_UWB**: worst S11_UWB -7.093 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S11_UWB margin -2.91 dB
-- stretch **NF_LOW**: worst NF_LOW 9.087 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF_LOW margin -6.59 dB
-- stretch **IIP3_HIGH**: worst IIP3_HIGH 2.911 dBm at mos_tt/res_typ/cap_typ, 4 GHz; IIP3_HIGH margin -2.09 dBm
+- binding **S21**: worst S21 -4.144 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; S21 margin -14.1 dB
+- binding **NF**: worst NF 8.777 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF margin -4.78 dB
+- stretch **S21_UWB**: worst S21_UWB -4.984 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S21_UWB margin -15 dB
+- stretch **S11_UWB**: worst S11_UWB -7.052 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S11_UWB margin -2.95 dB
+- stretch **NF_LOW**: worst NF_LOW 8.777 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF_LOW margin -6.28 dB
+- stretch **IIP3_HIGH**: worst IIP3_HIGH 3.036 dBm at mos_tt/res_typ/cap_typ, 4 GHz; IIP3_HIGH margin -1.96 dBm
 - cell **ARRAY_PMOS**: not built
 - cell **ARRAY_CMIM**: not built
 - cell **ARRAY_RPPD**: not built
@@ -78,5 +76,4 @@ Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, 
 - cell **TOP**: not built (phase 2)
 - cell **LNA_6G**: not built (phase 2)
 - fault **AUX_STRONG_INVERSION**: not planted (to be caught by IIP3)
-- fault **RF_OPEN**: not planted (to be caught by LVS, S11)
 - fault **LS_TAP_SHORT**: not planted (to be caught by LVS)
