@@ -1,6 +1,7 @@
 """The specification judge on synthetic figures (no kit tool is run)."""
 import json
 import math
+import re
 import subprocess
 import sys
 
@@ -317,7 +318,7 @@ def test_cli_met_rows_and_never_met_rows_exit_0(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "UNMET FIGURES (" in out
     unmet = out.split("UNMET FIGURES (")[-1]
-    assert "binding S21" in unmet and "margin -0.1" in unmet
+    assert re.search(r"binding +S21 ", unmet) and "margin -0.1" in unmet
     assert "Unmet figures" in (tmp_path / "judge.md").read_text()
 
 
@@ -370,3 +371,10 @@ def test_delta_is_judged_by_its_magnitude():
 def test_cli_missing_spec_exits_2(tmp_path, monkeypatch):
     monkeypatch.setenv("DALNAC_SPEC", str(tmp_path / "absent.toml"))
     assert run(tmp_path, three()) == 2
+
+
+def test_unmet_list_names_monte_carlo_until_built():
+    spec = load_spec()
+    items = J.unmet_without_figures("no figures", spec)
+    mc = [u for u in items if u.kind == "monte_carlo"]
+    assert len(mc) == 1 and "30 CI / 300 full samples" in mc[0].reason

@@ -114,7 +114,7 @@ class Table:
 
 @dataclass(frozen=True)
 class Unmet:
-    """One line of the unmet list: kind ('binding', 'stretch', 'cell', 'fault'), id, the worst
+    """One line of the unmet list: kind (binding, stretch, cell, fault, monte_carlo), id, the worst
     figure if there is one, and why it is listed."""
 
     kind: str
@@ -327,6 +327,10 @@ def _rest(spec: Spec, cells: set[str], faults: set[str]) -> list[Unmet]:
            for c in spec.cells if c.id not in cells]
     out += [Unmet("fault", f.id, "", f"not planted (to be caught by {', '.join(f.caught_by)})")
             for f in spec.faults if f.id not in faults]
+    mc = spec.limits.monte_carlo
+    out.append(Unmet("monte_carlo", "MONTE_CARLO", "",
+                     f"not built ({mc.ci_samples} CI / {mc.full_samples} full samples of "
+                     f"{', '.join(mc.figures)} against the binding limits)"))
     return out
 
 
@@ -402,7 +406,7 @@ def format_table(table: Table) -> str:
 def format_unmet(items: list[Unmet]) -> str:
     """The block headed 'UNMET FIGURES (N):', one line per item."""
     lines = [f"UNMET FIGURES ({len(items)}):"]
-    lines += [f"  {u.kind:<8}{u.id:<28}{(u.figure + ' | ') if u.figure else ''}{u.reason}"
+    lines += [f"  {u.kind:<12}{u.id:<28}{(u.figure + ' | ') if u.figure else ''}{u.reason}"
               for u in items]
     return "\n".join(lines)
 
