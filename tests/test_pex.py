@@ -5,7 +5,6 @@ Inputs: netlists kpex 0.6.12 wrote for the cells of tests/cases/pex_layouts.py
 """
 from __future__ import annotations
 
-import math
 import os
 import re
 import stat

@@ -12,7 +12,7 @@ import math
 import klayout.db as kdb
 
 from dalnac import pdk
-from dalnac.layout.cell import Box, Cell, DescriptionError
+from dalnac.layout.cell import Box, Cell
 
 METAL_INDEX = {m: i for i, m in enumerate(pdk.METALS)}
 
@@ -126,7 +126,3 @@ def check_shorts(cell: Cell, layers: tuple[str, ...] | None = None) -> None:
                     where = touching.bbox()
                     raise RouteError(f"nets {a} and {b} touch on {layer} near "
                                      f"({where.left * pdk.DBU_UM:.3f}, {where.bottom * pdk.DBU_UM:.3f}) um")
-
-
-__all__ = ["RouteError", "wire", "cut_array", "via_stack", "route", "check_shorts",
-           "DescriptionError"]

@@ -15,14 +15,11 @@ Lengths in um.
 """
 from __future__ import annotations
 
-import functools
 import math
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from dalnac import pdk
-from dalnac.layout import router
+from dalnac.layout import pcells, router
 from dalnac.layout.cell import Box, Cell, DescriptionError, Device, um_str
 
 
@@ -37,31 +34,15 @@ class UnitGeometry:
     gate: Box             # GatPoly finger
 
 
-@functools.cache
 def unit_geometry(model: str, w: str, l: str) -> UnitGeometry:
     """Read the unit finger's shapes from the kit's PCell (not from numbers of our own)."""
-    lib = pdk.pcell_library()
-    ly = kdb.Layout()
-    ly.dbu = pdk.DBU_UM
-    decl = lib.layout().pcell_declaration(pdk.PCELL_OF[model])
-    cell = ly.cell(ly.add_pcell_variant(lib, decl.id(), {"w": w, "l": l, "ng": "1", "m": "1"}))
-
-    def boxes(name: str) -> list[Box]:
-        li = ly.find_layer(*pdk.LAYERS[name])
-        if li is None:
-            return []
-        out = []
-        for s in cell.shapes(li).each():
-            b = s.bbox()
-            out.append(Box.of(b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu))
-        return out
-
-    strips = sorted(boxes("Metal1"), key=lambda b: b.x0)
-    activ = max(boxes("Activ"), key=lambda b: b.w * b.h)
-    gates = boxes("GatPoly")
-    if len(strips) != 2 or len(gates) != 1:
-        raise pdk.KitError(f"{model} PCell: expected 2 Metal1 strips and 1 gate, got "
-                           f"{len(strips)} and {len(gates)}")
+    sh = pcells.shapes(pdk.PCELL_OF[model], {"w": w, "l": l, "ng": "1", "m": "1"})
+    strips = sorted(sh.get("Metal1", ()), key=lambda b: b.x0)
+    gates = sh.get("GatPoly", ())
+    if len(strips) != 2 or len(gates) != 1 or not sh.get("Activ"):
+        raise pdk.KitError(f"{model} PCell: expected 2 Metal1 strips, 1 gate and Activ, got "
+                           f"{len(strips)}, {len(gates)} and {len(sh.get('Activ', ()))}")
+    activ = max(sh["Activ"], key=lambda b: b.w * b.h)
     pitch = pdk.snap(strips[1].x0 - strips[0].x0)
     return UnitGeometry(pitch, activ, strips[0], strips[1], gates[0])
 
