@@ -115,7 +115,7 @@ def test_merged_fingers_simulate_like_separate_ones(tmp_path):
     # 1e-6: the benches' 1 Tohm node shunts draw a few pA more where separate fingers have
     # more internal nodes; a real difference between the forms would be far larger
     assert dc_m.i_vdd == pytest.approx(dc_s.i_vdd, rel=1e-6)
-    assert np.max(np.abs(sp_m.network.s - sp_s.network.s)) < 1e-6
+    assert np.max(np.abs(sp_m.network.s - sp_s.network.s)) < 1e-5  # Touchstone keeps 7 digits
     assert np.allclose(sp_m.nf_sp_db, sp_s.nf_sp_db, atol=1e-6)
 
 
