@@ -80,6 +80,10 @@ netlist, typical corner and the two CI extremes), worst over band and corners:
 | PDC | 9.71 mW (ff/bcs/bcs) | <= 12 mW | met |
 | K, \|Delta\| | 1.51 (tt, 0.17 GHz); 0.34 | > 1, < 1 | met |
 
+The full set of 17 corner combinations (`make corners`, run recorded in
+`reports/lna_core_small_corners.md`) meets the same four rows; its worst S11 is -10.56 dB
+(ff/wcs/bcs, 4.8 GHz), its worst IIP3 +0.73 dBm (ff/wcs/wcs), its least K 1.44 (fs/wcs/wcs).
+
 S21 and NF fall short: a resistively loaded cascode driving 50 ohm has too little gain at
 this current, and the inductively degenerated LNA of later issues is what is meant to meet
 them. Met rows are recorded in `reports/met.toml`; CI fails if one is missed again. Every
