@@ -27,11 +27,13 @@ GAP = 2.5       # clearance between placed blocks, um
 
 
 def _rppd(cell: Cell, name: str, geom: tuple[float, float], a: str, b: str,
-          x: float, y_a: float) -> tuple[Box, Box]:
-    """Place an rppd upright with terminal a's pad centred at (x, y_a); return (pad a, pad b)."""
+          x: float, y: float, anchor: str = "a") -> tuple[Box, Box]:
+    """Place an rppd upright with the pad of terminal ``anchor`` ('a', bottom, or 'b', top)
+    centred at (x, y); return (pad a, pad b)."""
     params = {"w": um_str(geom[0]), "l": um_str(geom[1])}
     pa, pb = pcells.rppd_pads(params)
-    ox, oy = pdk.snap(x - pa.cx), pdk.snap(y_a - pa.cy)
+    ref = pa if anchor == "a" else pb
+    ox, oy = pdk.snap(x - ref.cx), pdk.snap(y - ref.cy)
     cell.add_device(Device(name, pdk.RPPD, params, {"a": a, "b": b, "sub": "VSS"}, ox, oy))
     return pa.moved(ox, oy), pb.moved(ox, oy)
 
@@ -110,8 +112,7 @@ def build(s: CoreSizes | None = None) -> Cell:
     _pin_at(cell, "VCAS", "Metal2", x_t - 1.5, gc.cy)
     # Rb hangs below the trunk's lower end: pad b (G1) at the trunk's bottom row.
     y_rb_b = pdk.snap(g1.cy - 3.0)
-    rb_params_l = s.rb_geom[1]
-    rb_a, rb_b = _rppd(cell, "RB", s.rb_geom, "VB", "G1", x_rb, y_rb_b - rb_params_l - 0.56)
+    rb_a, rb_b = _rppd(cell, "RB", s.rb_geom, "VB", "G1", x_rb, y_rb_b, anchor="b")
     router.via_stack(cell, rb_b.cx, rb_b.cy, "Metal1", "Metal3", "G1")
     router.route(cell, "G1", [(rb_b.cx, rb_b.cy), (x_t, rb_b.cy), (x_t, g1.cy)],
                  ["Metal3", "Metal4"], WIDE)
