@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Set up dalnac on a fresh machine: system tools (apt), the project venv (Python 3.11) and
-# the kpex venv (Python 3.12, klayout-pex from PyPI). Safe to run again.
+# the kpex venv (klayout-pex from PyPI, which needs Python >= 3.12). Safe to run again.
+# Works on a bare environment (env -i PATH=... PDK_ROOT=... HOME=<empty dir>): Pythons are
+# found on PATH, under pyenv's root by path (no PYENV_ROOT needed), or as system Pythons.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -18,29 +20,59 @@ fi
 : "${PDK_ROOT:?PDK_ROOT must name the folder holding ihp-sg13g2}"
 [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
 
-# A Python of a given minor version: on PATH, or one pyenv has.
+# pyenv roots to look in, by path: $PYENV_ROOT, the root above the pyenv on PATH, ~/.pyenv.
+pyenv_roots() {
+  local exe
+  [ -n "${PYENV_ROOT:-}" ] && echo "$PYENV_ROOT"
+  exe=$(command -v pyenv 2>/dev/null || true)
+  if [ -n "$exe" ]; then exe=$(readlink -f "$exe"); dirname "$(dirname "$exe")"; fi
+  [ -n "${HOME:-}" ] && echo "$HOME/.pyenv"
+  return 0
+}
+
+# Is $1 a Python of minor version $2 that runs here and can make a venv?
+usable() {
+  local exe=$1 v=$2
+  [ -x "$exe" ] || return 1
+  "$exe" -c "import sys, venv, ensurepip; assert sys.version_info[:2] == tuple(map(int, '$v'.split('.')))" \
+    >/dev/null 2>&1
+}
+
+# A Python of minor version $1: on PATH, in a pyenv root's versions, or in /usr/bin.
 find_python() {
-  local v=$1 exe
+  local v=$1 exe root cand
   exe=$(command -v "python$v" 2>/dev/null || true)
-  if [ -n "$exe" ] && "$exe" -c "import sys; assert sys.version_info[:2] == tuple(map(int, '$v'.split('.')))" 2>/dev/null; then
-    echo "$exe"; return 0
-  fi
-  if command -v pyenv >/dev/null; then
-    local ver
-    ver=$(pyenv versions --bare 2>/dev/null | grep -E "^$v\.[0-9]+$" | sort -V | tail -n 1 || true)
-    if [ -n "$ver" ]; then echo "$(pyenv root)/versions/$ver/bin/python$v"; return 0; fi
-  fi
+  if [ -n "$exe" ] && usable "$exe" "$v"; then echo "$exe"; return 0; fi
+  while read -r root; do
+    [ -d "$root/versions" ] || continue
+    for cand in $(ls -d "$root"/versions/"$v".* 2>/dev/null | sort -V -r); do
+      if usable "$cand/bin/python$v" "$v"; then echo "$cand/bin/python$v"; return 0; fi
+    done
+  done < <(pyenv_roots)
+  for cand in /usr/bin/python$v /usr/local/bin/python$v; do
+    if usable "$cand" "$v"; then echo "$cand"; return 0; fi
+  done
   return 1
 }
 
-PY311=$(find_python 3.11) || { echo "setup: no Python 3.11 found" >&2; exit 1; }
-PY312=$(find_python 3.12) || { echo "setup: no Python 3.12 found (kpex needs it)" >&2; exit 1; }
+PY311=$(find_python 3.11) || {
+  echo "setup: no usable Python 3.11 (with venv) on PATH, under a pyenv root ($(pyenv_roots | tr '\n' ' ')) or in /usr/bin" >&2
+  exit 1; }
+# kpex needs Python >= 3.12: 3.12 first (the version it is known to run on here), then newer.
+PYKPEX=""
+for v in 3.12 3.13 3.14; do
+  if PYKPEX=$(find_python "$v"); then break; fi
+  PYKPEX=""
+done
+[ -n "$PYKPEX" ] || {
+  echo "setup: no usable Python 3.12, 3.13 or 3.14 (with venv) for klayout-pex: looked on PATH, under pyenv roots ($(pyenv_roots | tr '\n' ' ')) and in /usr/bin" >&2
+  exit 1; }
 
 if [ ! -x .venv/bin/python ]; then "$PY311" -m venv .venv; fi
 .venv/bin/python -m pip install -q --disable-pip-version-check -e .
 
 if [ ! -x .venv-kpex/bin/kpex ]; then
-  "$PY312" -m venv .venv-kpex
+  "$PYKPEX" -m venv .venv-kpex
   .venv-kpex/bin/python -m pip install -q --disable-pip-version-check klayout-pex
 fi
-echo "setup: done (.venv with dalnac, .venv-kpex with $(.venv-kpex/bin/kpex --version 2>/dev/null | head -n 1))"
+echo "setup: done (.venv: $PY311 with dalnac; .venv-kpex: $PYKPEX with $(.venv-kpex/bin/kpex --version 2>/dev/null | head -n 1))"

@@ -9,6 +9,7 @@ import functools
 import json
 import math
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -38,7 +39,6 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Via1": (19, 0),
     "Via2": (29, 0),
     "Metal3": (30, 0),
-    "Metal5": (67, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
@@ -64,21 +64,74 @@ CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
         ("Metal5", "TopMetal1"): "TopVia1"}
 
 
+def itf_path() -> Path:
+    """The kit's interconnect technology file for typical parasitics (libs.tech/parasitics/itf)."""
+    return tech_dir() / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+_ITF_LINE = re.compile(r"^\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}")
+
+
+@functools.cache
+def itf() -> dict[str, dict[str, dict[str, str]]]:
+    """The ITF's CONDUCTOR and VIA entries: {'CONDUCTOR': {name: fields}, 'VIA': {...}}.
+
+    KitError if the file is missing or holds no conductor or via."""
+    path = itf_path()
+    if not path.is_file():
+        raise KitError(f"kit ITF file not found: {path}")
+    out: dict[str, dict[str, dict[str, str]]] = {"CONDUCTOR": {}, "VIA": {}}
+    for line in path.read_text().splitlines():
+        m = _ITF_LINE.match(line)
+        if m:
+            out[m.group(1)][m.group(2)] = dict(re.findall(r"(\w+)=([\w.]+)", m.group(3)))
+    if not out["CONDUCTOR"] or not out["VIA"]:
+        raise KitError(f"{path}: no CONDUCTOR or VIA entry read")
+    return out
+
+
+def sheet_ohm(layer_name: str) -> float:
+    """Sheet resistance of a conductor at typical parasitics, ohm/square (ITF RPSQ)."""
+    fields = itf()["CONDUCTOR"].get(layer_name)
+    if fields is None or "RPSQ" not in fields:
+        raise KitError(f"pdk: the ITF gives no sheet resistance for {layer_name!r}")
+    return float(fields["RPSQ"])
+
+
+# ITF names of the cuts whose names differ from the drawing layers': a Cont on Activ and on
+# GatPoly have separate entries.
+_ITF_CUT = {"Cont": "ContIntActiv", "ContPoly": "Cont"}
+
+
+def cut_ohm(cut: str) -> float:
+    """Resistance of one cut at typical parasitics, ohm (ITF RPV). ``cut`` is a drawing cut
+    layer (Via1..Via4, TopVia1, TopVia2), 'Cont' (to Activ) or 'ContPoly' (to GatPoly)."""
+    fields = itf()["VIA"].get(_ITF_CUT.get(cut, cut))
+    if fields is None or "RPV" not in fields:
+        raise KitError(f"pdk: the ITF gives no resistance for the cut {cut!r}")
+    return float(fields["RPV"])
+
+
 def cut_rules(cut: str) -> dict[str, float]:
-    """Size, space and metal enclosures (lower, upper) of a cut layer, um.
+    """Size, space and metal enclosures (lower, upper) of a cut layer, um; for Via1-Via4 also
+    the larger space of a big array (``space_array``, needed in one direction once an array has
+    more than ``array_nr`` rows and columns; 0 where the kit has no such rule).
 
     Enclosures are the kit's larger (end-cap) values on every side, so one square pad
     satisfies every direction.
     """
     if cut == "Via1":
         return {"size": rule("V1_a"), "space": rule("V1_b"),
-                "enc_lo": rule("V1_c1"), "enc_up": rule("Vn_c1")}
+                "enc_lo": rule("V1_c1"), "enc_up": rule("Vn_c1"),
+                "space_array": rule("V1_b1"), "array_nr": rule("V1_b1_nr")}
     if cut in ("Via2", "Via3", "Via4"):
         return {"size": rule("Vn_a"), "space": rule("Vn_b"),
-                "enc_lo": rule("Vn_c1"), "enc_up": rule("Vn_c1")}
+                "enc_lo": rule("Vn_c1"), "enc_up": rule("Vn_c1"),
+                "space_array": rule("Vn_b1"), "array_nr": rule("Vn_b1_nr")}
     if cut == "TopVia1":
         return {"size": rule("TV1_a"), "space": rule("TV1_b"),
-                "enc_lo": rule("TV1_c"), "enc_up": rule("TV1_d")}
+                "enc_lo": rule("TV1_c"), "enc_up": rule("TV1_d"),
+                "space_array": 0.0, "array_nr": 0.0}
     raise KitError(f"pdk: no cut named {cut!r}")
 
 

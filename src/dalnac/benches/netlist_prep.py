@@ -89,6 +89,19 @@ class PreparedNetlist:
     parasitic_c: int = 0
     renamed: dict[str, str] = field(default_factory=dict)  # original node/name -> new
     merged: int = 0           # instances folded into a parallel twin's m
+    instances: list["KitInstance"] = field(default_factory=list)  # kit devices as written
+    demoted: list[str] = field(default_factory=list)  # labelled internal nets kpex made ports
+
+
+@dataclass(frozen=True)
+class KitInstance:
+    """One kit device as written into the simulation netlist: instance name, model, nodes in
+    the kit's terminal order (simulation names, inside the DUT subcircuit), parameters (SI)."""
+
+    inst: str
+    model: str
+    nodes: tuple[str, ...]
+    values: dict[str, float]
 
 
 def _logical_lines(text: str) -> list[tuple[int, str]]:
@@ -222,7 +235,14 @@ class _KitLine:
         return " ".join([self.inst, *self.nodes, self.model, ptxt]).rstrip()
 
 
-def _merge_parallel(items: list, out: PreparedNetlist) -> list[str]:
+def _record(items: list, out: PreparedNetlist) -> list:
+    """Note every kit device of a body in ``out.instances``; return the body unchanged."""
+    out.instances.extend(KitInstance(i.inst, i.model, i.nodes, dict(i.values))
+                         for i in items if isinstance(i, _KitLine))
+    return items
+
+
+def _merge_parallel(items: list, out: PreparedNetlist) -> list:
     """Write a subcircuit body; kit devices identical in model, nodes and parameters (but m)
     become one instance with m = the sum of their m, at the first one's place."""
     first: dict[tuple, _KitLine] = {}
@@ -237,7 +257,7 @@ def _merge_parallel(items: list, out: PreparedNetlist) -> list[str]:
                 continue
             first[k] = item
         kept.append(item)
-    return [i.text() if isinstance(i, _KitLine) else i for i in kept]
+    return kept
 
 
 def _convert_line(num: int, line: str, scope: _Scope, out: PreparedNetlist,
@@ -291,8 +311,14 @@ def _convert_line(num: int, line: str, scope: _Scope, out: PreparedNetlist,
                        "calls and plain parasitic R/C are allowed in the DUT)")
 
 
-def prepare_text(text: str, cell: str, merge_parallel: bool = True) -> PreparedNetlist:
+def prepare_text(text: str, cell: str, merge_parallel: bool = True,
+                 internal_ports: tuple[str, ...] = ()) -> PreparedNetlist:
     """Convert netlist ``text`` whose top subcircuit is ``cell``; raise on any unparsed line.
+
+    ``internal_ports``: internal nets the layout labels (a text without a pin shape); kpex
+    makes each a port of the extracted subcircuit, and here each such port becomes an internal
+    node again (listed in ``PreparedNetlist.demoted``). A port named neither in DUT_PORTS nor
+    here raises.
 
     ``merge_parallel``: kit devices in parallel with equal parameters (same model, same nodes
     in the same order, same parameters but m) become one instance with m = the sum of their
@@ -319,6 +345,7 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True) -> PreparedN
     out = PreparedNetlist(text="", cell=cell, ports=[])
     body: list[str] = [f"* simulation netlist of {cell}, written by dalnac.benches.netlist_prep"]
     scope: _Scope | None = None
+    in_top = False
     items: list = []
     ended = False
     for num, line in lines:
@@ -331,20 +358,30 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True) -> PreparedN
                 raise NetlistError(f"line {num}: nested .subckt")
             ports = tok[2:]
             if tok[1].lower() == cell.lower():
+                inner = {p.upper() for p in internal_ports}
+                if inner & set(DUT_PORTS):
+                    raise NetlistError(f"internal ports {sorted(inner & set(DUT_PORTS))} are "
+                                       "ports of the DUT")
+                out.demoted = [p for p in ports if p.upper() in inner]
+                ports = [p for p in ports if p.upper() not in inner]
                 upper = [p.upper() for p in ports]
                 if sorted(upper) != sorted(DUT_PORTS) or len(set(upper)) != len(upper):
                     raise NetlistError(f"line {num}: {cell} ports {ports} are not "
                                        f"{list(DUT_PORTS)}")
                 out.ports = upper
                 ports = upper
+            in_top = tok[1].lower() == cell.lower()
             scope = _Scope(ports, out.renamed)
+            for p in out.demoted if in_top else ():
+                scope.node(p, num)
             body.append(f".subckt {tok[1]} {' '.join(scope.node(p, num) for p in ports)}")
         elif head == ".ends":
             if scope is None:
                 raise NetlistError(f"line {num}: .ends without .subckt")
             scope = None
-            body.extend(_merge_parallel(items, out) if merge_parallel
-                        else [i.text() if isinstance(i, _KitLine) else i for i in items])
+            kept = _record(_merge_parallel(items, out) if merge_parallel else items, out) \
+                if in_top else (_merge_parallel(items, out) if merge_parallel else items)
+            body.extend(i.text() if isinstance(i, _KitLine) else i for i in kept)
             items = []
             body.append(".ends")
         elif head == ".end":
@@ -369,12 +406,12 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True) -> PreparedN
     return out
 
 
-def prepare_file(src: Path, cell: str, dest: Path, merge_parallel: bool = True
-                 ) -> PreparedNetlist:
+def prepare_file(src: Path, cell: str, dest: Path, merge_parallel: bool = True,
+                 internal_ports: tuple[str, ...] = ()) -> PreparedNetlist:
     """Convert the netlist file ``src`` and write the simulation netlist to ``dest``."""
     src = Path(src)
     if not src.is_file():
         raise NetlistError(f"DUT netlist not found: {src}")
-    prepared = prepare_text(src.read_text(), cell, merge_parallel)
+    prepared = prepare_text(src.read_text(), cell, merge_parallel, internal_ports)
     Path(dest).write_text(prepared.text)
     return prepared

@@ -126,6 +126,16 @@ class Pin:
 
 
 @dataclass
+class Label:
+    """A net name written as text (datatype 25) on ``layer`` at the centre of ``box``, with no
+    pin shape: it names an internal net for LVS and extraction without making it a port."""
+
+    net: str
+    layer: str
+    box: Box
+
+
+@dataclass
 class Cell:
     """A layout cell: devices, shapes, nets and ordered pins; see the module docstring."""
 
@@ -134,6 +144,7 @@ class Cell:
     devices: list[Device] = field(default_factory=list)
     shapes: list[Shape] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
+    labels: list[Label] = field(default_factory=list)
     nets: set[str] = field(default_factory=set)
     marks: dict[str, Box] = field(default_factory=dict)
     """Named boxes a generator leaves for its users (e.g. 'ring_inner'), um."""
@@ -176,6 +187,25 @@ class Cell:
         self.pins.append(pin)
         self.add_shape(layer, box, name)
         return pin
+
+    def add_label(self, net: str, layer: str | None = None) -> Label:
+        """Name internal net ``net`` in the layout: a text on the first shape of ``net`` on
+        ``layer`` (default: the first routing metal it has a shape on). Raises if the net has
+        no such shape or is a pin (pins carry their own text)."""
+        if any(p.name == net for p in self.pins):
+            raise DescriptionError("label.net", net, "is a pin; pins carry their own text")
+        if any(lb.net == net for lb in self.labels):
+            raise DescriptionError("label.net", net, "labelled twice")
+        layers = (layer,) if layer else pdk.METALS
+        for name in layers:
+            if name not in pdk.METALS:
+                raise DescriptionError("label.layer", name, "labels sit on a routing metal")
+            shape = next((s for s in self.shapes if s.net == net and s.layer == name), None)
+            if shape is not None:
+                label = Label(net, name, shape.box)
+                self.labels.append(label)
+                return label
+        raise DescriptionError("label.net", net, f"has no shape on {'/'.join(layers)}")
 
     def merge(self, other: "Cell", dx: float = 0.0, dy: float = 0.0,
               rename: dict[str, str] | None = None, prefix: str = "") -> None:

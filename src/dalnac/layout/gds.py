@@ -3,6 +3,7 @@
 Devices come from the kit's SG13_dev PCells (parameters as the kit declares them) and are
 flattened into the cell, so each GDS holds exactly one cell. Pins are written as the
 kit's LVS deck reads them: drawing shape, pin shape (datatype 2), text (datatype 25).
+Labels of internal nets are a text (datatype 25) on a shape of the net, without a pin shape.
 Units: um in the Cell, database unit 1 nm in the file.
 """
 from __future__ import annotations
@@ -51,6 +52,10 @@ def to_layout(cell: Cell) -> tuple[kdb.Layout, kdb.Cell]:
         layer, _ = pdk.LAYERS[pin.layer]
         top.shapes(ly.layer(layer, pdk.PIN_DATATYPE)).insert(_box(pin.box))
         text = kdb.Text(pin.name, kdb.Trans(pdk.to_dbu(pin.box.cx), pdk.to_dbu(pin.box.cy)))
+        top.shapes(ly.layer(layer, pdk.TEXT_DATATYPE)).insert(text)
+    for label in cell.labels:
+        layer, _ = pdk.LAYERS[label.layer]
+        text = kdb.Text(label.net, kdb.Trans(pdk.to_dbu(label.box.cx), pdk.to_dbu(label.box.cy)))
         top.shapes(ly.layer(layer, pdk.TEXT_DATATYPE)).insert(text)
     top.flatten(-1, True)
     # drop the PCell variant cells now that their shapes live in the top cell

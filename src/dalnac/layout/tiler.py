@@ -4,13 +4,17 @@ An array of ``nf`` active ng=1 fingers sits between one dummy finger at each end
 are placed at the pitch where one unit's drain strip lands on the next unit's source
 strip, read from the kit's own PCell, so source and drain diffusion are shared. Straps:
 
-* S strips run down on Metal1 to a Metal1 source bar below the array;
+* S strips run down on Metal1 to a Metal1 source bar below the array, under a Metal2 strap
+  joined to it by rows of Via1;
 * D strips carry a column of Via1 cuts to Metal2 strips that run up to a Metal2 drain bar;
+* bar and strap heights, cut counts and port widths are sized for the array's DC current
+  within the router's budget (router.DC_DROP_BUDGET_V);
 * active gates join a GatPoly bar above the array, contacted to a Metal1 gate bar;
 * dummy gates are contacted below the array into the source bar (gate tied to source).
 
 A closed ptap ring (Activ, pSD, Cont, Metal1) surrounds it. Ports leave on Metal2 across
-the ring: G on the left, S on the left below G, D on the right; B is the ring's Metal1.
+the ring: G on the left, S on the left, right or bottom, D on the right or top; B is the
+ring's Metal1.
 Lengths in um.
 """
 from __future__ import annotations
@@ -53,13 +57,23 @@ def _r(name: str) -> float:
 
 
 def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_NAME,
-               ring: bool = True, s_side: str = "left", s_to_ring: bool = False) -> Cell:
+               ring: bool = True, s_side: str = "left", s_to_ring: bool = False,
+               d_side: str = "right", current_a: float = 0.0) -> Cell:
     """An sg13_lv_nmos array of ``nf`` fingers, each ``w_um`` x ``l_um``, with ports
     D, G, S, B (B is the guard ring). Device names are ``{name}_{k}``, dummies ``{name}_DL``
-    and ``{name}_DR``. The S port leaves on ``s_side`` ('left' or 'right');
-    ``s_to_ring`` ties the source to the ring where its strap crosses it (S and B one net)."""
-    if s_side not in ("left", "right"):
-        raise DescriptionError(f"{name}.s_side", s_side, "'left' or 'right'")
+    and ``{name}_DR``. The S port leaves on ``s_side`` ('left', 'right', or 'bottom': down
+    from the middle of the source strap), the D port on ``d_side`` ('right', or 'top': up from
+    the middle of the drain bar); ``s_to_ring`` ties the source to the ring where its strap
+    crosses it (S and B one net). ``current_a``: the DC drain current of the whole array (A)
+    in the schematic's operating point; bars, straps, cuts and port stubs are sized for it
+    within router.DC_DROP_BUDGET_V."""
+    if s_side not in ("left", "right", "bottom"):
+        raise DescriptionError(f"{name}.s_side", s_side, "'left', 'right' or 'bottom'")
+    if d_side not in ("right", "top"):
+        raise DescriptionError(f"{name}.d_side", d_side, "'right' or 'top'")
+    if isinstance(current_a, bool) or not isinstance(current_a, (int, float)) \
+            or not math.isfinite(current_a) or current_a < 0:
+        raise DescriptionError(f"{name}.current_a", current_a, "a DC current >= 0 in A")
     if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise DescriptionError(f"{name}.nf", nf, "an array needs a whole number of fingers >= 1")
     cell = Cell(name, kit=kit)
@@ -121,11 +135,16 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
                                       gy0 + enc_poly + cnt), "G")
     gm1_y0 = pdk.snap(gy0 + enc_poly - m1_end)
     gm1_y1 = pdk.snap(gy0 + enc_poly + cnt + m1_end)
-    # The Metal1 gate bar runs left past the array to the gate port's via.
-    x_left = pdk.snap(-1.0)
+    # The Metal1 gate bar runs left past the array to the gate port's via stack, which is
+    # sized to the signal budget and kept a Metal2 space (plus a margin) off the first strip.
+    g_pad_w, _ = router.stack_pad("Metal1", "Metal2", r_max_ohm=router.SIGNAL_R_BUDGET_OHM)
+    x_left = pdk.snap(min(-1.0, g.strip_left.x0 - _r("Mn_b") - 0.1 - g_pad_w / 2))
     cell.add_shape("Metal1", Box.of(x_left - 0.3, gm1_y0, gx1 + m1_end, gm1_y1), "G")
 
     # -- source bar below, dummy gates contacted into it ------------------------------
+    # The bar is Metal1 under a Metal2 strap joined by rows of Via1 along its length; the
+    # strap carries the array's current to the S port, so its height and the number of
+    # cuts come from the routing budget (router.DC_DROP_BUDGET_V) at ``current_a``.
     sy1 = pdk.snap(bot - gate_ext)            # top of the dummy poly pads
     sy0 = pdk.snap(sy1 - pad)
     for k in (0, nu - 1):
@@ -134,34 +153,62 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
         cell.add_shape("Cont", Box.of(gb.cx - cnt / 2, sy0 + enc_poly, gb.cx + cnt / 2,
                                       sy0 + enc_poly + cnt), "S")
     sbar_y1 = pdk.snap(min(sy0 + enc_poly + cnt + m1_end, bot - m1_sp))
-    sbar_y0 = pdk.snap(sy0 + enc_poly - m1_end - 0.1)
-    sx1 = strip_box(nu).x1
+    v1 = pdk.cut_rules("Via1")
+    vpad = v1["size"] + 2 * v1["enc_lo"]
+    v1_pitch = v1["size"] + v1["space"]
+    sx0, sx1 = strip_box(0).x0, strip_box(nu).x1
+    bar_len = sx1 - sx0
+    s_feed = 1 / 8 if s_side == "bottom" else 1 / 2
+    s_cuts = router.cuts_for("Via1", current_a)
+    per_row = router.cut_capacity("Via1", bar_len, vpad)
+    s_rows = max(1, math.ceil(s_cuts / per_row))
+    strap_h = max(router.width_for("Metal2", bar_len, current_a, s_feed),
+                  pdk.snap(s_rows * v1_pitch - v1["space"] + 2 * v1["enc_lo"]))
+    # the strap keeps Metal2 space to the drain columns, which start at the strips' bottom
+    strap_y1 = pdk.snap(min(sy0 + enc_poly - m1_end - 0.1, g.strip_left.y0 - _r("Mn_b")))
+    strap_y0 = pdk.snap(strap_y1 - strap_h)
+    sbar_y0 = strap_y0
     x_right = pdk.snap(sx1 + 1.0)
-    s_via_x = x_left if s_side == "left" else x_right
-    cell.add_shape("Metal1", Box.of(min(x_left - 0.3, s_via_x - 0.3), sbar_y0,
-                                    max(sx1, s_via_x + 0.3), sbar_y1), "S")
+    s_via_x = {"left": x_left, "right": x_right, "bottom": None}[s_side]
+    bar_x0 = sx0 if s_via_x is None else min(x_left - 0.3, s_via_x - 0.3)
+    bar_x1 = sx1 if s_via_x is None else max(sx1, s_via_x + 0.3)
+    cell.add_shape("Metal1", Box.of(bar_x0, sbar_y0, bar_x1, sbar_y1), "S")
+    strap = Box.of(bar_x0, strap_y0, bar_x1, strap_y1)
+    cell.add_shape("Metal2", strap, "S")
+    placed = router.cut_array(cell, "Via1", strap, "S")
+    if placed < s_cuts:
+        raise DescriptionError(f"{name}.current_a", current_a,
+                               f"the source strap holds {placed} Via1 cuts, {s_cuts} needed")
     for j in range(nu + 1):
         if strip_net(j) == "S":
             sb = strip_box(j)
             cell.add_shape("Metal1", Box.of(sb.x0, sbar_y0, sb.x1, sb.y0 + 0.01), "S")
 
     # -- drain strips: Via1 columns to Metal2, up to a Metal2 drain bar ---------------
-    v1 = pdk.cut_rules("Via1")
-    vpad = v1["size"] + 2 * v1["enc_lo"]
-    dbar_y0 = pdk.snap(gm1_y1 + 0.3)
-    dbar_y1 = pdk.snap(dbar_y0 + max(0.5, vpad))
     d_strips = [j for j in range(nu + 1) if strip_net(j) == "D"]
+    d_feed = 1 / 8 if d_side == "top" else 1 / 2
+    dbar_h = max(0.5, vpad, router.width_for("Metal2", bar_len, current_a, d_feed))
+    dbar_y0 = pdk.snap(gm1_y1 + 0.3)
+    dbar_y1 = pdk.snap(dbar_y0 + dbar_h)
+    # each drain strip carries its share of the current (the outer strips of the dummies none)
+    strip_i = current_a / max(1, len([j for j in d_strips if 0 < j < nu]))
     for j in d_strips:
         sb = strip_box(j)
         col = Box.of(sb.cx - vpad / 2, sb.y0, sb.cx + vpad / 2, sb.y1)
         cell.add_shape("Metal1", col, "D")
         cell.add_shape("Metal2", Box.of(col.x0, col.y0, col.x1, dbar_y1), "D")
-        router.cut_array(cell, "Via1", col, "D")
+        placed = router.cut_array(cell, "Via1", col, "D")
+        if 0 < j < nu and placed < router.cuts_for("Via1", strip_i):
+            raise DescriptionError(f"{name}.current_a", current_a,
+                                   f"a drain strip holds {placed} Via1 cuts, "
+                                   f"{router.cuts_for('Via1', strip_i)} needed")
+    dbar_x1 = x_right + 0.3 if d_side == "right" else strip_box(d_strips[-1]).cx + vpad / 2
     cell.add_shape("Metal2", Box.of(strip_box(d_strips[0]).cx - vpad / 2, dbar_y0,
-                                    x_right + 0.3, dbar_y1), "D")
+                                    dbar_x1, dbar_y1), "D")
 
     # -- guard ring -------------------------------------------------------------------
-    inner = Box.of(x_left - 1.0, sbar_y0 - 0.8, x_right + 1.0, dbar_y1 + 0.8)
+    inner = Box.of(min(x_left - 1.0, x_left - g_pad_w / 2 - 0.4), sbar_y0 - 0.8,
+                   x_right + 1.0, dbar_y1 + 0.8)
     cell.marks["array"] = Box.of(g.activ.x0, g.activ.y0, strip_box(nu).x1 + (g.activ.x1 - g.strip_right.x1), g.activ.y1)
     cell.marks["ring_inner"] = inner
     cell.marks["ring_outer"] = inner.grown(RING_WIDTH)
@@ -169,29 +216,51 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
         guard_ring(cell, inner, "S" if s_to_ring else "B")
 
     # -- ports: Metal2 stubs across the ring, pins just outside it ----------------------
+    # S and D stubs carry the array's current: their width comes from the routing budget.
     ring_w = RING_WIDTH
     out_l = pdk.snap(inner.x0 - ring_w - 0.8)
     out_r = pdk.snap(inner.x1 + ring_w + 0.8)
+    out_b = pdk.snap(inner.y0 - ring_w - 0.8)
+    out_t = pdk.snap(inner.y1 + ring_w + 0.8)
     gy = pdk.snap((gm1_y0 + gm1_y1) / 2)
-    sy = pdk.snap((sbar_y0 + sbar_y1) / 2)
+    sy = pdk.snap((strap_y0 + strap_y1) / 2)
     dy = pdk.snap((dbar_y0 + dbar_y1) / 2)
-    router.via_stack(cell, x_left, gy, "Metal1", "Metal2", "G")
+    cx = pdk.snap((sx0 + sx1) / 2)
+    router.via_stack(cell, x_left, gy, "Metal1", "Metal2", "G",
+                     r_max_ohm=router.SIGNAL_R_BUDGET_OHM)
     router.wire(cell, "Metal2", out_l, gy, x_left, gy, vpad, "G")
-    s_out = out_l if s_side == "left" else out_r
-    router.via_stack(cell, s_via_x, sy, "Metal1", "Metal2", "S")
-    router.wire(cell, "Metal2", s_out, sy, s_via_x, sy, vpad, "S")
-    router.wire(cell, "Metal2", x_right, dy, out_r, dy, vpad, "D")
+    if s_side == "bottom":
+        s_pin = (cx, out_b)
+        s_stub = router.wire(cell, "Metal2", cx, out_b, cx, sy, vpad, "S", current_a)
+    else:
+        s_out = out_l if s_side == "left" else out_r
+        s_pin = (s_out, sy)
+        s_stub = router.wire(cell, "Metal2", s_out, sy, s_via_x, sy, strap_h, "S", current_a)
+    if d_side == "top":
+        d_pin = (cx, out_t)
+        router.wire(cell, "Metal2", cx, dy, cx, out_t, vpad, "D", current_a)
+    else:
+        d_pin = (out_r, dy)
+        router.wire(cell, "Metal2", x_right, dy, out_r, dy, dbar_h, "D", current_a)
     if s_to_ring and ring:
-        ring_x = inner.x0 - ring_w / 2 if s_side == "left" else inner.x1 + ring_w / 2
-        router.cut_array(cell, "Via1", Box.of(ring_x - ring_w / 2, sy - vpad / 2,
-                                              ring_x + ring_w / 2, sy + vpad / 2), "S")
+        # the S stub's crossing of the ring ties the source to the ring
+        ring_sides = [Box.of(inner.x0 - ring_w, inner.y0 - ring_w, inner.x1 + ring_w, inner.y0),
+                      Box.of(inner.x0 - ring_w, inner.y0, inner.x0, inner.y1),
+                      Box.of(inner.x1, inner.y0, inner.x1 + ring_w, inner.y1)]
+        side = ring_sides[{"bottom": 0, "left": 1, "right": 2}[s_side]]
+        cross = Box.of(max(side.x0, s_stub.x0), max(side.y0, s_stub.y0),
+                       min(side.x1, s_stub.x1), min(side.y1, s_stub.y1))
+        router.cut_array(cell, "Via1", cross, "S")
     half = 0.2
     cell.add_pin("G", "Metal2", Box.of(out_l - half, gy - half, out_l + half, gy + half))
-    cell.add_pin("S", "Metal2", Box.of(s_out - half, sy - half, s_out + half, sy + half))
-    cell.add_pin("D", "Metal2", Box.of(out_r - half, dy - half, out_r + half, dy + half))
+    cell.add_pin("S", "Metal2", Box.of(s_pin[0] - half, s_pin[1] - half,
+                                       s_pin[0] + half, s_pin[1] + half))
+    cell.add_pin("D", "Metal2", Box.of(d_pin[0] - half, d_pin[1] - half,
+                                       d_pin[0] + half, d_pin[1] + half))
     if ring and not s_to_ring:
-        cell.add_pin("B", "Metal1", Box.of(inner.cx - half, inner.y0 - ring_w,
-                                           inner.cx + half, inner.y0))
+        bx = inner.cx if s_side != "bottom" else pdk.snap(inner.x0 + 1.0)
+        cell.add_pin("B", "Metal1", Box.of(bx - half, inner.y0 - ring_w,
+                                           bx + half, inner.y0))
     router.check_shorts(cell)
     return cell
 

@@ -1,0 +1,414 @@
+"""Reduction of an extracted (kpex RC) netlist for the two-tone transient, from its own solution.
+
+Two nodes whose voltages are equal can be shorted without changing the circuit's solution; the
+error of a short grows with the difference it removes. The reduction therefore asks the full
+netlist itself: one ngspice run (templates/nodes_dc_ac.j2) gives every node voltage at the
+operating point and at one frequency (the two-tone's f1, 1 V EMF through 50 ohm). Then
+
+1. resistors are contracted, smallest voltage difference first, while every group of joined
+   nodes (a cluster) keeps all its DC voltages within REDUCE_DC_V of each other and all its
+   small-signal voltages (real and imaginary part each) within REDUCE_AC_REL times the largest
+   node voltage of the DUT at that frequency;
+2. parallel MOS fingers of one class (model, parameters, gate net, unordered drain/source nets,
+   bulk net; drain and source put in one orientation, with as/ad and ps/pd swapped alongside)
+   are grouped: pairs of fingers are taken by the largest voltage difference between their
+   terminals, smallest first, and two groups join when shorting their drain, gate, source and
+   bulk nodes keeps the same bounds; the fingers of a group then sit on the same nodes and
+   become one instance with m = their number;
+3. parallel resistors and capacitors between two clusters are combined, and capacitors inside a
+   cluster (both ends shorted) are dropped and counted.
+
+Only nodes of one net are ever joined, and never two port nodes. Nothing else changes: every
+device keeps its parameters, every resistor between clusters its conductance. Voltages in V,
+capacitances in F. The reduced netlist is a shortcut of the benches: corner.py compares its
+S-parameters with the full netlist's at every corner, and the reports compare its IIP3 with
+the full netlist's at the typical corner.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import pdk
+from ..signoff.pex import net_of_node
+from .netlist_prep import PreparedNetlist, parse_number, prepare_text
+from .runner import BENCH_NODES, BenchError, render, run_deck
+from .setup import Bench
+
+REDUCE_DC_V = 1.0e-4
+"""Largest spread of DC voltages (V) among the nodes the reduction joins into one."""
+REDUCE_AC_REL = 1.0e-3
+"""Largest spread of small-signal voltages (real and imaginary part each) among the nodes the
+reduction joins into one, relative to the largest node voltage of the DUT at the frequency."""
+PRINT_WIDTH = 4096
+DC_FILE = "nodes_dc.txt"
+AC_FILE = "nodes_ac.txt"
+MOS_MODELS = (pdk.NMOS, pdk.PMOS)
+_LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+class ReduceError(BenchError):
+    """The reduction cannot run: a node voltage missing or garbled, a line it cannot read."""
+
+
+def _read(path: Path, complex_values: bool) -> dict[str, complex]:
+    """``name = value`` (or ``name = re,im``) lines of ngspice's ``print all``; strict."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReduceError(f"{path}: no such file")
+    out: dict[str, complex] = {}
+    for num, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        m = _LINE.match(line.strip())
+        if not m:
+            raise ReduceError(f"{path}:{num}: unparsed line {line!r}")
+        parts = m.group(2).split(",")
+        try:
+            if complex_values:
+                if len(parts) != 2:
+                    raise ValueError
+                value = complex(float(parts[0]), float(parts[1]))
+            else:
+                if len(parts) != 1:
+                    raise ValueError
+                value = complex(float(parts[0]), 0.0)
+        except ValueError:
+            raise ReduceError(f"{path}:{num}: unreadable value in {line!r}") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise ReduceError(f"{path}:{num}: non-finite value in {line!r}")
+        name = m.group(1).lower()
+        if name in out:
+            raise ReduceError(f"{path}:{num}: {name} given twice")
+        out[name] = value
+    if not out:
+        raise ReduceError(f"{path}: no values")
+    return out
+
+
+@dataclass
+class NodeVoltages:
+    """Every DUT node's DC voltage (V) and small-signal voltage (V, complex) at ``f_hz``, by the
+    simulation netlist's node names."""
+
+    f_hz: float
+    dc: dict[str, float]
+    ac: dict[str, complex]
+    seconds: float = 0.0
+
+
+def run_node_voltages(bench: Bench, run_dir: Path, f_hz: float,
+                      timeout_s: float = 600.0) -> NodeVoltages:
+    """One ngspice run: the operating point and the .ac solution at ``f_hz`` of every node of
+    the DUT (ports by their bench nodes; VSS is ground)."""
+    run_dir = Path(run_dir)
+    deck = render("nodes_dc_ac.j2", **bench.context(f_hz=f_hz, width=PRINT_WIDTH,
+                                                    dc_file=DC_FILE, ac_file=AC_FILE))
+    run = run_deck(deck, run_dir, [DC_FILE, AC_FILE], dut_text=bench.prepared.text,
+                   timeout_s=timeout_s, name="nodes")
+    dc_raw, ac_raw = _read(run_dir / DC_FILE, False), _read(run_dir / AC_FILE, True)
+    freq = ac_raw.get("frequency")
+    if freq is None or not math.isclose(freq.real, f_hz, rel_tol=1e-9):
+        raise ReduceError(f"{run_dir}: the .ac ran at {freq}, not {f_hz} Hz")
+    nodes = {n for inst in bench.prepared.instances for n in inst.nodes}
+    nodes |= set(_elements(bench.prepared)[1].keys())
+    ports = {p.upper(): BENCH_NODES[p.upper()] for p in bench.prepared.ports}
+    dc: dict[str, float] = {}
+    ac: dict[str, complex] = {}
+    for node in nodes:
+        port = ports.get(node.upper())
+        if port == "vss" or node == "0":
+            dc[node], ac[node] = 0.0, 0j
+            continue
+        key = port or f"xdut.{node.lower()}"
+        if key not in dc_raw or key not in ac_raw:
+            raise ReduceError(f"{run_dir}: no voltage of node {key}")
+        dc[node], ac[node] = dc_raw[key].real, ac_raw[key]
+    return NodeVoltages(f_hz=f_hz, dc=dc, ac=ac, seconds=run.seconds)
+
+
+# -- the netlist as the reduction reads it ---------------------------------------------------
+
+@dataclass
+class _Element:
+    kind: str          # 'R' or 'C'
+    name: str
+    a: str
+    b: str
+    value: float
+
+
+def _elements(prepared: PreparedNetlist) -> tuple[list[_Element], dict[str, int]]:
+    """Parasitic R and C lines of a flat simulation netlist, and every node they touch (with a
+    count). Any line that is not the header, a kit device of ``prepared.instances``, a plain
+    R or C, or the end raises ReduceError."""
+    known = {i.inst for i in prepared.instances}
+    elements: list[_Element] = []
+    nodes: dict[str, int] = {}
+    subckts = 0
+    for num, line in enumerate(prepared.text.splitlines(), start=1):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            subckts += 1
+            if subckts > 1:
+                raise ReduceError(f"line {num}: a second .subckt; the reduction takes a flat netlist")
+        elif head in (".ends", ".end"):
+            continue
+        elif tok[0] in known:
+            continue
+        elif head[0] in "rc" and len(tok) == 4:
+            value = parse_number(tok[3])
+            elements.append(_Element(head[0].upper(), tok[0], tok[1], tok[2], value))
+            for n in tok[1:3]:
+                nodes[n] = nodes.get(n, 0) + 1
+        else:
+            raise ReduceError(f"line {num}: the reduction cannot read {line!r}")
+    return elements, nodes
+
+
+@dataclass
+class _Cluster:
+    net: str
+    port: str | None
+    dc: tuple[float, float]
+    re: tuple[float, float]
+    im: tuple[float, float]
+
+
+class _Clusters:
+    """Union-find of nodes with the spread of their voltages."""
+
+    def __init__(self, tol_dc: float, tol_ac: float):
+        self.parent: dict[str, str] = {}
+        self.data: dict[str, _Cluster] = {}
+        self.tol_dc, self.tol_ac = tol_dc, tol_ac
+
+    def add(self, node: str, net: str, port: str | None, v: float, u: complex) -> None:
+        if node not in self.parent:
+            self.parent[node] = node
+            self.data[node] = _Cluster(net, port, (v, v), (u.real, u.real), (u.imag, u.imag))
+
+    def find(self, node: str) -> str:
+        root = node
+        while self.parent[root] != root:
+            root = self.parent[root]
+        while self.parent[node] != root:
+            self.parent[node], node = root, self.parent[node]
+        return root
+
+    def combine(self, ca: _Cluster, cb: _Cluster) -> _Cluster | None:
+        """The cluster that joining ca and cb would make, or None if it breaks a bound."""
+        if ca.net != cb.net or (ca.port and cb.port):
+            return None
+        span = lambda p, q: (min(p[0], q[0]), max(p[1], q[1]))  # noqa: E731
+        dc, re_, im = span(ca.dc, cb.dc), span(ca.re, cb.re), span(ca.im, cb.im)
+        if dc[1] - dc[0] > self.tol_dc or re_[1] - re_[0] > self.tol_ac \
+                or im[1] - im[0] > self.tol_ac:
+            return None
+        return _Cluster(ca.net, ca.port or cb.port, dc, re_, im)
+
+    def plan(self, pairs: list[tuple[str, str]]) -> list[tuple[str, str, _Cluster]] | None:
+        """Joins that short every pair of nodes at once, or None if any breaks a bound."""
+        over_parent: dict[str, str] = {}
+        over_data: dict[str, _Cluster] = {}
+
+        def root(x: str) -> str:
+            r = self.find(x)
+            while r in over_parent:
+                r = over_parent[r]
+            return r
+
+        steps = []
+        for a, b in pairs:
+            ra, rb = root(a), root(b)
+            if ra == rb:
+                continue
+            m = self.combine(over_data.get(ra, self.data[ra]), over_data.get(rb, self.data[rb]))
+            if m is None:
+                return None
+            over_parent[rb] = ra
+            over_data[ra] = m
+            steps.append((ra, rb, m))
+        return steps
+
+    def commit(self, steps: list[tuple[str, str, _Cluster]]) -> None:
+        for ra, rb, m in steps:
+            self.parent[rb] = ra
+            self.data[ra] = m
+            del self.data[rb]
+
+
+@dataclass
+class Reduction:
+    """The reduced simulation netlist and what the reduction did (counts; F; V)."""
+
+    prepared: PreparedNetlist
+    before: dict[str, int]
+    after: dict[str, int]
+    dropped_c_f: float
+    spread_dc_v: float
+    spread_ac_v: float
+    tol_dc_v: float
+    tol_ac_v: float
+    groups: dict[str, list[int]] = field(default_factory=dict)
+
+    def to_json(self) -> dict:
+        return {"before": self.before, "after": self.after, "dropped_c_f": self.dropped_c_f,
+                "spread_dc_v": self.spread_dc_v, "spread_ac_v": self.spread_ac_v,
+                "tol_dc_v": self.tol_dc_v, "tol_ac_v": self.tol_ac_v, "groups": self.groups}
+
+
+_SWAP = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
+
+def reduce_netlist(prepared: PreparedNetlist, volts: NodeVoltages,
+                   tol_dc_v: float = REDUCE_DC_V, ac_rel: float = REDUCE_AC_REL,
+                   wires: bool = True, fingers: bool = True) -> Reduction:
+    """Reduce the flat, unmerged simulation netlist ``prepared`` by the rules of the module
+    docstring, with the node voltages ``volts`` of that same netlist. ``wires`` and
+    ``fingers`` choose steps 1 and 2 (both by default)."""
+    if tol_dc_v < 0 or ac_rel < 0:
+        raise ReduceError("reduction bounds must not be negative")
+    if prepared.merged:
+        raise ReduceError("the reduction takes a netlist whose fingers are not merged yet")
+    elements, enodes = _elements(prepared)
+    inverse = {new: orig for orig, new in prepared.renamed.items()}
+    ports = {p.upper() for p in prepared.ports}
+
+    def net(node: str) -> str:
+        return net_of_node(inverse.get(node, node)).upper()
+
+    all_nodes = set(enodes) | {n for i in prepared.instances for n in i.nodes}
+    missing = sorted(n for n in all_nodes if n not in volts.dc or n not in volts.ac)
+    if missing:
+        raise ReduceError(f"no voltage of node(s) {missing[:5]}")
+    scale = max(abs(volts.ac[n]) for n in all_nodes)
+    if not scale > 0:
+        raise ReduceError("every node voltage is zero at the .ac frequency")
+    tol_ac = ac_rel * scale
+    cl = _Clusters(tol_dc_v, tol_ac)
+    for n in sorted(all_nodes):
+        cl.add(n, net(n), n.upper() if n.upper() in ports else None, volts.dc[n], volts.ac[n])
+
+    # 1. resistors, smallest difference first
+    def cost(e: _Element) -> float:
+        ddc = abs(volts.dc[e.a] - volts.dc[e.b]) / tol_dc_v if tol_dc_v else math.inf
+        dac = abs(volts.ac[e.a] - volts.ac[e.b]) / tol_ac if tol_ac else math.inf
+        return max(ddc, dac)
+
+    for e in sorted((e for e in elements if e.kind == "R" and wires),
+                    key=lambda e: (cost(e), e.name)):
+        if cost(e) > 1.0:
+            break
+        steps = cl.plan([(e.a, e.b)])
+        if steps:
+            cl.commit(steps)
+
+    # 2. fingers of one class, in order of their source voltage
+    classes: dict[tuple, list] = {}
+    others = []
+    for inst in prepared.instances:
+        if inst.model not in MOS_MODELS:
+            others.append((inst, inst.nodes, dict(inst.values)))
+            continue
+        d, g, s, b = inst.nodes
+        values = dict(inst.values)
+        if net(d) > net(s):      # one orientation per class: drain on the lesser net name
+            d, s = s, d
+            values = {_SWAP.get(k, k): v for k, v in values.items()}
+        key = (inst.model, net(g), net(d), net(s), net(b),
+               tuple(sorted((k, v) for k, v in values.items() if k != "m")))
+        classes.setdefault(key, []).append((inst, (d, g, s, b), values))
+    groups: dict[str, list[int]] = {}
+    mos = []
+    for key, members in classes.items():
+        def dist(x, y) -> float:
+            return max(max(abs(volts.dc[x[1][t]] - volts.dc[y[1][t]]) / tol_dc_v if tol_dc_v
+                           else math.inf,
+                           abs(volts.ac[x[1][t]] - volts.ac[y[1][t]]) / tol_ac if tol_ac
+                           else math.inf) for t in range(4))
+        pairs = sorted((dist(x, y), i, j) for i, x in enumerate(members)
+                       for j, y in enumerate(members) if i < j)
+        owner = list(range(len(members)))     # each finger's group (by its first member)
+
+        def top(i: int) -> int:
+            while owner[i] != i:
+                i = owner[i]
+            return i
+        for d, i, j in pairs:
+            if d > 1.0 or not fingers:
+                break
+            gi, gj = top(i), top(j)
+            if gi == gj:
+                continue
+            steps = cl.plan([(members[gi][1][t], members[gj][1][t]) for t in range(4)])
+            if steps is not None:
+                cl.commit(steps)
+                owner[gj] = gi
+        sizes: dict[int, int] = {}
+        for i, member in enumerate(members):
+            sizes[top(i)] = sizes.get(top(i), 0) + 1
+            mos.append(member)
+        groups[f"{key[0]} g={key[1]} d/s={key[2]},{key[3]}"] = sorted(sizes.values(), reverse=True)
+
+    # 3. write the reduced netlist
+    spelled = {p.upper(): p for p in prepared.ports}
+
+    def rep(node: str) -> str:
+        root = cl.find(node)
+        port = cl.data[root].port
+        return spelled[port] if port else root
+
+    cond: dict[tuple[str, str], float] = {}
+    caps: dict[tuple[str, str], float] = {}
+    dropped = 0.0
+    for e in elements:
+        a, b = rep(e.a), rep(e.b)
+        if a == b:
+            if e.kind == "C":
+                dropped += e.value
+            continue
+        key2 = (a, b) if a < b else (b, a)
+        if e.kind == "R":
+            if not e.value > 0:
+                raise ReduceError(f"resistor {e.name} of {e.value} ohm")
+            cond[key2] = cond.get(key2, 0.0) + 1.0 / e.value
+        else:
+            caps[key2] = caps.get(key2, 0.0) + e.value
+    devices: dict[tuple, list] = {}
+    for inst, nodes, values in mos + others:
+        mapped = tuple(rep(n) for n in nodes)
+        k = (inst.model, mapped, tuple(sorted((p, v) for p, v in values.items() if p != "m")))
+        if k in devices:
+            devices[k][1]["m"] = devices[k][1].get("m", 1.0) + values.get("m", 1.0)
+        else:
+            devices[k] = [inst.inst, dict(values)]
+    lines = [f"* {prepared.cell}: reduced by dalnac.benches.reduce",
+             f".subckt {prepared.cell} {' '.join(prepared.ports)}"]
+    for (model, nodes, _), (name, values) in devices.items():
+        params = " ".join(f"{p}={v:.12g}" for p, v in values.items())
+        lines.append(f"{name} {' '.join(nodes)} {model} {params}")
+    for k, ((a, b), g) in enumerate(sorted(cond.items()), start=1):
+        lines.append(f"Rred{k} {a} {b} {1.0 / g:.12g}")
+    for k, ((a, b), c) in enumerate(sorted(caps.items()), start=1):
+        lines.append(f"Cred{k} {a} {b} {c:.12g}")
+    lines += [".ends", ".end"]
+    reduced = prepare_text("\n".join(lines) + "\n", prepared.cell, merge_parallel=False)
+    reduced.renamed = {orig: new for orig, new in prepared.renamed.items()}
+
+    spread_dc = max(c.dc[1] - c.dc[0] for c in cl.data.values())
+    spread_ac = max(max(c.re[1] - c.re[0], c.im[1] - c.im[0]) for c in cl.data.values())
+    count_mos = lambda ds: sum(1 for i in ds if i.model in MOS_MODELS)  # noqa: E731
+    before = {"nodes": len(all_nodes), "R": sum(e.kind == "R" for e in elements),
+              "C": sum(e.kind == "C" for e in elements), "mos": count_mos(prepared.instances)}
+    after = {"nodes": len({n for k in devices for n in k[1]} | {n for p in cond for n in p}
+                          | {n for p in caps for n in p}),
+             "R": len(cond), "C": len(caps), "mos": count_mos(reduced.instances)}
+    return Reduction(prepared=reduced, before=before, after=after, dropped_c_f=dropped,
+                     spread_dc_v=spread_dc, spread_ac_v=spread_ac, tol_dc_v=tol_dc_v,
+                     tol_ac_v=tol_ac, groups=groups)

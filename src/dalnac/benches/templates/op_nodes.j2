@@ -1,0 +1,18 @@
+* dalnac bench: DC operating point with every node voltage, at {{ corner.name }}
+{% include '_common.j2' %}
+* input and output terminated as in the RF benches (50 ohm; ideal output DC-block), as op.j2
+RSRC in 0 {{ z0 | num }}
+CDC out outl {{ c_block | num }}
+RLOAD outl 0 {{ z0 | num }}
+
+.control
+set num_threads=1
+op
+set numdgt=12
+set width={{ width }}
+print i(vdd) i(vb) i(vcas) i(vgnd) > {{ currents_file }}
+* every vector of the operating point, one 'name = value' line each: node voltages (the
+* DUT's internal nodes as xdut.<name>), branch currents and device-internal nodes
+print all > {{ nodes_file }}
+.endc
+.end
