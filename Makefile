@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 FLOW := $(PY) -m dalnac.flow $(CELL) --build $(BUILD)
 
-.PHONY: setup lna drc lvs guard pex corners judge report test clean
+.PHONY: setup lna drc lvs guard pex drift corners judge report bench shortcuts test clean
 
 setup:
 	bash scripts/setup.sh
@@ -28,6 +28,9 @@ guard:
 pex:
 	$(FLOW) --steps gen,pex
 
+drift:
+	$(FLOW) --steps gen,pex,drift
+
 corners:        ## all 17 corner combinations of the specification
 	$(FLOW) --corners full
 
@@ -42,3 +45,12 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+bench:          ## the benches' cost on the RC netlist against the CC netlist, in one run
+	$(PY) -m dalnac.benchmark $(CELL) --build $(BUILD)
+	cp $(BUILD)/$(CELL)/bench.md reports/$(CELL)_bench.md
+
+shortcuts:      ## the two-tone shortcuts against the full RC netlist (typical corner; hours)
+	$(PY) -m dalnac.shortcuts $(CELL) --build $(BUILD) --jobs $(or $(JOBS),5)
+	cp $(BUILD)/$(CELL)/shortcuts.md reports/$(CELL)_shortcuts.md
+	cp $(BUILD)/$(CELL)/shortcuts.json reports/$(CELL)_shortcuts.json

@@ -1,8 +1,9 @@
 """The spine flow: description -> cell -> GDS + netlist -> DRC, LVS, guard-ring rule ->
-extraction -> corner benches -> judged figures -> report.
+RC extraction -> post-layout DC drift -> corner benches -> judged figures -> report.
 
     python -m dalnac.flow lna_core_small [--build build] [--corners ci|full]
-                                         [--steps gen,drc,lvs,guard,pex,sim,judge] [--cores N]
+                                         [--steps gen,drc,lvs,guard,pex,drift,sim,judge]
+                                         [--cores N]
 
 Every step is a gate: a step that fails or cannot run makes the flow exit non-zero, and
 the steps after it that need its output are recorded as not run, with that reason. The
@@ -26,8 +27,11 @@ from dalnac import figures as figures_io
 from dalnac import pdk
 
 DESIGNS = {"lna_core_small": "dalnac.designs.lna_core_small"}
-STEPS = ("gen", "drc", "lvs", "guard", "pex", "sim", "judge")
-NEEDS = {"drc": "gen", "lvs": "gen", "guard": "gen", "pex": "gen", "sim": "pex", "judge": "sim"}
+STEPS = ("gen", "drc", "lvs", "guard", "pex", "drift", "sim", "judge")
+NEEDS = {"drc": "gen", "lvs": "gen", "guard": "gen", "pex": "gen", "drift": "pex", "sim": "pex",
+         "judge": "sim"}
+PEX_THREADS = 4
+"""kpex's worker threads (a count)."""
 
 
 @dataclass
@@ -62,7 +66,8 @@ def full_corners(limits) -> list[figures_io.Corner]:
 class Flow:
     """Runs the steps for one design into ``build/<cell>``; see the module docstring."""
 
-    def __init__(self, cell: str, build: Path, corners: str = "ci", cores: int | None = None):
+    def __init__(self, cell: str, build: Path, corners: str = "ci", cores: int | None = None,
+                 command: str | None = None):
         if cell not in DESIGNS:
             raise SystemExit(f"flow: unknown design {cell!r}; known: {', '.join(DESIGNS)}")
         self.cell = cell
@@ -71,6 +76,7 @@ class Flow:
         self.cores = cores or max(1, os.cpu_count() or 1)
         self.steps: dict[str, Step] = {s: Step(s) for s in STEPS}
         self.design = importlib.import_module(DESIGNS[cell])
+        self.command = command or f"python -m dalnac.flow {cell} --corners {corners}"
         self.gds = self.dir / f"{cell}.gds"
         self.spice = self.dir / f"{cell}.spice"
 
@@ -130,26 +136,73 @@ class Flow:
             import shutil
             shutil.rmtree(run_dir)
         run_dir.mkdir(parents=True)
-        r = run_pex(self.gds, self.cell, run_dir)
+        r = run_pex(self.gds, self.cell, run_dir, mode="RC", threads=PEX_THREADS)
         caps = {n: net_capacitance(r, n) for n in ("IN", "OUT")}
+        parsed = r.parsed
         st.ok = True
-        st.data = {"netlist": str(r.netlist), "cap_f": caps, "tool_seconds": r.seconds}
-        st.summary = ", ".join(f"C({n}) = {c * 1e15:.2f} fF" for n, c in caps.items())
+        st.data = {"netlist": str(r.netlist), "mode": r.mode, "cap_f": caps,
+                   "tool_seconds": r.seconds, "counts": {"R": len(parsed.resistors),
+                                                        "C": len(parsed.capacitors),
+                                                        "devices": len(parsed.devices)},
+                   "substrate_nets": sorted(parsed.substrate_nets),
+                   "same_net_caps_off_substrate": list(parsed.same_net_caps_off_substrate),
+                   "nets": [asdict(n) for n in r.nets]}
+        st.summary = (f"RC: {len(parsed.resistors)} R, {len(parsed.capacitors)} C; "
+                      + ", ".join(f"C({n}) = {c * 1e15:.2f} fF" for n, c in caps.items()))
 
-    def sim(self, st: Step) -> None:
-        from dalnac.benches import run_corners
+    def _corners(self) -> list[figures_io.Corner]:
         from dalnac.spec import load_limits
 
         limits = load_limits()
-        corners = ci_corners(limits) if self.corner_set == "ci" else full_corners(limits)
+        return ci_corners(limits) if self.corner_set == "ci" else full_corners(limits)
+
+    def drift(self, st: Step) -> None:
+        import concurrent.futures as cf
+
+        from dalnac.benches.corner import corner_tag
+        from dalnac.benches.drift import run_drift
+
+        netlist = Path(self.steps["pex"].data["netlist"])
+        corners = self._corners()
+        internal = tuple(getattr(self.design, "INTERNAL_NETS", ()))
+        with cf.ThreadPoolExecutor(max_workers=min(len(corners), self.cores)) as pool:
+            results = list(pool.map(lambda c: run_drift(
+                self.spice, netlist, self.cell, c, self.design.bias(),
+                self.dir / "drift" / corner_tag(c), internal_ports=internal), corners))
+        st.ok = all(r.ok for r in results)
+        st.data = {"corners": [r.to_json() for r in results],
+                   "reports": [r.report() for r in results]}
+        worst_i = max(results, key=lambda r: abs(r.supply_rel))
+        worst_g = max(results, key=lambda r: abs(r.worst_vgs.d_vgs))
+        worst_d = max(results, key=lambda r: abs(r.worst_vds.d_vds))
+        st.summary = (f"{len(results)} corners, {'all hold' if st.ok else 'FAIL'}: supply "
+                      f"{worst_i.supply_rel * 100:+.2f} % ({worst_i.corner}), Vgs "
+                      f"{worst_g.worst_vgs.d_vgs * 1e3:+.2f} mV ({worst_g.corner}), Vds "
+                      f"{worst_d.worst_vds.d_vds * 1e3:+.2f} mV ({worst_d.corner})")
+
+    def sim(self, st: Step) -> None:
+        from dalnac.benches import run_corners
+
+        corners = self._corners()
         netlist = Path(self.steps["pex"].data["netlist"])
         figs = run_corners(netlist, self.cell, corners, self.design.bias(),
-                           self.dir / "benches", workers=self.cores)
+                           self.dir / "benches", workers=self.cores,
+                           internal_ports=tuple(getattr(self.design, "INTERNAL_NETS", ())))
         out = self.dir / "figures.json"
         figures_io.write(out, self.cell, figs)
         st.ok = True
-        st.data = {"figures": str(out), "corners": [c.name for c in corners]}
-        st.summary = f"{len(figs)} corners simulated on the extracted netlist"
+        per_corner = {}
+        for f in figs:
+            rep = json.loads(Path(f.runs["report"]).read_text())
+            per_corner[f.corner.name] = {"checks": rep["checks"], "reduction": rep["reduction"],
+                                         "seconds": rep["seconds"],
+                                         "iip3_settings": rep["iip3"]["settings"],
+                                         "iip3_deltas_db": {k: rep["iip3"][k] for k in (
+                                             "settle_delta_db", "reltol_delta_db",
+                                             "step_delta_db")}}
+        st.data = {"figures": str(out), "corners": [c.name for c in corners],
+                   "per_corner": per_corner}
+        st.summary = f"{len(figs)} corners simulated on the extracted (RC) netlist"
 
     def judge(self, st: Step) -> None:
         import subprocess
@@ -201,8 +254,11 @@ class Flow:
         return False
 
     def _save(self) -> None:
+        from dalnac.provenance import provenance
+
         rec = {"cell": self.cell, "date": _dt.datetime.now(_dt.timezone.utc).isoformat(timespec="seconds"),
-               "corner_set": self.corner_set, "steps": {n: asdict(s) for n, s in self.steps.items()}}
+               "corner_set": self.corner_set, "provenance": provenance(self.command),
+               "steps": {n: asdict(s) for n, s in self.steps.items()}}
         (self.dir / "flow.json").write_text(json.dumps(rec, indent=1, default=str))
         from dalnac.report import write_report
         write_report(self.dir / "flow.json", self.dir / "report.md")
@@ -221,7 +277,8 @@ def main(argv: list[str] | None = None) -> int:
     if bad:
         ap.error(f"unknown step(s) {bad}; steps are {', '.join(STEPS)}")
     os.environ["PDK"] = pdk.PDK_NAME
-    flow = Flow(args.cell, args.build, args.corners, args.cores)
+    command = "python -m dalnac.flow " + " ".join(sys.argv[1:] if argv is None else argv)
+    flow = Flow(args.cell, args.build, args.corners, args.cores, command=command)
     ok = flow.run(wanted)
     print(f"flow {args.cell}: {'PASS' if ok else 'FAIL'}; record in {flow.dir / 'flow.json'}")
     return 0 if ok else 1

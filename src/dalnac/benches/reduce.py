@@ -1,28 +1,29 @@
 """Reduction of an extracted (kpex RC) netlist for the two-tone transient, from its own solution.
 
+The transient's cost is mostly the number of transistor instances (one per finger in an RC
+extraction, where every finger's terminals are nodes of their own), then the wiring's nodes.
 Two nodes whose voltages are equal can be shorted without changing the circuit's solution; the
-error of a short grows with the difference it removes. The reduction therefore asks the full
-netlist itself: one ngspice run (templates/nodes_dc_ac.j2) gives every node voltage at the
-operating point and at one frequency (the two-tone's f1, 1 V EMF through 50 ohm). Then
+error of a short grows with the difference it removes. So the full netlist is asked first: one
+ngspice run (templates/nodes_dc_ac.j2) gives every node voltage at the operating point and at
+one frequency (the two-tone's f1, 1 V EMF through 50 ohm). Then
 
-1. resistors are contracted, smallest voltage difference first, while every group of joined
-   nodes (a cluster) keeps all its DC voltages within REDUCE_DC_V of each other and all its
-   small-signal voltages (real and imaginary part each) within REDUCE_AC_REL times the largest
-   node voltage of the DUT at that frequency;
-2. parallel MOS fingers of one class (model, parameters, gate net, unordered drain/source nets,
+1. parallel MOS fingers of one class (model, parameters, gate net, unordered drain/source nets,
    bulk net; drain and source put in one orientation, with as/ad and ps/pd swapped alongside)
    are grouped: pairs of fingers are taken by the largest voltage difference between their
    terminals, smallest first, and two groups join when shorting their drain, gate, source and
-   bulk nodes keeps the same bounds; the fingers of a group then sit on the same nodes and
-   become one instance with m = their number;
-3. parallel resistors and capacitors between two clusters are combined, and capacitors inside a
-   cluster (both ends shorted) are dropped and counted.
+   bulk nodes keeps every set of joined nodes within REDUCE_DC_V of each other at DC and
+   within REDUCE_AC_REL of the DUT's largest node voltage at f1 (real and imaginary part
+   each); the fingers of a group then sit on the same nodes and are one instance with m = their
+   number. Each finger's own wiring (contacts, strips, gate poly) stays, in parallel;
+2. kpex's own reducer (``netlist reduce`` of klayout-pex, TICER: nodes whose time constant is
+   at most TICER_TAU_S are eliminated by the star-mesh transform, exact at DC; capacitor-only
+   nodes exactly) then reduces the wiring. Device terminals and ports are never eliminated.
 
-Only nodes of one net are ever joined, and never two port nodes. Nothing else changes: every
-device keeps its parameters, every resistor between clusters its conductance. Voltages in V,
-capacitances in F. The reduced netlist is a shortcut of the benches: corner.py compares its
-S-parameters with the full netlist's at every corner, and the reports compare its IIP3 with
-the full netlist's at the typical corner.
+Only nodes of one net are joined, and never two port nodes. Every device keeps its parameters.
+Voltages in V, time in s. The reduced netlist is a shortcut of the two-tone bench alone:
+corner.py compares its S21, S11 and NF with the full netlist's at every corner (within
+REDUCED_AGREE_DB), and reports/shortcuts.md compares its IIP3 with the full netlist's at the
+typical corner.
 """
 from __future__ import annotations
 
@@ -37,11 +38,16 @@ from .netlist_prep import PreparedNetlist, parse_number, prepare_text
 from .runner import BENCH_NODES, BenchError, render, run_deck
 from .setup import Bench
 
-REDUCE_DC_V = 1.0e-4
-"""Largest spread of DC voltages (V) among the nodes the reduction joins into one."""
-REDUCE_AC_REL = 1.0e-3
+REDUCE_DC_V = 5.0e-4
+"""Largest spread of DC voltages (V) among the nodes the finger merge joins into one."""
+REDUCE_AC_REL = 1.0e-2
 """Largest spread of small-signal voltages (real and imaginary part each) among the nodes the
-reduction joins into one, relative to the largest node voltage of the DUT at the frequency."""
+finger merge joins into one, relative to the largest node voltage of the DUT at the frequency."""
+TICER_TAU_S = 0.1e-12
+"""Time-constant threshold of kpex's TICER pass, s (klayout-pex's own default)."""
+REDUCED_AGREE_DB = 0.05
+"""Largest allowed gap (dB) between the reduced and the full netlist's S21, S11 and NF over
+the band, at every corner the two-tone bench runs."""
 PRINT_WIDTH = 4096
 DC_FILE = "nodes_dc.txt"
 AC_FILE = "nodes_ac.txt"
@@ -266,12 +272,10 @@ class Reduction:
 _SWAP = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
-def reduce_netlist(prepared: PreparedNetlist, volts: NodeVoltages,
-                   tol_dc_v: float = REDUCE_DC_V, ac_rel: float = REDUCE_AC_REL,
-                   wires: bool = True, fingers: bool = True) -> Reduction:
-    """Reduce the flat, unmerged simulation netlist ``prepared`` by the rules of the module
-    docstring, with the node voltages ``volts`` of that same netlist. ``wires`` and
-    ``fingers`` choose steps 1 and 2 (both by default)."""
+def merge_fingers(prepared: PreparedNetlist, volts: NodeVoltages,
+                  tol_dc_v: float = REDUCE_DC_V, ac_rel: float = REDUCE_AC_REL) -> Reduction:
+    """Step 1 of the module docstring on the flat, unmerged simulation netlist ``prepared``,
+    with the node voltages ``volts`` of that same netlist."""
     if tol_dc_v < 0 or ac_rel < 0:
         raise ReduceError("reduction bounds must not be negative")
     if prepared.merged:
@@ -295,21 +299,7 @@ def reduce_netlist(prepared: PreparedNetlist, volts: NodeVoltages,
     for n in sorted(all_nodes):
         cl.add(n, net(n), n.upper() if n.upper() in ports else None, volts.dc[n], volts.ac[n])
 
-    # 1. resistors, smallest difference first
-    def cost(e: _Element) -> float:
-        ddc = abs(volts.dc[e.a] - volts.dc[e.b]) / tol_dc_v if tol_dc_v else math.inf
-        dac = abs(volts.ac[e.a] - volts.ac[e.b]) / tol_ac if tol_ac else math.inf
-        return max(ddc, dac)
-
-    for e in sorted((e for e in elements if e.kind == "R" and wires),
-                    key=lambda e: (cost(e), e.name)):
-        if cost(e) > 1.0:
-            break
-        steps = cl.plan([(e.a, e.b)])
-        if steps:
-            cl.commit(steps)
-
-    # 2. fingers of one class, in order of their source voltage
+    # fingers of one class, the closest pairs first
     classes: dict[tuple, list] = {}
     others = []
     for inst in prepared.instances:
@@ -341,7 +331,7 @@ def reduce_netlist(prepared: PreparedNetlist, volts: NodeVoltages,
                 i = owner[i]
             return i
         for d, i, j in pairs:
-            if d > 1.0 or not fingers:
+            if d > 1.0:
                 break
             gi, gj = top(i), top(j)
             if gi == gj:
@@ -356,7 +346,7 @@ def reduce_netlist(prepared: PreparedNetlist, volts: NodeVoltages,
             mos.append(member)
         groups[f"{key[0]} g={key[1]} d/s={key[2]},{key[3]}"] = sorted(sizes.values(), reverse=True)
 
-    # 3. write the reduced netlist
+    # write the netlist: parallel R and C combined, C inside a joined set dropped
     spelled = {p.upper(): p for p in prepared.ports}
 
     def rep(node: str) -> str:
@@ -412,3 +402,69 @@ def reduce_netlist(prepared: PreparedNetlist, volts: NodeVoltages,
     return Reduction(prepared=reduced, before=before, after=after, dropped_c_f=dropped,
                      spread_dc_v=spread_dc, spread_ac_v=spread_ac, tol_dc_v=tol_dc_v,
                      tol_ac_v=tol_ac, groups=groups)
+
+
+_TICER_LINE = re.compile(r"^\* netlist reduce \((?P<opts>[^)]*)\): (?P<r0>\d+) R, (?P<c0>\d+) C, "
+                         r"(?P<n0>\d+) nodes -> (?P<r1>\d+) R, (?P<c1>\d+) C, (?P<n1>\d+) nodes$",
+                         re.MULTILINE)
+
+
+def ticer(prepared: PreparedNetlist, run_dir: Path, tau_s: float = TICER_TAU_S,
+          venv: Path | None = None) -> tuple[PreparedNetlist, dict[str, int]]:
+    """Step 2 of the module docstring: kpex's ``netlist reduce`` (TICER at ``tau_s``) on the
+    simulation netlist ``prepared``, in ``run_dir``. Returns the reduced simulation netlist and
+    the counts kpex reports (R, C, nodes before and after). A failed run, a missing output or
+    summary, or an output the strict netlist reader refuses raises ReduceError."""
+    from ..signoff.kitrun import run_logged
+    from ..signoff.pex import PexError, find_kpex_venv
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        exe = (Path(venv) if venv else find_kpex_venv()) / "bin" / "netlist"
+    except PexError as exc:
+        raise ReduceError(str(exc)) from exc
+    if not exe.is_file():
+        raise ReduceError(f"kpex's netlist tool not found: {exe}")
+    src, dst = run_dir / "merged.spice", run_dir / "reduced.spice"
+    dst.unlink(missing_ok=True)
+    src.write_text(prepared.text)
+    cmd = [str(exe), "reduce", str(src), "-o", str(dst), "--ticer-tau", f"{tau_s:.6g}"]
+    rc, _seconds, log = run_logged(cmd, run_dir, "netlist_reduce.out", None, ReduceError)
+    if rc != 0 or not dst.is_file():
+        raise ReduceError(f"kpex netlist reduce failed (exit {rc}); see {log}")
+    text = dst.read_text()
+    found = _TICER_LINE.findall(text)
+    m = _TICER_LINE.search(text)
+    if m is None or len(found) != 1:
+        raise ReduceError(f"{dst}: no single '* netlist reduce (...)' summary line")
+    counts = {k: int(m.group(k)) for k in ("r0", "c0", "n0", "r1", "c1", "n1")}
+    reduced = prepare_text(text, prepared.cell, merge_parallel=False)
+    reduced.renamed = dict(prepared.renamed)
+    return reduced, counts
+
+
+@dataclass
+class TransientNetlist:
+    """The netlist the two-tone bench runs: the full one reduced (steps 1 and 2), with the
+    node voltages behind it and what each step did."""
+
+    prepared: PreparedNetlist
+    volts: NodeVoltages
+    fingers: Reduction
+    ticer: dict[str, int]
+
+    def to_json(self) -> dict:
+        return {"f_hz": self.volts.f_hz, "nodes_run_s": self.volts.seconds,
+                "fingers": self.fingers.to_json(), "ticer": self.ticer,
+                "mos_after": sum(1 for i in self.prepared.instances if i.model in MOS_MODELS)}
+
+
+def transient_netlist(bench: Bench, run_dir: Path, f_hz: float) -> TransientNetlist:
+    """Reduce ``bench``'s flat, unmerged DUT netlist for the two-tone transient at ``f_hz``
+    (its f1), working in ``run_dir`` (nodes/ and ticer/ subfolders)."""
+    run_dir = Path(run_dir)
+    volts = run_node_voltages(bench, run_dir / "nodes", f_hz)
+    merged = merge_fingers(bench.prepared, volts)
+    reduced, counts = ticer(merged.prepared, run_dir / "ticer")
+    return TransientNetlist(prepared=reduced, volts=volts, fingers=merged, ticer=counts)

@@ -55,11 +55,14 @@ class Bench:
 
     @classmethod
     def from_files(cls, dut_netlist: Path, cell: str, corner: Corner, bias: dict,
-                   work_dir: Path) -> "Bench":
-        """Convert ``dut_netlist`` (writing ``work_dir/dut.spice``) and check the bias."""
+                   work_dir: Path, merge_parallel: bool = True,
+                   internal_ports: tuple[str, ...] = ()) -> "Bench":
+        """Convert ``dut_netlist`` (writing ``work_dir/dut.spice``) and check the bias.
+        ``merge_parallel`` and ``internal_ports`` as in netlist_prep.prepare_text."""
         work_dir = Path(work_dir)
         work_dir.mkdir(parents=True, exist_ok=True)
-        prepared = prepare_file(Path(dut_netlist), cell, work_dir / "dut.spice")
+        prepared = prepare_file(Path(dut_netlist), cell, work_dir / "dut.spice",
+                                merge_parallel, tuple(internal_ports))
         return cls(prepared=prepared, corner=corner, bias=check_bias(bias))
 
     def context(self, ground_probe: bool = False, norton: bool = False, **extra) -> dict:

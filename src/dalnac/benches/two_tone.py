@@ -70,7 +70,9 @@ class TranSettings:
 
     reltol: float = 1e-5
     tstep_s: float = 1e-12
-    settle_s: float = 80e-9
+    # 20 ns of settling to start with: the window A/B check below doubles it where the output
+    # has not settled (reports/shortcuts.md compares it with 80 ns at the typical corner)
+    settle_s: float = 20e-9
     vntol: float = 1e-9
     abstol: float = 1e-12
 
