@@ -3,8 +3,14 @@
 # the kpex venv (klayout-pex from PyPI, which needs Python >= 3.12). Safe to run again.
 # Works on a bare environment (env -i PATH=... PDK_ROOT=... HOME=<empty dir>): Pythons are
 # found on PATH, under pyenv's root by path (no PYENV_ROOT needed), or as system Pythons.
+#   bash scripts/setup.sh            install (apt if needed, .venv, .venv-kpex)
+#   bash scripts/setup.sh --pythons  only find the two Pythons and print them (no install)
+# DALNAC_SYSTEM_PYTHON_DIRS (default '/usr/bin /usr/local/bin') lists the system folders
+# searched last.
 set -euo pipefail
 cd "$(dirname "$0")/.."
+only_pythons=0
+[ "${1:-}" = "--pythons" ] && only_pythons=1
 
 need_apt=()
 command -v ngspice >/dev/null || need_apt+=(ngspice)
@@ -12,13 +18,15 @@ command -v klayout >/dev/null || need_apt+=(klayout)
 command -v patch >/dev/null || need_apt+=(patch)
 command -v git >/dev/null || need_apt+=(git)
 command -v make >/dev/null || need_apt+=(make)
-if [ ${#need_apt[@]} -gt 0 ]; then
+if [ ${#need_apt[@]} -gt 0 ] && [ $only_pythons -eq 0 ]; then
   echo "setup: installing ${need_apt[*]} from Debian"
   apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
 
-: "${PDK_ROOT:?PDK_ROOT must name the folder holding ihp-sg13g2}"
-[ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
+if [ $only_pythons -eq 0 ]; then
+  : "${PDK_ROOT:?PDK_ROOT must name the folder holding ihp-sg13g2}"
+  [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
+fi
 
 # pyenv roots to look in, by path: $PYENV_ROOT, the root above the pyenv on PATH, ~/.pyenv.
 pyenv_roots() {
@@ -49,14 +57,14 @@ find_python() {
       if usable "$cand/bin/python$v" "$v"; then echo "$cand/bin/python$v"; return 0; fi
     done
   done < <(pyenv_roots)
-  for cand in /usr/bin/python$v /usr/local/bin/python$v; do
-    if usable "$cand" "$v"; then echo "$cand"; return 0; fi
+  for dir in ${DALNAC_SYSTEM_PYTHON_DIRS:-/usr/bin /usr/local/bin}; do
+    if usable "$dir/python$v" "$v"; then echo "$dir/python$v"; return 0; fi
   done
   return 1
 }
 
 PY311=$(find_python 3.11) || {
-  echo "setup: no usable Python 3.11 (with venv) on PATH, under a pyenv root ($(pyenv_roots | tr '\n' ' ')) or in /usr/bin" >&2
+  echo "setup: no usable Python 3.11 (with venv) on PATH, under a pyenv root ($(pyenv_roots | tr '\n' ' ')) or in ${DALNAC_SYSTEM_PYTHON_DIRS:-/usr/bin /usr/local/bin}" >&2
   exit 1; }
 # kpex needs Python >= 3.12: 3.12 first (the version it is known to run on here), then newer.
 PYKPEX=""
@@ -65,8 +73,13 @@ for v in 3.12 3.13 3.14; do
   PYKPEX=""
 done
 [ -n "$PYKPEX" ] || {
-  echo "setup: no usable Python 3.12, 3.13 or 3.14 (with venv) for klayout-pex: looked on PATH, under pyenv roots ($(pyenv_roots | tr '\n' ' ')) and in /usr/bin" >&2
+  echo "setup: no usable Python 3.12, 3.13 or 3.14 (with venv) for klayout-pex: looked on PATH, under pyenv roots ($(pyenv_roots | tr '\n' ' ')) and in ${DALNAC_SYSTEM_PYTHON_DIRS:-/usr/bin /usr/local/bin}" >&2
   exit 1; }
+if [ $only_pythons -eq 1 ]; then
+  echo "python3.11: $PY311"
+  echo "python for kpex: $PYKPEX"
+  exit 0
+fi
 
 if [ ! -x .venv/bin/python ]; then "$PY311" -m venv .venv; fi
 .venv/bin/python -m pip install -q --disable-pip-version-check -e .

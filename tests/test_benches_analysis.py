@@ -370,10 +370,11 @@ def test_loop_convergence_limit_each_side(tmp_path, monkeypatch, gap, ok):
 
 def test_loop_doubles_settling_then_gives_up(tmp_path, monkeypatch):
     from dalnac.benches import two_tone as tt
+    first = tt.TranSettings().settle_s
     monkeypatch.setattr(tt, "run_level", _fake_level(
-        lambda s: 0.0, settle_gap_of=lambda s: 0.2 if s.settle_s < 159e-9 else 0.0))
+        lambda s: 0.0, settle_gap_of=lambda s: 0.2 if s.settle_s < 3.9 * first else 0.0))
     res = tt.measure_iip3(None, tmp_path)
-    assert res.settings.settle_s == pytest.approx(160e-9)
+    assert res.settings.settle_s == pytest.approx(4 * first)   # doubled twice
     monkeypatch.setattr(tt, "run_level", _fake_level(lambda s: 0.0,
                                                      settle_gap_of=lambda s: 0.2))
     with pytest.raises(UndecidedError, match="not settled"):

@@ -68,7 +68,7 @@ def _s11_row(rec: dict, work: Path):
     for corner in ci_corners(limits):
         w = work / corner.mos
         bench = Bench.from_files(Path(st["data"]["netlist"]), design.NAME, corner,
-                                 design.bias(), w / "dut")
+                                 design.bias(), w / "dut", internal_ports=design.INTERNAL_NETS)
         sp, nz, op = run_sp(bench, w / "sp"), run_noise(bench, w / "noise"), run_op(bench, w / "op")
         ghz = [round(f / 1e9, 9) for f in sp.network.f]
         stab = [round(f / 1e9, 9) for f in sp.stab_hz]

@@ -420,6 +420,9 @@ def ticer(prepared: PreparedNetlist, run_dir: Path, tau_s: float = TICER_TAU_S,
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
+    if not prepared.parasitic_r and not prepared.parasitic_c:
+        # nothing for TICER (a schematic netlist): kpex writes no summary then
+        return prepared, {"r0": 0, "c0": 0, "n0": 0, "r1": 0, "c1": 0, "n1": 0}
     try:
         exe = (Path(venv) if venv else find_kpex_venv()) / "bin" / "netlist"
     except PexError as exc:

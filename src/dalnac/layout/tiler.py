@@ -135,9 +135,14 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
                                       gy0 + enc_poly + cnt), "G")
     gm1_y0 = pdk.snap(gy0 + enc_poly - m1_end)
     gm1_y1 = pdk.snap(gy0 + enc_poly + cnt + m1_end)
-    # The Metal1 gate bar runs left past the array to the gate port's via stack, which is
-    # sized to the signal budget and kept a Metal2 space (plus a margin) off the first strip.
-    g_pad_w, _ = router.stack_pad("Metal1", "Metal2", r_max_ohm=router.SIGNAL_R_BUDGET_OHM)
+    # The Metal1 gate bar runs left past the array to the gate port's via stack: two rows of
+    # Via1, as many cuts as the signal budget asks for, kept a Metal2 space (plus a margin)
+    # off the first strip; two rows stay clear of the source bar below on short fingers.
+    gv1 = pdk.cut_rules("Via1")
+    g_cuts = router.cuts_for_ohm("Via1", router.SIGNAL_R_BUDGET_OHM)
+    per_row = math.ceil(g_cuts / 2)
+    g_pad_w = pdk.snap(per_row * gv1["size"] + (per_row - 1) * gv1["space"] + 2 * gv1["enc_lo"])
+    g_pad_h = pdk.snap(2 * gv1["size"] + gv1["space"] + 2 * gv1["enc_lo"])
     x_left = pdk.snap(min(-1.0, g.strip_left.x0 - _r("Mn_b") - 0.1 - g_pad_w / 2))
     cell.add_shape("Metal1", Box.of(x_left - 0.3, gm1_y0, gx1 + m1_end, gm1_y1), "G")
 
@@ -226,8 +231,7 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     sy = pdk.snap((strap_y0 + strap_y1) / 2)
     dy = pdk.snap((dbar_y0 + dbar_y1) / 2)
     cx = pdk.snap((sx0 + sx1) / 2)
-    router.via_stack(cell, x_left, gy, "Metal1", "Metal2", "G",
-                     r_max_ohm=router.SIGNAL_R_BUDGET_OHM)
+    router.via_stack(cell, x_left, gy, "Metal1", "Metal2", "G", g_pad_w, g_pad_h)
     router.wire(cell, "Metal2", out_l, gy, x_left, gy, vpad, "G")
     if s_side == "bottom":
         s_pin = (cx, out_b)
