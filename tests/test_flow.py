@@ -46,3 +46,20 @@ def test_step_that_crashes_is_a_failed_gate(tmp_path):
     for step in ("drc", "guard"):
         assert rec["steps"][step]["ok"] is False
         assert rec["steps"][step]["summary"].startswith("could not run")
+
+
+def test_drift_without_its_extraction_is_not_run(tmp_path):
+    rc = main(["lna_core_small", "--build", str(tmp_path), "--steps", "drift,sim"])
+    assert rc != 0
+    rec = json.loads((tmp_path / "lna_core_small" / "flow.json").read_text())
+    for step in ("drift", "sim"):
+        assert rec["steps"][step]["ok"] is None
+        assert rec["steps"][step]["summary"] == "not run: step pex did not pass"
+
+
+def test_record_names_command_and_commit(tmp_path):
+    main(["lna_core_small", "--build", str(tmp_path), "--steps", "sim"])
+    rec = json.loads((tmp_path / "lna_core_small" / "flow.json").read_text())
+    prov = rec["provenance"]
+    assert prov["command"] == f"python -m dalnac.flow lna_core_small --build {tmp_path} --steps sim"
+    assert prov["commit"].split("+")[0].isalnum() and len(prov["commit"].split("+")[0]) == 40

@@ -25,9 +25,9 @@ from dalnac.netlist import subckt_text
 
 TOL_A = 10e-9
 """Array current against the bench's supply current, A (1.2e-6 of 8.1 mA, 2.7e-6 of 3.7 mA).
-Measured on this design: at most 3.1 nA apart at any of the 17 corners (M2 at mos_ss: gate
-currents, the off dummies and the bench's merged-finger netlist). One finger of 56 is 66 uA
-at the least corner; the corners span 3.7 to 8.1 mA."""
+Measured on this design at e91847f: at most 3.1 nA apart at any of the 17 corners (M2 at
+mos_ss/res_wcs). One finger of 56 is 66 uA at the least corner; the corners span 3.7 to
+8.1 mA."""
 
 
 # --- naming -----------------------------------------------------------------------------
@@ -39,7 +39,7 @@ def test_array_of_names_the_array(inst, array):
     assert array_of(inst) == array
 
 
-# Open at e91847f for 'XM1_' (see the report): an empty finger index is taken as a name.
+# Failed at e91847f for 'XM1_' (fixed after it): an empty finger index is taken as a name.
 @pytest.mark.parametrize("inst", ["XM1", "X_3", "", "X", "_1", "XM1_"])
 def test_array_of_refuses_a_name_without_array_and_index(inst):
     with pytest.raises(BenchError):
@@ -110,7 +110,7 @@ def test_min_planted_for_max_is_caught(draft, fresh_cache, monkeypatch, order):
     assert got["M2"] != pytest.approx(58 * 3.0e-4, rel=1e-3)
 
 
-# Open at e91847f (see the report): a NaN read for one finger at one corner is dropped by
+# Failed at e91847f (fixed after it): a NaN read for one finger at one corner is dropped by
 # max() without a word, so the array is sized from the other corners (or for 0 A).
 @pytest.mark.parametrize("order", [(SS, FF), (FF, SS)], ids=["ss-ff", "ff-ss"])
 def test_an_unreadable_current_raises(draft, fresh_cache, monkeypatch, order):

@@ -69,6 +69,12 @@ def prep(text: str | None = None) -> PreparedNetlist:
                         merge_parallel=False)
 
 
+def close(x, rel: float = 1e-9):
+    """pytest.approx with a relative tolerance only (its default absolute 1e-12 would pass
+    any capacitance or junction area)."""
+    return pytest.approx(x, rel=rel, abs=0)
+
+
 def dut_nodes(prepared: PreparedNetlist) -> set[str]:
     """Every node of the DUT but ground: device terminals and the ends of each plain R and C."""
     nodes = {n for i in prepared.instances for n in i.nodes}
@@ -159,13 +165,13 @@ def test_equal_fingers_merge_into_one_instance_with_m2():
     assert [i.inst for i in mos(r)] == ["X_1", "X_3"]
     merged, cascode = mos(r)
     assert merged.values["m"] == 2.0 and "m" not in cascode.values
-    assert (merged.values["w"], merged.values["l"]) == pytest.approx((2e-6, 0.13e-6))
+    assert (merged.values["w"], merged.values["l"]) == close((2e-6, 0.13e-6))
     assert cascode.nodes == inst(p, "X$3").nodes and cascode.values == inst(p, "X$3").values
     assert r.groups == {f"{NMOS} g=G d/s=VSS,X": [2], f"{NMOS} g=VCAS d/s=OUT,X": [1]}
     assert r.before == {"nodes": 17, "R": 10, "C": 7, "mos": 3}
     assert r.after == {"nodes": 14, "R": 6, "C": 3, "mos": 2}
     assert (r.spread_dc_v, r.spread_ac_v) == (0.0, 0.0)
-    assert r.tol_dc_v == REDUCE_DC_V and r.tol_ac_v == pytest.approx(REDUCE_AC_REL * AC_SCALE)
+    assert r.tol_dc_v == REDUCE_DC_V and r.tol_ac_v == REDUCE_AC_REL * AC_SCALE
     # the other kit devices are written as they were
     for name in ("X$4", "X$5", "X$6"):
         (got,) = [i for i in r.prepared.instances if i.inst == p.renamed[name]]
@@ -194,19 +200,19 @@ def test_merge_keeps_every_r_and_c_between_sets_and_drops_c_inside():
     got_g = by_pair(r.prepared.text, "R")
     assert set(got_g) == set(conductance)
     for key, g in conductance.items():
-        assert got_g[key] == pytest.approx(g, rel=1e-11), key
+        assert got_g[key] == close(g, 1e-11), key
     capacitance = {frozenset((d_set, "VSS")): 3 * FF, frozenset((g_set, d_set)): 0.7 * FF,
                    frozenset(("OUT", "X")): 0.5 * FF}
     got_c = by_pair(r.prepared.text, "C")
     assert set(got_c) == set(capacitance)
     for key, c in capacitance.items():
-        assert got_c[key] == pytest.approx(c, rel=1e-11), key
-    assert r.dropped_c_f == pytest.approx(0.3 * FF, rel=1e-12)
+        assert got_c[key] == close(c, 1e-11), key
+    assert r.dropped_c_f == close(0.3 * FF, 1e-12)
     # totals: all conductance between sets kept (Rext_8 was inside one), all C kept or dropped
     total_g_before = sum(1 / v for k, *_, v in elements(p.text) if k == "R") - 1 / 10
-    assert sum(got_g.values()) == pytest.approx(total_g_before, rel=1e-11)
+    assert sum(got_g.values()) == close(total_g_before, 1e-11)
     total_c_before = sum(v for k, *_, v in elements(p.text) if k == "C")
-    assert sum(got_c.values()) + r.dropped_c_f == pytest.approx(total_c_before, rel=1e-11)
+    assert sum(got_c.values()) + r.dropped_c_f == close(total_c_before, 1e-11)
 
 
 def test_fingers_apart_leave_every_element_as_it_was():
@@ -215,8 +221,8 @@ def test_fingers_apart_leave_every_element_as_it_was():
     r = merge_fingers(p, volts(p, {d1: (BASE["X"][0] + 0.01, BASE["X"][1])}))
     assert finger_count(r) == 3 and len(mos(r)) == 3
     assert r.dropped_c_f == 0.0
-    assert by_pair(r.prepared.text, "R") == pytest.approx(by_pair(p.text, "R"), rel=1e-12)
-    assert by_pair(r.prepared.text, "C") == pytest.approx(by_pair(p.text, "C"), rel=1e-12)
+    assert by_pair(r.prepared.text, "R") == close(by_pair(p.text, "R"), 1e-12)
+    assert by_pair(r.prepared.text, "C") == close(by_pair(p.text, "C"), 1e-12)
     assert r.after == {"nodes": 17, "R": 10, "C": 7, "mos": 3}
     assert r.groups[f"{NMOS} g=G d/s=VSS,X"] == [1, 1]
 
@@ -230,20 +236,22 @@ def with_third_finger() -> PreparedNetlist:
     return prep(swap(SYN.read_text(), "Rext_1 ", THIRD + "Rext_1 "))
 
 
+@pytest.mark.parametrize("kind", ["dc", "re", "im"])
 @pytest.mark.parametrize("third,sizes", [(0.9, [3]), (1.0, [3]), (1.0 + EPS, [2, 1]),
                                          (1.2, [2, 1])])
-def test_three_fingers_judged_by_the_spread_of_the_joined_set(third, sizes):
-    """Drains at 0, 0.4 and ``third`` x REDUCE_DC_V: the pairs (1,2) and (2,3) are each
-    within the bound, but the third finger joins only if the whole set's spread is."""
+def test_three_fingers_judged_by_the_spread_of_the_joined_set(kind, third, sizes):
+    """Drains at 0, 0.4 and ``third`` x the bound (DC, real or imaginary part): the pairs
+    (1,2) and (2,3) are each within the bound, but the third finger joins only if the whole
+    set's spread is."""
     p = with_third_finger()
     drains = [inst(p, n).nodes[0] for n in ("X$1", "X$2", "X$7")]
-    over = {n: (v * REDUCE_DC_V, BASE["X"][1]) for n, v in zip(drains, (0.0, 0.4, third))}
+    over = {n: _offset(kind, v * _bound(kind)) for n, v in zip(drains, (0.0, 0.4, third))}
     r = merge_fingers(p, volts(p, over))
     assert r.groups[f"{NMOS} g=G d/s=VSS,X"] == sizes
     assert finger_count(r) == 4
-    assert r.spread_dc_v <= REDUCE_DC_V
-    assert r.spread_dc_v == pytest.approx(REDUCE_DC_V * (third if sizes == [3] else 0.4),
-                                          rel=1e-12)
+    spread = r.spread_dc_v if kind == "dc" else r.spread_ac_v
+    assert spread == close(_bound(kind) * (third if sizes == [3] else 0.4), 1e-12)
+    assert spread <= _bound(kind)
 
 
 @pytest.mark.parametrize("drains,pair", [((1.05, 0.55, 0.0), ("X_1", "X_2")),
@@ -259,7 +267,7 @@ def test_closest_fingers_join_first(drains, pair):
     (merged,) = [i for i in mos(r) if i.values.get("m") == 2.0]
     assert merged.inst == pair[0]
     assert pair[1] not in [i.inst for i in mos(r)]
-    assert r.spread_dc_v == pytest.approx(0.5 * REDUCE_DC_V, rel=1e-9)
+    assert r.spread_dc_v == close(0.5 * REDUCE_DC_V)
 
 
 @pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
@@ -271,7 +279,7 @@ def test_reported_dc_spread_is_the_largest_either_order(order):
             g1: (0.72, BASE["G"][1]), g2: (0.72 - order[1] * REDUCE_DC_V, BASE["G"][1])}
     r = merge_fingers(p, volts(p, over))
     assert finger_count(r) == 3 and len(mos(r)) == 2
-    assert r.spread_dc_v == pytest.approx(0.6 * REDUCE_DC_V, rel=1e-9)
+    assert r.spread_dc_v == close(0.6 * REDUCE_DC_V)
 
 
 @pytest.mark.parametrize("order", [(0.2, 0.6), (0.6, 0.2)])
@@ -285,7 +293,7 @@ def test_reported_ac_spread_is_the_largest_part_either_order(order):
             g1: (0.72, 0j), g2: (0.72, complex(0, -order[1] * tol))}
     r = merge_fingers(p, volts(p, over))
     assert len(mos(r)) == 2
-    assert r.spread_ac_v == pytest.approx(0.6 * tol, rel=1e-9)
+    assert r.spread_ac_v == close(0.6 * tol)
 
 
 @pytest.mark.parametrize("largest", ["IN", "OUT"])
@@ -359,9 +367,6 @@ def test_one_terminal_of_three_past_blocks_the_merge(kind, terminal, sign):
     assert len(mos(merge_fingers(p, volts(p, over)))) == 2
 
 
-@pytest.mark.xfail(strict=True, reason="bug: the pair pre-filter of merge_fingers (dist) "
-                   "takes |dV| of the complex difference, while the bound is on the real and "
-                   "the imaginary part each: parts each within the bound can have |dV| past it")
 def test_both_ac_parts_within_the_bound_merge():
     """Real and imaginary part of the drains' difference each at 0.9 of the bound: the
     docstring's rule (real and imaginary part each) joins them."""
@@ -402,11 +407,12 @@ def test_two_port_nodes_never_merge(monkeypatch):
     assert len(mos(r)) == 3
 
 
-def test_port_node_joins_a_node_of_its_net_and_names_the_set():
-    """Gates on the port node VB and on VB.P7.GatPoly (net VB) at equal voltages: the fingers
-    merge and the merged gate is written as the port VB."""
-    text = swap(SYN.read_text(), "G.P1.GatPoly VSS.$1", "VB VSS.$1")
-    text = swap(text, "G.P2.GatPoly VSS.P2", "VB.P7.GatPoly VSS.P2")
+@pytest.mark.parametrize("gates", [("VB", "VB.P7.GatPoly"), ("VB.P7.GatPoly", "VB")])
+def test_port_node_joins_a_node_of_its_net_and_names_the_set(gates):
+    """Gates on the port node VB and on VB.P7.GatPoly (net VB) at equal voltages, either
+    finger on the port: the fingers merge and the merged gate is written as the port VB."""
+    text = swap(SYN.read_text(), "G.P1.GatPoly VSS.$1", f"{gates[0]} VSS.$1")
+    text = swap(text, "G.P2.GatPoly VSS.P2", f"{gates[1]} VSS.P2")
     p = prep(swap(text, "Rext_5 G G.P2.GatPoly 69", "Rext_5 VB VB.P7.GatPoly 69"))
     r = merge_fingers(p, volts(p, {"VB.P7.GatPoly": (0.72, 0j)}))
     (merged,) = [i for i in mos(r) if i.values.get("m") == 2.0]
@@ -459,9 +465,6 @@ def test_fingers_of_different_classes_never_merge(change):
     assert len(mos(r)) == 3 and finger_count(r) == 3
 
 
-@pytest.mark.xfail(strict=True, reason="bug: Reduction.groups is keyed by model, gate net and "
-                   "drain/source nets only, so classes that differ in w, l, bulk or another "
-                   "parameter overwrite each other and the report loses fingers")
 @pytest.mark.parametrize("change", ["w", "l"])
 def test_groups_account_for_every_finger(change):
     p = prep(swap(SYN.read_text(), *CLASS_CHANGES[change]))
@@ -484,16 +487,16 @@ def test_swapped_twin_merges_with_the_oriented_parameters():
     r = merge_fingers(p, volts(p))
     (merged,) = [i for i in mos(r) if i.values.get("m") == 2.0]
     assert [net(p, n) for n in merged.nodes] == ["VSS", "G", "X", "VSS"]
-    assert merged.values["ad"] == pytest.approx(3.8e-13)
-    assert merged.values["as"] == pytest.approx(6.8e-13)
-    assert merged.values["pd"] == pytest.approx(2.38e-6)
-    assert merged.values["ps"] == pytest.approx(4.68e-6)
+    assert merged.values["ad"] == close(3.8e-13)
+    assert merged.values["as"] == close(6.8e-13)
+    assert merged.values["pd"] == close(2.38e-6)
+    assert merged.values["ps"] == close(4.68e-6)
     # the unswapped finger alone is written in the same orientation
     apart = merge_fingers(p, volts(p, {"X.P2.nSD": (0.31, BASE["X"][1])}))
     for i in mos(apart):
         if i.nodes[1].startswith("G."):
             assert [net(p, n) for n in i.nodes] == ["VSS", "G", "X", "VSS"]
-            assert (i.values["ad"], i.values["as"]) == pytest.approx((3.8e-13, 6.8e-13))
+            assert (i.values["ad"], i.values["as"]) == close((3.8e-13, 6.8e-13))
 
 
 def test_swapped_twin_with_unswapped_areas_stays_apart():
@@ -770,9 +773,6 @@ def test_ticer_output_the_reader_refuses_fails(tmp_path):
         ticer(prep(), tmp_path / "run", venv=venv)
 
 
-@pytest.mark.xfail(strict=True, reason="bug: ticer's docstring promises ReduceError for an "
-                   "output the strict netlist reader refuses; the reader's NetlistError "
-                   "passes through unwrapped")
 def test_ticer_output_the_reader_refuses_raises_reduce_error(tmp_path):
     venv = _fake_netlist_tool(tmp_path, GARBLED_OUT)
     with pytest.raises(ReduceError):
@@ -955,7 +955,7 @@ def test_kpex_case_transient_netlist(kpex_bench, kpex_full_op, tmp_path):
     """The flow's reduction at the module's bounds: the fingers of each array merge (M1's 3,
     M2's 2, M2's two dummies), the instance count drops from 9 to 5, every node that survives
     stays within REDUCE_DC_V of the full netlist's and the supply current within 1e-3
-    (measured at e91847f: largest node move 0.20 mV, supply +4.8e-4)."""
+    (measured on this case: largest node move 0.21 mV, supply +4.8e-4)."""
     i_full, dc_full = kpex_full_op
     tn = transient_netlist(kpex_bench, tmp_path, F1_HZ)
     assert tn.fingers.before["mos"] == 9 and tn.fingers.after["mos"] == 5

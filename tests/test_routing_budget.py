@@ -110,7 +110,7 @@ def test_good_entries_of_a_partly_garbled_itf_still_read(itf_from):
     assert pdk.cut_ohm("TopVia1") == 2.2
 
 
-# Open at e91847f (see the report): a value that is not a positive finite number is returned
+# Failed at e91847f (fixed after it): a value that is not a positive finite number is returned
 # as read (0, nan, inf) or raises a bare ValueError from float(), not KitError. The entries
 # with no RPSQ field raise KitError already.
 @pytest.mark.parametrize("getter,name,what", [
@@ -219,7 +219,7 @@ def test_width_for_ohm_at_and_one_grid_step_past(metal, length, w):
 NAN, INF = float("nan"), float("inf")
 
 
-# Open at e91847f (see the report): NaN and inf reach math.ceil and raise a bare ValueError or
+# Failed at e91847f (fixed after it): NaN and inf reach math.ceil and raise a bare ValueError or
 # OverflowError, not RouteError; a negative or NaN feed factor is not checked at all (a
 # negative one returns the least width).
 @pytest.mark.parametrize("call", [
@@ -436,7 +436,7 @@ def test_pad_for_cuts_holds_n_on_the_grid(cut, n):
         assert abs(v / GRID - round(v / GRID)) < 1e-6
 
 
-# Open at e91847f for Via1 and n = 13, 16, 25, 50, 72 (see the report): past three rows a
+# Failed at e91847f for Via1 and n = 13, 16, 25, 50, 72 (fixed after it): past three rows a
 # step in the row direction can add no row (the big-array row pitch is larger than the pitch
 # pad_for_cuts grows by), and the pad ends one pitch larger than it needs in one side:
 # 13..15 Via1 cuts get 1.93 x 1.52 um, where 1.93 x 1.11 um holds 15; 16 get 1.93 x 1.93,
@@ -456,7 +456,7 @@ def test_pad_for_cuts_keeps_a_pad_that_already_holds_n():
 
 # --- 4. via stacks and wires sized for a current ------------------------------------------
 
-STACK_LEVELS = [c for c in ROUTER_CUTS]          # Metal1 -> TopMetal1: all five levels
+STACK_LEVELS = list(ROUTER_CUTS)          # Metal1 -> TopMetal1: all five levels
 
 
 @pytest.mark.parametrize("current", [0.0, 1e-4, 1e-3, 2.5e-3, 8.1e-3, 20e-3])
@@ -575,7 +575,7 @@ def test_nmos_array_source_strap_sized_for_its_current(nf, w, s_side, d_side, cu
     assert len(cuts) >= router.cuts_for("Via1", current)
     r_strap = pdk.sheet_ohm("Metal2") * strap.w / strap.h
     drop = current * r_strap * FEED[s_side]
-    # Open at e91847f for the end-fed straps (left, right) at 1 and 2 mA: see the report.
+    # Failed at e91847f for the end-fed straps (left, right) at 1 and 2 mA (fixed after it).
     assert drop <= BUDGET * (1 + 1e-9), f"strap {strap}: {drop * 1e3:.3f} mV"
 
 
@@ -585,7 +585,7 @@ def test_nmos_array_drain_bar_sized_for_its_current(nf, w, s_side, d_side, curre
     cell = nmos_array("A", nf, w, 0.13, s_side=s_side, d_side=d_side, current_a=current)
     bar = _d_bar(cell)
     drop = current * pdk.sheet_ohm("Metal2") * bar.w / bar.h * FEED[d_side]
-    # Open at e91847f for the end-fed bar (right) of 16 fingers at 2 mA: see the report.
+    # Failed at e91847f for the end-fed bar (right) of 16 fingers at 2 mA (fixed after it).
     assert drop <= BUDGET * (1 + 1e-9), f"drain bar {bar}: {drop * 1e3:.3f} mV"
 
 
@@ -628,7 +628,7 @@ def _strip_limit(nf: int, w: float) -> tuple[float, int]:
     return min(limits)
 
 
-# Open at e91847f for odd nf (see the report): the tiler gives each inner drain strip
+# Failed at e91847f for odd nf (fixed after it): the tiler gives each inner drain strip
 # current_a / (inner drain strips), but with odd nf one strip serves one finger and the
 # others two, which carry 2 I / nf, more than the share they are sized for; it accepts up
 # to (nf + 1) / nf of the limit.
@@ -650,7 +650,7 @@ def test_nmos_array_far_too_much_current_raises():
     assert err.value.field == "A.current_a"
 
 
-# Open at e91847f (see the report): the strap's height is sized for rows at the plain Via1
+# Failed at e91847f (fixed after it): the strap's height is sized for rows at the plain Via1
 # pitch, but past three rows cut_array spaces them at the big-array pitch, so the strap
 # holds fewer cuts than asked and the tiler refuses a current its drain strips can carry.
 @pytest.mark.parametrize("nf,w,current", [(2, 10.0, 2.0e-3), (2, 10.0, 2.5e-3)])

@@ -95,7 +95,7 @@ def sheet_ohm(layer_name: str) -> float:
     fields = itf()["CONDUCTOR"].get(layer_name)
     if fields is None or "RPSQ" not in fields:
         raise KitError(f"pdk: the ITF gives no sheet resistance for {layer_name!r}")
-    return float(fields["RPSQ"])
+    return _positive(fields["RPSQ"], f"RPSQ of {layer_name}")
 
 
 # ITF names of the cuts whose names differ from the drawing layers': a Cont on Activ and on
@@ -109,7 +109,17 @@ def cut_ohm(cut: str) -> float:
     fields = itf()["VIA"].get(_ITF_CUT.get(cut, cut))
     if fields is None or "RPV" not in fields:
         raise KitError(f"pdk: the ITF gives no resistance for the cut {cut!r}")
-    return float(fields["RPV"])
+    return _positive(fields["RPV"], f"RPV of {cut}")
+
+
+def _positive(text: str, what: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitError(f"{itf_path()}: {what} is {text!r}, not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise KitError(f"{itf_path()}: {what} is {text!r}, not a resistance > 0")
+    return value
 
 
 def cut_rules(cut: str) -> dict[str, float]:

@@ -29,7 +29,7 @@ FINGERS2 = 2
 FINGER_W = 2.0
 L = 0.13
 I_D = 0.4e-3
-"""Drain current the routes are sized for, A (about the bench's at BIAS)."""
+"""Drain current the routes are sized for, A (the .op bench gives 0.29 mA at BIAS)."""
 BIAS = {"VB": 0.72, "VCAS": 1.067}
 RL_OHM = 1500.0
 RB_OHM = 1000.0

@@ -34,7 +34,7 @@ from pathlib import Path
 
 from .. import pdk
 from ..signoff.pex import net_of_node
-from .netlist_prep import PreparedNetlist, parse_number, prepare_text
+from .netlist_prep import NetlistError, PreparedNetlist, parse_number, prepare_text
 from .runner import BENCH_NODES, BenchError, render, run_deck
 from .setup import Bench
 
@@ -272,6 +272,15 @@ class Reduction:
 _SWAP = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
+def _group_name(key: tuple, classes: dict) -> str:
+    """'<model> g=<gate net> d/s=<nets>' of a finger class; where two classes share that, the
+    bulk net and every parameter are added so that each class keeps its own name."""
+    base = f"{key[0]} g={key[1]} d/s={key[2]},{key[3]}"
+    if sum(1 for k in classes if k[:4] == key[:4]) == 1:
+        return base
+    return base + f" b={key[4]} " + " ".join(f"{k}={v:.6g}" for k, v in key[5])
+
+
 def merge_fingers(prepared: PreparedNetlist, volts: NodeVoltages,
                   tol_dc_v: float = REDUCE_DC_V, ac_rel: float = REDUCE_AC_REL) -> Reduction:
     """Step 1 of the module docstring on the flat, unmerged simulation netlist ``prepared``,
@@ -318,10 +327,16 @@ def merge_fingers(prepared: PreparedNetlist, volts: NodeVoltages,
     mos = []
     for key, members in classes.items():
         def dist(x, y) -> float:
-            return max(max(abs(volts.dc[x[1][t]] - volts.dc[y[1][t]]) / tol_dc_v if tol_dc_v
-                           else math.inf,
-                           abs(volts.ac[x[1][t]] - volts.ac[y[1][t]]) / tol_ac if tol_ac
-                           else math.inf) for t in range(4))
+            """The largest difference between two fingers' terminals over its bound: DC, and
+            the real and the imaginary part at f1 each (the bounds of the docstring)."""
+            out = 0.0
+            for t in range(4):
+                u = volts.ac[x[1][t]] - volts.ac[y[1][t]]
+                out = max(out,
+                          abs(volts.dc[x[1][t]] - volts.dc[y[1][t]]) / tol_dc_v if tol_dc_v
+                          else math.inf,
+                          max(abs(u.real), abs(u.imag)) / tol_ac if tol_ac else math.inf)
+            return out
         pairs = sorted((dist(x, y), i, j) for i, x in enumerate(members)
                        for j, y in enumerate(members) if i < j)
         owner = list(range(len(members)))     # each finger's group (by its first member)
@@ -344,7 +359,7 @@ def merge_fingers(prepared: PreparedNetlist, volts: NodeVoltages,
         for i, member in enumerate(members):
             sizes[top(i)] = sizes.get(top(i), 0) + 1
             mos.append(member)
-        groups[f"{key[0]} g={key[1]} d/s={key[2]},{key[3]}"] = sorted(sizes.values(), reverse=True)
+        groups[_group_name(key, classes)] = sorted(sizes.values(), reverse=True)
 
     # write the netlist: parallel R and C combined, C inside a joined set dropped
     spelled = {p.upper(): p for p in prepared.ports}
@@ -442,7 +457,10 @@ def ticer(prepared: PreparedNetlist, run_dir: Path, tau_s: float = TICER_TAU_S,
     if m is None or len(found) != 1:
         raise ReduceError(f"{dst}: no single '* netlist reduce (...)' summary line")
     counts = {k: int(m.group(k)) for k in ("r0", "c0", "n0", "r1", "c1", "n1")}
-    reduced = prepare_text(text, prepared.cell, merge_parallel=False)
+    try:
+        reduced = prepare_text(text, prepared.cell, merge_parallel=False)
+    except NetlistError as exc:
+        raise ReduceError(f"{dst}: the reduced netlist cannot be read: {exc}") from exc
     reduced.renamed = dict(prepared.renamed)
     return reduced, counts
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import functools
+import math
 import os
 import tempfile
 from pathlib import Path
@@ -28,8 +29,8 @@ def array_of(instance: str) -> str:
     """The array an instance belongs to, as the netlist names it: 'XM1_7' -> 'M1', 'XM2_DL' ->
     'M2' (the tiler's device names '{array}_{k}', behind the bench's 'X' prefix)."""
     name = instance[1:] if instance[:1].upper() == "X" else instance
-    base, sep, _ = name.rpartition("_")
-    if not sep or not base:
+    base, sep, k = name.rpartition("_")
+    if not sep or not base or not k:
         raise BenchError(f"instance {instance!r} is not named '<array>_<k>'")
     return base.upper()
 
@@ -57,6 +58,9 @@ def _currents(netlist_text: str, cell: str, bias: tuple[tuple[str, float], ...],
             out: dict[str, float] = {}
             for j, inst in enumerate(mos):
                 name = array_of(inst.inst)
+                if not math.isfinite(dc.probes[f"ids{j}"]):
+                    raise BenchError(f"{cell}: ids of {inst.inst} at {corner.name} is "
+                                     f"{dc.probes[f'ids{j}']}")
                 out[name] = out.get(name, 0.0) + abs(dc.probes[f"ids{j}"]) * inst.values.get("m", 1.0)
             return out
         with cf.ThreadPoolExecutor(max_workers=max(1, min(len(corners), os.cpu_count() or 1))) as pool:

@@ -41,7 +41,7 @@ the LNA's 50 ohm impedance level, a handful of such levels in series stay within
 
 def cuts_for_ohm(cut: str, r_max_ohm: float) -> int:
     """Least number of ``cut`` cuts in parallel whose resistance is at most ``r_max_ohm``."""
-    if not r_max_ohm > 0:
+    if not r_max_ohm > 0 or math.isnan(r_max_ohm):
         raise RouteError(f"cuts_for_ohm({cut}): resistance budget {r_max_ohm} ohm")
     return max(1, math.ceil(pdk.cut_ohm(cut) / r_max_ohm - 1e-9))
 
@@ -49,7 +49,7 @@ def cuts_for_ohm(cut: str, r_max_ohm: float) -> int:
 def cuts_for(cut: str, current_a: float, budget_v: float = DC_DROP_BUDGET_V) -> int:
     """Least number of ``cut`` cuts in parallel whose DC drop at ``current_a`` (A) is within
     ``budget_v`` (V); at least one."""
-    if current_a < 0 or budget_v <= 0:
+    if not (math.isfinite(current_a) and current_a >= 0 and math.isfinite(budget_v) and budget_v > 0):
         raise RouteError(f"cuts_for({cut}): current {current_a} A, budget {budget_v} V")
     return max(1, math.ceil(pdk.cut_ohm(cut) * current_a / budget_v - 1e-9))
 
@@ -60,8 +60,10 @@ def width_for(metal: str, length_um: float, current_a: float, factor: float = 1.
     drop at ``current_a`` (A) times ``factor`` (1 for a wire carrying all of it; 1/2 or 1/8
     for a bar collecting it along its length, fed from an end or the middle) is within
     ``budget_v`` (V); at least the kit's least width."""
-    if current_a < 0 or length_um < 0 or budget_v <= 0:
-        raise RouteError(f"width_for({metal}): length {length_um} um, current {current_a} A")
+    if not all(math.isfinite(v) and v >= 0 for v in (current_a, length_um)) \
+            or not (math.isfinite(budget_v) and budget_v > 0) or not 0 < factor <= 1:
+        raise RouteError(f"width_for({metal}): length {length_um} um, current {current_a} A, "
+                         f"factor {factor}, budget {budget_v} V")
     need = pdk.sheet_ohm(metal) * length_um * current_a * factor / budget_v
     steps = math.ceil(need / pdk.GRID_UM - 1e-9)
     return max(pdk.metal_rules(metal)["width"], round(steps * pdk.GRID_UM, 6))
@@ -79,18 +81,24 @@ def pad_for_cuts(cut: str, n: int, w: float, h: float) -> tuple[float, float]:
     r = pdk.cut_rules(cut)
     pitch = r["size"] + r["space"]
     w, h = pdk.snap(w), pdk.snap(h)
+    w0, h0 = w, h
     while cut_capacity(cut, w, h) < n:
         if w <= h:
             w = pdk.snap(w + pitch)
         else:
             h = pdk.snap(h + pitch)
+    # past array_nr rows a step can add no row (the big-array pitch): take back such steps
+    while h - pitch >= h0 - 1e-9 and cut_capacity(cut, w, pdk.snap(h - pitch)) >= n:
+        h = pdk.snap(h - pitch)
+    while w - pitch >= w0 - 1e-9 and cut_capacity(cut, pdk.snap(w - pitch), h) >= n:
+        w = pdk.snap(w - pitch)
     return w, h
 
 
 def width_for_ohm(metal: str, length_um: float, r_max_ohm: float) -> float:
     """Least width (um, on the grid, rounded up) of a ``metal`` wire ``length_um`` long whose
     resistance is at most ``r_max_ohm``; at least the kit's least width."""
-    if not r_max_ohm > 0 or length_um < 0:
+    if not r_max_ohm > 0 or not (math.isfinite(length_um) and length_um >= 0):
         raise RouteError(f"width_for_ohm({metal}): length {length_um} um, budget {r_max_ohm}")
     steps = math.ceil(pdk.sheet_ohm(metal) * length_um / r_max_ohm / pdk.GRID_UM - 1e-9)
     return max(pdk.metal_rules(metal)["width"], round(steps * pdk.GRID_UM, 6))

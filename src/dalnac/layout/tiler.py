@@ -163,20 +163,19 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     v1_pitch = v1["size"] + v1["space"]
     sx0, sx1 = strip_box(0).x0, strip_box(nu).x1
     bar_len = sx1 - sx0
-    s_feed = 1 / 8 if s_side == "bottom" else 1 / 2
     s_cuts = router.cuts_for("Via1", current_a)
-    per_row = router.cut_capacity("Via1", bar_len, vpad)
-    s_rows = max(1, math.ceil(s_cuts / per_row))
-    strap_h = max(router.width_for("Metal2", bar_len, current_a, s_feed),
-                  pdk.snap(s_rows * v1_pitch - v1["space"] + 2 * v1["enc_lo"]))
+    x_right = pdk.snap(sx1 + 1.0)
+    s_via_x = {"left": x_left, "right": x_right, "bottom": None}[s_side]
+    bar_x0 = sx0 if s_via_x is None else min(sx0, s_via_x - 0.3)
+    bar_x1 = sx1 if s_via_x is None else max(sx1, s_via_x + 0.3)
+    # centre-fed: I R / 8 over the bar; end-fed: the feed carries all of I, the bar I R / 2
+    s_drop_len = bar_len / 8 if s_side == "bottom" else (bar_x1 - bar_x0) - bar_len / 2
+    strap_h = max(router.width_for("Metal2", s_drop_len, current_a),
+                  router.pad_for_cuts("Via1", s_cuts, bar_x1 - bar_x0, vpad)[1])
     # the strap keeps Metal2 space to the drain columns, which start at the strips' bottom
     strap_y1 = pdk.snap(min(sy0 + enc_poly - m1_end - 0.1, g.strip_left.y0 - _r("Mn_b")))
     strap_y0 = pdk.snap(strap_y1 - strap_h)
     sbar_y0 = strap_y0
-    x_right = pdk.snap(sx1 + 1.0)
-    s_via_x = {"left": x_left, "right": x_right, "bottom": None}[s_side]
-    bar_x0 = sx0 if s_via_x is None else min(x_left - 0.3, s_via_x - 0.3)
-    bar_x1 = sx1 if s_via_x is None else max(sx1, s_via_x + 0.3)
     cell.add_shape("Metal1", Box.of(bar_x0, sbar_y0, bar_x1, sbar_y1), "S")
     strap = Box.of(bar_x0, strap_y0, bar_x1, strap_y1)
     cell.add_shape("Metal2", strap, "S")
@@ -191,13 +190,16 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
 
     # -- drain strips: Via1 columns to Metal2, up to a Metal2 drain bar ---------------
     d_strips = [j for j in range(nu + 1) if strip_net(j) == "D"]
-    d_feed = 1 / 8 if d_side == "top" else 1 / 2
-    dbar_h = max(0.5, vpad, router.width_for("Metal2", bar_len, current_a, d_feed))
+    x_right = pdk.snap(sx1 + 1.0)
+    d_len = (strip_box(d_strips[-1]).cx - strip_box(d_strips[0]).cx) + vpad
+    d_drop_len = d_len / 8 if d_side == "top" else \
+        (x_right + 0.3 - strip_box(d_strips[0]).cx + vpad / 2) - d_len / 2
+    dbar_h = max(0.5, vpad, router.width_for("Metal2", d_drop_len, current_a))
     dbar_y0 = pdk.snap(gm1_y1 + 0.3)
     dbar_y1 = pdk.snap(dbar_y0 + dbar_h)
     # each drain strip carries its share of the current (the outer strips of the dummies none)
-    strip_i = current_a / max(1, len([j for j in d_strips if 0 < j < nu]))
     for j in d_strips:
+        strip_i = current_a * sum(1 for k in (j - 1, j) if 1 <= k <= nf) / nf
         sb = strip_box(j)
         col = Box.of(sb.cx - vpad / 2, sb.y0, sb.cx + vpad / 2, sb.y1)
         cell.add_shape("Metal1", col, "D")

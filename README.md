@@ -17,42 +17,76 @@ make test           # the tests (pytest); .ci/run calls this after `make setup l
 
 `PDK_ROOT` must name the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2`
 itself: this machine's default `PDK` names another kit, and the kit's `.spiceinit`, which
-the benches copy beside each deck, reads `$PDK`.
+the benches copy beside each deck, reads `$PDK`. Nothing else of the environment is needed:
+`make setup` runs on a bare machine (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME=<empty dir>`).
+It finds Python 3.11 for the project and a Python >= 3.12 for klayout-pex on PATH, under a
+pyenv root found by path (`$PYENV_ROOT`, the root above a `pyenv` on PATH, `~/.pyenv`; no
+pyenv environment needed), or in `/usr/bin` and `/usr/local/bin`, and stops with a message
+naming the Python it could not find. `bash scripts/setup.sh --pythons` only prints what it
+finds.
 
 ## What `make lna` runs
 
 `python -m dalnac.flow lna_core_small --corners ci`, one gate per step; a step that fails or
 cannot run makes the flow exit non-zero. Its record is `build/lna_core_small/flow.json`, its
-report `build/lna_core_small/report.md` (`make report` copies it to `reports/`).
+report `build/lna_core_small/report.md` (`make report` copies it to `reports/`); both name the
+command and the commit that made them.
 
 | step | what | verdict from |
 |---|---|---|
-| gen | `dalnac.designs.lna_core_small.build()` sizes the core (`designs/sizing.py`, hand equations), tiles and routes it, writes `<cell>.gds` and `<cell>.spice` | a bad description raises, naming the field and value; nothing is written |
+| gen | `dalnac.designs.lna_core_small.build()` sizes the core (`designs/sizing.py`, hand equations), tiles and routes it, writes `<cell>.gds` and `<cell>.spice`. Wires, bars and via stacks that carry DC current are sized for the current their branch carries in the schematic's operating point (`designs/op_currents.py`: `.op` of the core's own netlist at all 17 corner combinations, the largest), within the router's budget `DC_DROP_BUDGET_V` = 1 mV per element, from the kit's sheet and cut resistances (its ITF file); signal paths within `SIGNAL_R_BUDGET_OHM` = 0.5 ohm per element | a bad description raises, naming the field and value; nothing is written; the netlist with sized routes must equal the draft's |
 | drc | the kit's `run_drc.py`: every table, the extra rules and the antenna rules, no density (density is judged on a finished tile only) | the marker count parsed from the report database, which must be 0 |
 | lvs | the kit's `run_lvs.py --run_mode=deep`, the cell wrapped in a parent `<cell>_lvs` that instantiates it by position, so a reordered `.subckt` port line shows | the `.lvsdb` cross-reference (the script exits 0 on a mismatch) |
 | guard | dalnac's guard-ring rule (`signoff/guardring.py`): each MOS array in a closed ring of its own substrate tie, with Metal1 and contacts | each array reported |
-| pex | klayout-pex (`kpex`, 2.5D engine, `--blackbox True` so cap_cmim stays a kit device) | its netlist, read strictly; extracted C on IN and OUT reported |
-| sim | ngspice benches on the extracted netlist at the typical corner and two extremes: `.sp` 0.1-20 GHz (S21, S11, K, \|Delta\|, Touchstone read with scikit-rf), `.noise` (NF), two-tone `.tran` at 4 GHz (IIP3), `.op` (PDC) | a crash or a run with no data raises |
+| pex | klayout-pex (`kpex`, 2.5D engine, `--mode RC`, `--blackbox True` so cap_cmim stays a kit device): wire, via, contact and gate-poly resistance and all capacitance. The reader takes every card: a capacitor between two nodes of a net tied to the substrate stays in the netlist and counts as that net's capacitance to substrate; any other same-net capacitor is counted and named | the netlist read in full (an unread line, a device terminal with no resistive path to its net, raise); per net: C to substrate, coupling C, the effective resistance from its pin to its farthest device terminal |
+| drift | post-layout DC drift (`benches/drift.py`): at each simulated corner, the RC netlist's operating point against the schematic's: supply current within `SUPPLY_CURRENT_REL` = 3 %, every transistor's (every finger's) Vgs within `VGS_TOL_V` = 10 mV and Vds within `VDS_TOL_V` = 20 mV | every corner's table; a device the schematic cannot match, or a missing node voltage, raises |
+| sim | ngspice benches on the RC netlist at the typical corner and two extremes: `.sp` 0.1-20 GHz (S21, S11, K, \|Delta\|, Touchstone read with scikit-rf), `.noise` (NF), `.op` (PDC), and the two-tone `.tran` at 4 GHz (IIP3) on the reduced RC netlist (below) | a crash or a run with no data raises; the cross-checks (NF `.noise` against `.sp`, S21 `.sp` against `.ac`, ground current against the sources') and the reduced netlist's S21, S11 and NF against the full one's (0.05 dB) must hold |
 | judge | `python -m dalnac.judge`: worst value, corner, frequency, limit, margin per row, then the list of unmet figures | a row of `reports/met.toml` missed fails |
 
-Other targets: `make drc`, `make lvs`, `make guard`, `make pex` (generation plus that step),
-`make corners` (all 17 corner combinations of the specification), `make judge`.
+Other targets: `make drc`, `make lvs`, `make guard`, `make pex`, `make drift` (generation plus
+those steps), `make corners` (all 17 corner combinations of the specification), `make judge`,
+`make bench` and `make shortcuts` (below).
+
+### The two-tone bench on the RC netlist
+
+On the RC netlist every finger is an instance with nodes of its own, and one two-tone transient
+of the full netlist runs for hours (`make bench` measures a short one). The transient therefore
+runs on a reduction of the full netlist (`benches/reduce.py`), from that netlist's own solution:
+
+1. one ngspice run gives every node voltage at the operating point and at f1 = 4 GHz;
+2. parallel fingers merge where shorting their terminals keeps every set of joined nodes
+   within `REDUCE_DC_V` = 0.5 mV at DC and within `REDUCE_AC_REL` = 1 % of the largest node
+   voltage at 4 GHz; each finger's own wiring stays, in parallel;
+3. kpex's own reducer (`netlist reduce`, TICER at 0.1 ps, exact at DC) reduces the wiring.
+
+At every corner the reduced netlist's S21, S11 and NF must agree with the full netlist's within
+0.05 dB over the band, or the flow fails. The transient starts with 20 ns of settling (it was
+80 ns); the bench's own check (windows A and B within 0.05 dB, else the settling doubles) guards
+it. Its convergence check (reltol / 10 and step / 2 at all three levels) is unchanged.
+`make shortcuts` (hours) compares each shortcut with the full RC netlist at the typical
+corner: `reports/lna_core_small_shortcuts.md`. `make bench` records the cost of each bench on
+the RC netlist against the CC netlist's, in one run: `reports/lna_core_small_bench.md`.
 
 ## Layout of the house
 
 - `src/dalnac/pdk.py`: every kit fact (paths, layers, grid, rule values read from the kit's
   DRC table, device names).
 - `src/dalnac/layout/`: `cell.py` (the Cell), `gds.py` (GDS writer), `tiler.py` (nmos unit-finger
-  arrays with dummies and guard ring), `router.py` (wires, via stacks, short check), `pcells.py`.
+  arrays with dummies and guard ring, bars and straps sized for the array's current),
+  `router.py` (wires, via stacks sized to the DC and signal budgets, short check), `pcells.py`.
 - `src/dalnac/netlist.py`: the netlister (kit LVS form).
-- `src/dalnac/designs/`: hand models, sizing, and the designs (`lna_core_small.py`).
+- `src/dalnac/designs/`: hand models, sizing, branch currents from the schematic's operating
+  point (`op_currents.py`), and the designs (`lna_core_small.py`).
 - `src/dalnac/signoff/`: DRC, LVS, guard-ring rule and extraction wrappers; each parses the
   tool's own report and raises when it cannot.
 - `src/dalnac/benches/`: ngspice control scripts rendered from jinja2 templates, runners and
-  readers.
+  readers; the DC drift gate (`drift.py`) and the transient's netlist reduction (`reduce.py`).
+- `src/dalnac/benchmark.py` (`make bench`), `src/dalnac/shortcuts.py` (`make shortcuts`),
+  `src/dalnac/provenance.py` (command and commit of every record).
 - `src/dalnac/judge.py`, `spec.py`, `limits.toml`, `built.toml`: the specification judge.
 - `tests/`: pytest; `tests/faults/` holds the planted faults as patches, `tests/cases/` test
-  inputs the project writes, `tests/fixtures/` files taken from elsewhere.
+  inputs the project writes (no file taken from elsewhere is used yet, so there is no
+  `tests/fixtures/`).
 
 ## Tools and where they come from
 
