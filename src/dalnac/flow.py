@@ -73,7 +73,9 @@ class Flow:
         self.cell = cell
         self.dir = (Path(build) / cell).resolve()
         self.corner_set = corners
-        self.cores = cores or max(1, os.cpu_count() or 1)
+        from dalnac.provenance import cores as available
+
+        self.cores = cores or available()
         self.steps: dict[str, Step] = {s: Step(s) for s in STEPS}
         self.design = importlib.import_module(DESIGNS[cell])
         self.command = command or f"python -m dalnac.flow {cell} --corners {corners}"

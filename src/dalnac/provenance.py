@@ -25,8 +25,16 @@ def commit(root: Path = ROOT) -> str:
     return head + ("+changes" if dirty.strip() else "")
 
 
+def cores() -> int:
+    """The cores this process may run on (its CPU affinity; a 2-core run under taskset says 2)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # no affinity call on this platform
+        return max(1, os.cpu_count() or 1)
+
+
 def provenance(command: str) -> dict[str, str | int]:
     """{'command', 'commit', 'date' (UTC, ISO), 'cores'} of a record made now."""
     return {"command": command, "commit": commit(),
             "date": _dt.datetime.now(_dt.timezone.utc).isoformat(timespec="seconds"),
-            "cores": os.cpu_count() or 1}
+            "cores": cores()}

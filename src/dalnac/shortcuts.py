@@ -117,8 +117,7 @@ def run(cell: str, build: Path, jobs: int) -> dict:
          "against": "full RC netlist at 80 ns (window A)",
          "delta_db": abs(proc20.iip3_dbm - iip3_full["iip3_dbm"]), "limit_db": conv},
     ]
-    for r in rows:
-        r["ok"] = r["delta_db"] <= r["limit_db"]
+    judge_rows(rows)
     record = {
         "cell": cell, "corner": corner.name, "provenance": prov, "rows": rows,
         "ok": all(r["ok"] for r in rows),
@@ -143,6 +142,15 @@ def run(cell: str, build: Path, jobs: int) -> dict:
     (Path(build) / cell / "shortcuts.json").write_text(json.dumps(record, indent=1))
     (Path(build) / cell / "shortcuts.md").write_text(render_md(record))
     return record
+
+
+def judge_rows(rows: list[dict]) -> bool:
+    """Mark each row within (delta <= limit, dB) or not; True when every row is within. A
+    missing or non-finite delta is never within."""
+    for r in rows:
+        d = r.get("delta_db")
+        r["ok"] = bool(isinstance(d, (int, float)) and np.isfinite(d) and d <= r["limit_db"])
+    return all(r["ok"] for r in rows)
 
 
 def render_md(record: dict) -> str:

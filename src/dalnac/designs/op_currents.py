@@ -11,7 +11,6 @@ from __future__ import annotations
 import concurrent.futures as cf
 import functools
 import math
-import os
 import tempfile
 from pathlib import Path
 
@@ -22,6 +21,7 @@ from dalnac.benches.setup import Bench, check_bias
 from dalnac.figures import Corner
 from dalnac.layout.cell import Cell
 from dalnac.netlist import subckt_text
+from dalnac.provenance import cores
 from dalnac import pdk
 
 
@@ -63,7 +63,7 @@ def _currents(netlist_text: str, cell: str, bias: tuple[tuple[str, float], ...],
                                      f"{dc.probes[f'ids{j}']}")
                 out[name] = out.get(name, 0.0) + abs(dc.probes[f"ids{j}"]) * inst.values.get("m", 1.0)
             return out
-        with cf.ThreadPoolExecutor(max_workers=max(1, min(len(corners), os.cpu_count() or 1))) as pool:
+        with cf.ThreadPoolExecutor(max_workers=max(1, min(len(corners), cores()))) as pool:
             for res in pool.map(lambda kc: one(*kc), enumerate(corners)):
                 for name, i in res.items():
                     best[name] = max(best.get(name, 0.0), i)
