@@ -59,3 +59,40 @@ def test_committed_record_holds_its_limits():
             kinds[k] += k in row["shortcut"]
     assert all(kinds.values()), kinds
     assert rec["ok"] is True
+
+
+def _layout_at(src_root: Path, out: Path) -> Path:
+    """Build lna_core_small's GDS from the sources under ``src_root`` (a subprocess)."""
+    import os
+    import subprocess
+    import sys
+
+    env = dict(os.environ, PYTHONPATH=str(src_root / "src"), PDK="ihp-sg13g2")
+    code = ("import sys; from dalnac.designs import lna_core_small as d; "
+            "from dalnac.netlist import emit; emit(d.build(), sys.argv[1])")
+    subprocess.run([sys.executable, "-c", code, str(out)], env=env, check=True,
+                   capture_output=True, text=True)
+    return out / "lna_core_small.gds"
+
+
+@pytest.mark.flow
+def test_committed_record_is_of_this_layout(tmp_path):
+    """The record measured the layout the design draws now: the sources at the record's commit
+    and the working sources draw the same geometry (klayout's LayoutDiff)."""
+    import subprocess
+
+    import klayout.db as kdb
+
+    root = Path(__file__).resolve().parents[1]
+    commit = json.loads(RECORD.read_text())["provenance"]["commit"]
+    old = tmp_path / "at_record"
+    old.mkdir()
+    archive = subprocess.run(["git", "archive", commit, "src"], cwd=root, check=True,
+                             capture_output=True).stdout
+    subprocess.run(["tar", "-x", "-C", str(old)], input=archive, check=True)
+    gds_old = _layout_at(old, tmp_path / "old")
+    gds_now = _layout_at(root, tmp_path / "now")
+    a, b = kdb.Layout(), kdb.Layout()
+    a.read(str(gds_old))
+    b.read(str(gds_now))
+    assert kdb.LayoutDiff().compare(a, b), f"the layout changed since {commit}: run make shortcuts"
