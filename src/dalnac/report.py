@@ -126,8 +126,8 @@ def render(rec: dict, judge_md: str | None, bench_md: str | None = None) -> str:
                                "the typical combination and two extremes ran (CI set); the other "
                                "14 extremes run with `make corners`, not in this run."),
               "- The two-tone transient on the full (unreduced) RC netlist: not run here (hours "
-              "per corner); reports/shortcuts.md compares it with the reduced netlist at the "
-              "typical corner."]
+              f"per corner); reports/{rec['cell']}_shortcuts.md (`make shortcuts`) compares it "
+              "with the reduced netlist at the typical corner."]
     if bench_md:
         lines += ["", "## Cost of the benches (`make bench`)", "", bench_md.strip()]
     lines += ["", "## Figures", ""]
