@@ -74,6 +74,26 @@ def _pcell(layout, name: str, params: dict):
     return cell
 
 
+def nmos_gate_drain(layout, top) -> Wire:
+    """Place the kit nmos (W=1 um, L=0.13 um) at the origin of ``top`` with its gate on pin G
+    and its drain on a 10 um Metal1 wire to pin A; return that wire. The PCell's source Metal1
+    is at x 0.07..0.23, its drain x 0.58..0.74, y 0..1; gate poly x 0.34..0.47."""
+    import klayout.db as kdb
+
+    mos = _pcell(layout, "nmos", {"w": "1u", "l": "0.13u", "ng": 1})
+    top.insert(kdb.CellInstArray(mos.cell_index(), kdb.Trans()))
+    # gate: poly extension, a poly pad with one contact and a Metal1 pad -> pin G
+    top.shapes(_layer(layout, "GatPoly")).insert(_box(0.34, 1.0, 0.47, 1.40))
+    top.shapes(_layer(layout, "GatPoly")).insert(_box(0.255, 1.35, 0.555, 1.65))
+    top.shapes(_layer(layout, "Cont")).insert(_box(0.325, 1.42, 0.485, 1.58))
+    _pin(layout, top, "Metal1", "G", (0.255, 1.37, 0.555, 1.63))
+    # drain -> pin A on Metal1, 10 um to the right
+    wire_a = Wire("Metal1", "A", (0.58, 0.30, 10.0, 0.70))
+    top.shapes(_layer(layout, "Metal1")).insert(_box(*wire_a.box))
+    _pin(layout, top, "Metal1", "A", (9.5, 0.30, 10.0, 0.70))
+    return wire_a
+
+
 def nmos_wires(gds: Path, topcell: str = "pex_nmos_wires", *, wire_len_um: float = 100.0,
                wire_w_um: float = 1.0, tap: bool = True) -> Case:
     """Kit nmos (W=1 um, L=0.13 um) with a Metal1 wire from its drain to pin A, a long
@@ -85,20 +105,7 @@ def nmos_wires(gds: Path, topcell: str = "pex_nmos_wires", *, wire_len_um: float
     layout = kdb.Layout()
     layout.dbu = pdk.DBU_UM
     top = layout.create_cell(topcell)
-    # nmos PCell: source Metal1 x 0.07..0.23, drain x 0.58..0.74, y 0..1; gate poly x 0.34..0.47
-    mos = _pcell(layout, "nmos", {"w": "1u", "l": "0.13u", "ng": 1})
-    top.insert(kdb.CellInstArray(mos.cell_index(), kdb.Trans()))
-
-    # gate: poly extension, a poly pad with one contact and a Metal1 pad -> pin G
-    top.shapes(_layer(layout, "GatPoly")).insert(_box(0.34, 1.0, 0.47, 1.40))
-    top.shapes(_layer(layout, "GatPoly")).insert(_box(0.255, 1.35, 0.555, 1.65))
-    top.shapes(_layer(layout, "Cont")).insert(_box(0.325, 1.42, 0.485, 1.58))
-    _pin(layout, top, "Metal1", "G", (0.255, 1.37, 0.555, 1.63))
-
-    # drain -> pin A on Metal1, 10 um to the right
-    wire_a = Wire("Metal1", "A", (0.58, 0.30, 10.0, 0.70))
-    top.shapes(_layer(layout, "Metal1")).insert(_box(*wire_a.box))
-    _pin(layout, top, "Metal1", "A", (9.5, 0.30, 10.0, 0.70))
+    wire_a = nmos_gate_drain(layout, top)
 
     # source -> Metal1 pad -> Via1 -> long Metal2 wire to the left -> pin B
     top.shapes(_layer(layout, "Metal1")).insert(_box(-0.60, 0.30, 0.23, 0.70))

@@ -9,7 +9,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from cases.pex_layouts import Case, Wire, _box, _layer, _pcell, _pin
+from cases.pex_layouts import Case, Wire, _box, _layer, _pin, nmos_gate_drain
 from dalnac import pdk
 
 
@@ -24,20 +24,7 @@ def nmos_plain_tie(gds: Path, topcell: str = "pex_tie", *, vss_wire_len_um: floa
     layout = kdb.Layout()
     layout.dbu = pdk.DBU_UM
     top = layout.create_cell(topcell)
-    # nmos PCell: source Metal1 x 0.07..0.23, drain x 0.58..0.74, y 0..1; gate poly x 0.34..0.47
-    mos = _pcell(layout, "nmos", {"w": "1u", "l": "0.13u", "ng": 1})
-    top.insert(kdb.CellInstArray(mos.cell_index(), kdb.Trans()))
-
-    # gate: poly extension, a poly pad with one contact and a Metal1 pad -> pin G
-    top.shapes(_layer(layout, "GatPoly")).insert(_box(0.34, 1.0, 0.47, 1.40))
-    top.shapes(_layer(layout, "GatPoly")).insert(_box(0.255, 1.35, 0.555, 1.65))
-    top.shapes(_layer(layout, "Cont")).insert(_box(0.325, 1.42, 0.485, 1.58))
-    _pin(layout, top, "Metal1", "G", (0.255, 1.37, 0.555, 1.63))
-
-    # drain -> pin A on Metal1, 10 um to the right
-    wire_a = Wire("Metal1", "A", (0.58, 0.30, 10.0, 0.70))
-    top.shapes(_layer(layout, "Metal1")).insert(_box(*wire_a.box))
-    _pin(layout, top, "Metal1", "A", (9.5, 0.30, 10.0, 0.70))
+    wire_a = nmos_gate_drain(layout, top)
 
     # plain substrate tie at x -3.5..-2.5, joined to the source by a Metal1 bar
     top.shapes(_layer(layout, "Activ")).insert(_box(-3.5, 0.0, -2.5, 1.0))

@@ -19,6 +19,7 @@ from dalnac import pdk
 from dalnac.designs import hand_model as hm
 from dalnac.layout import pcells, router
 from dalnac.layout.cell import Box, Cell, Device, um_str
+from dalnac.layout.place import stack_sharing_ring
 from dalnac.layout.tiler import nmos_array
 
 NAME = "reduce_cascode"
@@ -59,12 +60,8 @@ def build() -> Cell:
     m1 = nmos_array("M1", FINGERS1, FINGER_W, L, s_side="bottom", s_to_ring=True,
                     d_side="top", current_a=I_D)
     m2 = nmos_array("M2", FINGERS2, FINGER_W, L, s_side="bottom", d_side="top", current_a=I_D)
-    dy2 = pdk.snap(m1.marks["ring_outer"].y1 - m2.marks["ring_outer"].y0 - (
-        m1.marks["ring_outer"].y1 - m1.marks["ring_inner"].y1))
-    cell.merge(m1, rename={"G": "G1", "S": "VSS", "D": "X"})
-    cell.merge(m2, 0.0, dy2, rename={"G": "VCAS", "S": "X", "D": "OUT", "B": "VSS"})
-    p1 = {p.name: p.box for p in m1.pins}
-    p2 = {p.name: p.box.moved(0.0, dy2) for p in m2.pins}
+    p1, p2 = stack_sharing_ring(cell, m1, m2, {"G": "G1", "S": "VSS", "D": "X"},
+                                {"G": "VCAS", "S": "X", "D": "OUT", "B": "VSS"})
     arrays = cell.bbox()
 
     # load above the cascode: OUT's Via1 stack, RL upright, a VDD plate on its top pad

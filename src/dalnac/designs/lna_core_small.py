@@ -20,6 +20,7 @@ from dalnac.designs.op_currents import array_currents
 from dalnac.designs.sizing import CoreSizes, size_core
 from dalnac.layout import pcells, router
 from dalnac.layout.cell import Box, Cell, Device, um_str
+from dalnac.layout.place import stack_sharing_ring
 from dalnac.layout.tiler import nmos_array
 from dalnac.netlist import emit, subckt_text
 
@@ -96,12 +97,8 @@ def _layout(s: CoreSizes, currents: dict[str, float]) -> Cell:
     m1 = nmos_array("M1", s.nf1, s.finger_w, s.l, s_side="bottom", s_to_ring=True,
                     d_side="top", current_a=i1)
     m2 = nmos_array("M2", s.nf2, s.finger_w, s.l, s_side="bottom", d_side="top", current_a=i2)
-    dy2 = pdk.snap(m1.marks["ring_outer"].y1 - m2.marks["ring_outer"].y0 - (
-        m1.marks["ring_outer"].y1 - m1.marks["ring_inner"].y1))
-    cell.merge(m1, rename={"G": "G1", "S": "VSS", "D": "X"})
-    cell.merge(m2, 0.0, dy2, rename={"G": "VCAS", "S": "X", "D": "OUT", "B": "VSS"})
-    p1 = {p.name: p.box for p in m1.pins}
-    p2 = {p.name: p.box.moved(0.0, dy2) for p in m2.pins}
+    p1, p2 = stack_sharing_ring(cell, m1, m2, {"G": "G1", "S": "VSS", "D": "X"},
+                                {"G": "VCAS", "S": "X", "D": "OUT", "B": "VSS"})
     arrays = cell.bbox()
 
     # -- above the cascode: the load RL, upright; OUT below it, VDD on top ----------------
