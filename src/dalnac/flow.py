@@ -79,6 +79,8 @@ class Flow:
         self.steps: dict[str, Step] = {s: Step(s) for s in STEPS}
         self.design = importlib.import_module(DESIGNS[cell])
         self.command = command or f"python -m dalnac.flow {cell} --corners {corners}"
+        from dalnac.provenance import provenance
+        self.provenance = provenance(self.command)   # the sources as the run starts
         self.gds = self.dir / f"{cell}.gds"
         self.spice = self.dir / f"{cell}.spice"
 
@@ -256,10 +258,8 @@ class Flow:
         return False
 
     def _save(self) -> None:
-        from dalnac.provenance import provenance
-
         rec = {"cell": self.cell, "date": _dt.datetime.now(_dt.timezone.utc).isoformat(timespec="seconds"),
-               "corner_set": self.corner_set, "provenance": provenance(self.command),
+               "corner_set": self.corner_set, "provenance": self.provenance,
                "steps": {n: asdict(s) for n, s in self.steps.items()}}
         (self.dir / "flow.json").write_text(json.dumps(rec, indent=1, default=str))
         from dalnac.report import write_report
