@@ -95,36 +95,47 @@ the RC netlist against the CC netlist's, in one run: `reports/lna_core_small_ben
 | ngspice 45, KLayout 0.30 (the kit's DRC and LVS decks run under `$PYTHON_EXE` or `python3` with the klayout module) | the machine image; `scripts/setup.sh` installs Debian's packages if they are missing |
 | IHP SG13G2 kit (PCells, decks, ngspice models) | `$PDK_ROOT/ihp-sg13g2` |
 | numpy, scipy, scikit-rf, jinja2, pytest, klayout (Python module) | PyPI, into `.venv` (Python 3.11) |
-| klayout-pex (`kpex`) | PyPI, into `.venv-kpex` (Python 3.12, which kpex needs) |
+| klayout-pex (`kpex` and its `netlist reduce`) | PyPI, into `.venv-kpex` (Python 3.12 where found, else 3.13 or 3.14: kpex needs >= 3.12) |
 
 All the named Python packages are served by PyPI here; none was replaced.
 
 ## Status
 
 The spine cell `lna_core_small` has no inductors yet. Its figures, from the run recorded in
-`reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --corners ci`, extracted
-netlist, typical corner and the two CI extremes), worst over band and corners:
+`reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --corners ci`, RC-extracted
+netlist, typical corner and the two CI extremes; the report names its commit), worst over
+band and corners:
 
 | row | worst | limit | verdict |
 |---|---|---|---|
-| S21 | -4.14 dB (ss/wcs/wcs, 4.8 GHz) | >= 10 dB | missed |
-| S11 | -11.06 dB (ss/wcs/wcs, 4.8 GHz) | <= -10 dB | met |
-| NF | 8.78 dB (ss/wcs/wcs, 4.8 GHz) | <= 4 dB | missed |
-| IIP3 | +1.84 dBm (ff/bcs/bcs) | >= -8 dBm | met |
-| PDC | 9.71 mW (ff/bcs/bcs) | <= 12 mW | met |
-| K, \|Delta\| | 1.51 (tt, 0.17 GHz); 0.34 | > 1, < 1 | met |
+| S21 | -3.96 dB (ss/wcs/wcs, 4.8 GHz) | >= 10 dB | missed |
+| S11 | -10.86 dB (ss/wcs/wcs, 4.8 GHz) | <= -10 dB | met |
+| NF | 9.04 dB (ss/wcs/wcs, 4.8 GHz) | <= 4 dB | missed |
+| IIP3 | +1.58 dBm (ff/bcs/bcs) | >= -8 dBm | met |
+| PDC | 9.53 mW (ff/bcs/bcs) | <= 12 mW | met |
+| K, \|Delta\| | 1.50 (tt, 0.16 GHz); 0.32 | > 1, < 1 | met |
 
 The full set of 17 corner combinations (`make corners`, run recorded in
-`reports/lna_core_small_corners.md`) meets the same four rows; its worst S11 is -10.56 dB
-(ff/wcs/bcs, 4.8 GHz), its worst IIP3 +0.73 dBm (ff/wcs/wcs), its least K 1.44 (fs/wcs/wcs).
+`reports/lna_core_small_corners.md`) meets the same four rows: its worst S11 is -10.51 dB
+(ss/wcs/bcs, 4.8 GHz), its worst IIP3 +0.67 dBm (ff/wcs/wcs), its least K 1.44 (fs/wcs/wcs);
+the DC drift gate holds at all 17 (worst: supply -1.87 %, Vgs -2.92 mV, Vds -4.11 mV).
 
-S21 and NF fall short: a resistively loaded cascode driving 50 ohm has too little gain at
-this current, and the inductively degenerated LNA of later issues is what is meant to meet
-them. Met rows are recorded in `reports/met.toml`; CI fails if one is missed again. Every
-unmet row, and every cell and fault of the specification not built yet, is printed at the
-end of each CI run.
+On the RC netlist S11 first missed its limit (-9.15 dB at ss/wcs/wcs): single cuts in the
+feedback path added about 55 ohm to Rf. The router now sizes signal paths to
+`SIGNAL_R_BUDGET_OHM`, the gate bus and the feedback run on TopMetal1, and the core was
+re-placed along its DC path (RL above the cascode, VSS below the main device), which also
+took the supply current from -36 % (3.59 mA against 5.65 mA) to within 2 % of the
+schematic's. S21 and NF fall short: a resistively loaded cascode driving 50 ohm has too little
+gain at this current, and the inductively degenerated LNA of later issues is what is meant to
+meet them. Met rows are recorded in `reports/met.toml`; CI fails if one is missed again.
+Every unmet row, and every cell and fault of the specification not built yet, is printed at
+the end of each CI run.
 
 Built so far of the specification's cells: ARRAY_NMOS (three sizes, `tests/test_arrays.py`).
 Planted faults (patches in `tests/faults/`, caught in `tests/test_faults.py` on
 `lna_core_small`): MAIN_FINGER_WIDE, GUARD_RING_DROPPED, CMIM_SPACING, RF_OPEN,
 DEVICE_SIZE_PAST_TOLERANCE, PORTS_SWAPPED.
+
+### CI time
+
+`bash .ci/run` on a clean clone with an empty HOME (RUN_TIMES_PLACEHOLDER).
