@@ -5,6 +5,7 @@ number of its own. Lengths are in micrometres unless a name says otherwise.
 """
 from __future__ import annotations
 
+import atexit
 import functools
 import json
 import math
@@ -319,8 +320,21 @@ def pcell_library():
             raise KitError(f"kit PCell folder not found: {sub}")
         if str(sub) not in sys.path:
             sys.path.insert(0, str(sub))
+    import tempfile
+
     import klayout.db as kdb
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library)
+
+    # The kit's library writes preprocessed copies of its PCell modules to
+    # <tempdir>/<module>_pre.py and imports them from there: two processes loading it at once
+    # with one temporary folder race on those files (seen here: FileNotFoundError on
+    # rfpmos_code.py). Each process loads it from a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="dalnac_pcells_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers the library)
+    finally:
+        tempfile.tempdir = shared
 
     lib = kdb.Library.library_by_name(PCELL_LIB)
     if lib is None:
