@@ -56,6 +56,14 @@ def test_commit_marks_changes(tmp_path):
     subprocess.run(["git", *env, "-C", str(tmp_path), "commit", "-qm", "x"], check=True)
     head = provenance.commit(tmp_path)
     assert len(head) == 40 and "+" not in head
+    (tmp_path / "reports").mkdir()
+    rec = tmp_path / "reports" / "r.md"
+    rec.write_text("1")
+    subprocess.run(["git", *env, "-C", str(tmp_path), "add", "reports/r.md"], check=True)
+    subprocess.run(["git", *env, "-C", str(tmp_path), "commit", "-qm", "y"], check=True)
+    head = provenance.commit(tmp_path)
+    rec.write_text("2")               # a record rewritten by a target: not a source change
+    assert provenance.commit(tmp_path) == head
     f.write_text("2")
     assert provenance.commit(tmp_path) == head + "+changes"
 

@@ -1,7 +1,9 @@
 """Where a record came from: the command, the commit of the sources that ran, and when.
 
-A commit is written as its hash, with '+changes' behind it when tracked files differed from
-it while the record was made; outside a git checkout it is 'unknown (not a git checkout)'.
+A commit is written as its hash, with '+changes' behind it when tracked files other than the
+records in reports/ differed from it while the record was made (a record copied there by an
+earlier target is output, not source); outside a git checkout it is 'unknown (not a git
+checkout)'.
 """
 from __future__ import annotations
 
@@ -14,11 +16,12 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def commit(root: Path = ROOT) -> str:
-    """The HEAD commit of ``root`` ('+changes' if tracked files differ from it)."""
+    """The HEAD commit of ``root`` ('+changes' if tracked files outside reports/ differ)."""
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                ".", ":(exclude)reports"],
                                cwd=root, capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "unknown (not a git checkout)"

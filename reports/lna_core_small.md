@@ -1,16 +1,17 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --corners ci` finished 2026-12-17T10:59:49+00:00 (UTC). Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit faba2ad3a4e415b61ac97ab3c9f278d883f2874b, finished 2026-12-17T19:29:53+00:00 (UTC) on 3 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 1.4 | 121 devices, 179.0 x 83.9 um (0.0150 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 33.3 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 8.2 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 4.1 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 20.7 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 5.9 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, --blackbox True | PASS | 31.0 | C(IN) = 13.22 fF, C(OUT) = 30.09 fF |
-| sim | ngspice benches on the extracted netlist (.sp, .noise, two-tone .tran, .op) | PASS | 365.3 | 3 corners simulated on the extracted netlist |
-| judge | judge against the specification; met-record regression check | PASS | 0.3 | judged; no regression of a met row |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 124.1 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 2.9 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 719.0 | 3 corners simulated on the extracted (RC) netlist |
+| judge | judge against the specification; met-record regression check | PASS | 0.2 | judged; no regression of a met row |
 
 ## Sign-off
 
@@ -20,18 +21,83 @@ Run: `python -m dalnac.flow lna_core_small --corners ci` finished 2026-12-17T10:
 
 ```
 guard-ring rule: 2 array(s) checked
-  nmos array at (0.000,0.000)-(29.880,2.000) um, 58 gate(s): PASS - closed ptap ring with Metal1 and 347 contacts
-  nmos array at (0.000,6.020)-(29.880,8.020) um, 58 gate(s): PASS - closed ptap ring with Metal1 and 347 contacts
+  nmos array at (0.000,0.000)-(29.880,2.000) um, 58 gate(s): PASS - closed ptap ring with Metal1 and 417 contacts
+  nmos array at (0.000,10.830)-(29.880,12.830) um, 58 gate(s): PASS - closed ptap ring with Metal1 and 417 contacts
 guard-ring rule: PASS
 ```
-- Extracted capacitance (kpex 2.5D, to ground plus coupling): IN 13.22 fF, OUT 30.09 fF
+- Extraction (kpex 2.5D, RC mode): 4013 R, 9857 C, 121 devices; substrate net(s) VSS; same-net capacitors off the substrate: none.
+
+Per net: capacitance to the substrate, coupling to other nets, and the effective resistance from the net's pin to its farthest device terminal (internal nets: between their two farthest terminals).
+
+| net | C to substrate (fF) | coupling C (fF) | largest couplings (fF) | same-net C | R pin to farthest terminal (ohm) | farthest terminal |
+|---|---|---|---|---|---|---|
+| F | 21.68 | 4.66 | OUT 3.95, G1 0.71 | 0 (0.00 fF) | 3.11 | X$120:minus |
+| G1 | 64.42 | 11.26 | X 4.90, IN 4.82, F 0.71 | 0 (0.00 fF) | 155.56 | X$57:g |
+| IN | 8.40 | 4.82 | G1 4.82, VB 0.00 | 0 (0.00 fF) | 0.03 | X$121:plus |
+| OUT | 14.96 | 20.38 | X 10.75, VCAS 4.86, F 3.95 | 0 (0.00 fF) | 6.24 | X$59:s |
+| VB | 0.51 | 0.08 | G1 0.08, IN 0.00 | 0 (0.00 fF) | 19.29 | X$119:1 |
+| VCAS | 6.18 | 7.88 | OUT 4.86, X 2.88, G1 0.14 | 0 (0.00 fF) | 86.54 | X$115:g |
+| VDD | 1.20 | 0.36 | OUT 0.27, G1 0.08 | 0 (0.00 fF) | 0.62 | X$117:2 |
+| VSS (substrate) | 15.28 | 137.48 | G1 64.42, F 21.68, X 20.13 | 221 (15.28 fF) | 78.95 | X$58:g |
+| X | 20.13 | 18.52 | OUT 10.75, G1 4.90, VCAS 2.88 | 0 (0.00 fF) | 82.22 | X$59:g |
+
+- Post-layout DC drift (limits: supply current 3 %, Vgs 10 mV, Vds 20 mV):
+
+```
+post-layout DC drift mos_tt/res_typ/cap_typ: PASS
+quantity         device          schematic    extracted       delta     limit  verdict
+supply current   VDD             5.6448 mA    5.5627 mA     -1.45 %      3 %  holds
+worst Vgs        X$56            722.00 mV    720.33 mV    -1.67 mV     10 mV  holds
+worst Vds        X$61            327.20 mV    323.76 mV    -3.44 mV     20 mV  holds
+devices over the Vgs limit: 0 of 116; over the Vds limit: 0 of 116
+worst Vgs class: sg13_lv_nmos w=2u l=0.13u g=G1 d/s=VSS,X; worst Vds class: sg13_lv_nmos w=2u l=0.13u g=VCAS d/s=OUT,X
+post-layout DC drift mos_ss/res_wcs/cap_wcs: PASS
+quantity         device          schematic    extracted       delta     limit  verdict
+supply current   VDD             3.7019 mA    3.6608 mA     -1.11 %      3 %  holds
+worst Vgs        X$56            722.00 mV    720.90 mV    -1.10 mV     10 mV  holds
+worst Vds        X$61            479.65 mV    476.45 mV    -3.20 mV     20 mV  holds
+devices over the Vgs limit: 0 of 116; over the Vds limit: 0 of 116
+worst Vgs class: sg13_lv_nmos w=2u l=0.13u g=G1 d/s=VSS,X; worst Vds class: sg13_lv_nmos w=2u l=0.13u g=VCAS d/s=OUT,X
+post-layout DC drift mos_ff/res_bcs/cap_bcs: PASS
+quantity         device          schematic    extracted       delta     limit  verdict
+supply current   VDD             8.0886 mA    7.9376 mA     -1.87 %      3 %  holds
+worst Vgs        X$62            788.53 mV    786.11 mV    -2.42 mV     10 mV  holds
+worst Vds        X$3             278.47 mV    274.36 mV    -4.11 mV     20 mV  holds
+devices over the Vgs limit: 0 of 116; over the Vds limit: 0 of 116
+worst Vgs class: sg13_lv_nmos w=2u l=0.13u g=VCAS d/s=OUT,X; worst Vds class: sg13_lv_nmos w=2u l=0.13u g=G1 d/s=VSS,X
+```
+
+Two-tone transient: run on the reduced RC netlist (parallel fingers merged where their terminals sit at the same voltages, then kpex's TICER); its small-signal figures against the full RC netlist's, and the convergence of IIP3:
+
+| corner | MOS for the transient | nodes for the transient | reduced vs full: S21 / S11 / NF (dB) | two-tone settle, reltol, step | IIP3 moved by settle B, reltol/10, step/2 (dB) |
+|---|---|---|---|---|---|
+| mos_tt/res_typ/cap_typ | 116 -> 10 | 2459 -> 110 | 0.0018 / 0.0063 / 0.0076 | 20 ns, 1e-05, 1 ps | 0.001, 0.010, 0.003 |
+| mos_ss/res_wcs/cap_wcs | 116 -> 10 | 2459 -> 107 | 0.0009 / 0.0033 / 0.0058 | 20 ns, 1e-05, 1 ps | 0.007, 0.014, 0.007 |
+| mos_ff/res_bcs/cap_bcs | 116 -> 11 | 2460 -> 119 | 0.0026 / 0.0053 / 0.0064 | 20 ns, 1e-05, 1 ps | 0.000, 0.004, 0.000 |
 
 ## Not run here
 
 - DRC density and fill rules: judged only on a finished tile (the issue's rule); a lone cell always fails them.
 - Monte Carlo (the specification's 30 CI / 300 full samples): not built yet.
 - Corners: the typical combination and two extremes ran (CI set); the other 14 extremes run with `make corners`, not in this run.
-- Post-layout resistance: kpex ran in capacitance-only (CC) mode; wire resistance is not in the simulated netlist.
+- The two-tone transient on the full (unreduced) RC netlist: not run here (hours per corner); reports/lna_core_small_shortcuts.md (`make shortcuts`) compares it with the reduced netlist at the typical corner.
+
+## Cost of the benches (`make bench`)
+
+Benchmark: `python -m dalnac.benchmark lna_core_small --build build` at commit dee3bb0a53e69a0fa9366161812c0d1392a15bb7, 2026-12-17T19:02:59+00:00 (UTC), 6 cores, corner mos_tt/res_typ/cap_typ; one bench at a time.
+
+| bench | CC netlist (s) | RC netlist (s) | RC / CC | note |
+|---|---|---|---|---|
+| extraction (kpex) | 12.08 | 98.70 | 8.17 | 4 threads |
+| op | 0.22 | 1.02 | 4.72 |  |
+| sp | 0.32 | 26.91 | 84.78 |  |
+| noise | 0.27 | 4.03 | 15.18 |  |
+| ac | 0.22 | 2.52 | 11.65 |  |
+| op with node voltages (drift gate) | 0.22 | 1.22 | 5.61 |  |
+| reduction for the transient (node voltages, finger merge, TICER) | 0.00 | 3.95 | - | RC only; 116 MOS instances -> 10, 2459 nodes -> 110 |
+| two-tone, one run (20 ns + 2 windows at 1 ps, -25 dBm) | 36.47 | 78.47 | 2.15 | RC: reduced netlist (the flow's) |
+| short transient, 2 ns at 1 ps: reduced RC | 0.72 | 1.37 | 1.91 |  |
+| short transient, 2 ns at 1 ps: full RC (not run by the flow) | 0.72 | 63.31 | 88.20 |  |
 
 ## Figures
 
@@ -41,27 +107,27 @@ Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, 
 
 | row | worst | unit | corner | f/GHz | limit | margin | status |
 |---|---|---|---|---|---|---|---|
-| S21 | -4.144 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | >= 10 | -14.14 | missed |
-| S11 | -11.06 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= -10 | +1.06 | met |
-| NF | 8.777 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 4 | -4.777 | missed |
-| IIP3 | 1.842 | dBm | mos_ff/res_bcs/cap_bcs | 4 | >= -8 | +9.842 | met |
-| PDC | 9.706 | mW | mos_ff/res_bcs/cap_bcs | - | <= 12 | +2.294 | met |
-| K | 1.51 |  | mos_tt/res_typ/cap_typ | 0.17 | > 1 | +0.5097 | met |
-|  | \|Delta\| 0.3355 |  | mos_ss/res_wcs/cap_wcs | 20 | < 1 | +0.6645 |  |
-| S21_UWB | -4.984 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | >= 10 | -14.98 | missed |
-| S11_UWB | -7.052 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | <= -10 | -2.948 | missed |
-| NF_LOW | 8.777 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 2.5 | -6.277 | missed |
-| IIP3_HIGH | 3.036 | dBm | mos_tt/res_typ/cap_typ | 4 | >= 5 | -1.964 | missed |
-| AREA | 0.01502 | mm2 | layout | - | <= 0.4 | +0.385 | met |
+| S21 | -3.962 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | >= 10 | -13.96 | missed |
+| S11 | -10.86 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= -10 | +0.8571 | met |
+| NF | 9.037 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 4 | -5.037 | missed |
+| IIP3 | 1.579 | dBm | mos_ff/res_bcs/cap_bcs | 4 | >= -8 | +9.579 | met |
+| PDC | 9.525 | mW | mos_ff/res_bcs/cap_bcs | - | <= 12 | +2.475 | met |
+| K | 1.499 |  | mos_tt/res_typ/cap_typ | 0.16 | > 1 | +0.499 | met |
+|  | \|Delta\| 0.3217 |  | mos_ss/res_wcs/cap_wcs | 20 | < 1 | +0.6783 |  |
+| S21_UWB | -5.032 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | >= 10 | -15.03 | missed |
+| S11_UWB | -7.37 | dB | mos_ss/res_wcs/cap_wcs | 10.6 | <= -10 | -2.63 | missed |
+| NF_LOW | 9.037 | dB | mos_ss/res_wcs/cap_wcs | 4.8 | <= 2.5 | -6.537 | missed |
+| IIP3_HIGH | 2.767 | dBm | mos_tt/res_typ/cap_typ | 4 | >= 5 | -2.233 | missed |
+| AREA | 0.01735 | mm2 | layout | - | <= 0.4 | +0.3827 | met |
 
-## Unmet figures (21)
+## Unmet figures (22)
 
-- binding **S21**: worst S21 -4.144 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; S21 margin -14.1 dB
-- binding **NF**: worst NF 8.777 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF margin -4.78 dB
-- stretch **S21_UWB**: worst S21_UWB -4.984 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S21_UWB margin -15 dB
-- stretch **S11_UWB**: worst S11_UWB -7.052 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S11_UWB margin -2.95 dB
-- stretch **NF_LOW**: worst NF_LOW 8.777 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF_LOW margin -6.28 dB
-- stretch **IIP3_HIGH**: worst IIP3_HIGH 3.036 dBm at mos_tt/res_typ/cap_typ, 4 GHz; IIP3_HIGH margin -1.96 dBm
+- binding **S21**: worst S21 -3.962 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; S21 margin -14 dB
+- binding **NF**: worst NF 9.037 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF margin -5.04 dB
+- stretch **S21_UWB**: worst S21_UWB -5.032 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S21_UWB margin -15 dB
+- stretch **S11_UWB**: worst S11_UWB -7.37 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S11_UWB margin -2.63 dB
+- stretch **NF_LOW**: worst NF_LOW 9.037 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF_LOW margin -6.54 dB
+- stretch **IIP3_HIGH**: worst IIP3_HIGH 2.767 dBm at mos_tt/res_typ/cap_typ, 4 GHz; IIP3_HIGH margin -2.23 dBm
 - cell **ARRAY_PMOS**: not built
 - cell **ARRAY_CMIM**: not built
 - cell **ARRAY_RPPD**: not built
@@ -77,3 +143,4 @@ Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, 
 - cell **LNA_6G**: not built (phase 2)
 - fault **AUX_STRONG_INVERSION**: not planted (to be caught by IIP3)
 - fault **LS_TAP_SHORT**: not planted (to be caught by LVS)
+- monte_carlo **MONTE_CARLO**: not built (30 CI / 300 full samples of S21, IIP3 against the binding limits)
