@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import json
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,7 +35,7 @@ from ..figures import Corner
 from ..signoff.pex import net_of_node
 from .corner import KCL_REL
 from .netlist_prep import PreparedNetlist, prepare_file
-from .runner import BENCH_NODES, BenchError, read_print, render, run_deck
+from .runner import BENCH_NODES, BenchError, read_print, read_print_all, render, run_deck
 from .setup import Bench, check_bias
 
 SUPPLY_CURRENT_REL = 0.03
@@ -52,7 +51,6 @@ MOS_MODELS = (pdk.NMOS, pdk.PMOS)
 CURRENTS_FILE = "currents.txt"
 NODES_FILE = "nodes.txt"
 _SOURCES = ("i(vdd)", "i(vb)", "i(vcas)", "i(vgnd)")
-_NODE_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 class DriftError(BenchError):
@@ -312,29 +310,7 @@ def read_nodes(path: Path) -> dict[str, float]:
 
     Any other non-blank line, an unreadable or non-finite value, a name given twice or an
     empty file raises DriftError."""
-    path = Path(path)
-    if not path.is_file():
-        raise DriftError(f"{path}: no such file")
-    values: dict[str, float] = {}
-    for num, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
-            continue
-        m = _NODE_LINE.match(line.strip())
-        if not m:
-            raise DriftError(f"{path}:{num}: unparsed line {line!r}")
-        name = m.group(1).lower()
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            raise DriftError(f"{path}:{num}: unreadable value in {line!r}") from None
-        if not math.isfinite(value):
-            raise DriftError(f"{path}:{num}: non-finite value in {line!r}")
-        if name in values:
-            raise DriftError(f"{path}:{num}: {name} given twice")
-        values[name] = value
-    if not values:
-        raise DriftError(f"{path}: no values")
-    return values
+    return {k: v.real for k, v in read_print_all(path, False, DriftError).items()}
 
 
 def _inverse(renamed: dict[str, str]) -> dict[str, str]:

@@ -35,7 +35,7 @@ from pathlib import Path
 from .. import pdk
 from ..signoff.pex import net_of_node
 from .netlist_prep import NetlistError, PreparedNetlist, parse_number, prepare_text
-from .runner import BENCH_NODES, BenchError, render, run_deck
+from .runner import BENCH_NODES, BenchError, read_print_all, render, run_deck
 from .setup import Bench
 
 REDUCE_DC_V = 5.0e-4
@@ -52,7 +52,6 @@ PRINT_WIDTH = 4096
 DC_FILE = "nodes_dc.txt"
 AC_FILE = "nodes_ac.txt"
 MOS_MODELS = (pdk.NMOS, pdk.PMOS)
-_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 
 class ReduceError(BenchError):
@@ -61,37 +60,7 @@ class ReduceError(BenchError):
 
 def _read(path: Path, complex_values: bool) -> dict[str, complex]:
     """``name = value`` (or ``name = re,im``) lines of ngspice's ``print all``; strict."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReduceError(f"{path}: no such file")
-    out: dict[str, complex] = {}
-    for num, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip():
-            continue
-        m = _LINE.match(line.strip())
-        if not m:
-            raise ReduceError(f"{path}:{num}: unparsed line {line!r}")
-        parts = m.group(2).split(",")
-        try:
-            if complex_values:
-                if len(parts) != 2:
-                    raise ValueError
-                value = complex(float(parts[0]), float(parts[1]))
-            else:
-                if len(parts) != 1:
-                    raise ValueError
-                value = complex(float(parts[0]), 0.0)
-        except ValueError:
-            raise ReduceError(f"{path}:{num}: unreadable value in {line!r}") from None
-        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
-            raise ReduceError(f"{path}:{num}: non-finite value in {line!r}")
-        name = m.group(1).lower()
-        if name in out:
-            raise ReduceError(f"{path}:{num}: {name} given twice")
-        out[name] = value
-    if not out:
-        raise ReduceError(f"{path}: no values")
-    return out
+    return read_print_all(path, complex_values, ReduceError)
 
 
 @dataclass

@@ -8,6 +8,7 @@ times out, prints an analysis failure or leaves an expected output missing or em
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -165,3 +166,39 @@ def read_print(path: Path, names: list[str]) -> dict[str, float]:
     if missing:
         raise BenchError(f"{path}: no value for {missing}")
     return {n: values[n.lower()] for n in names}
+
+
+_PRINT_ALL_LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def read_print_all(path: Path, complex_values: bool = False,
+                   error: type[BenchError] = BenchError) -> dict[str, complex]:
+    """Every ``name = value`` (``complex_values``: ``name = re,im``) line of ngspice's ``print
+    all``, names lower case, values as complex numbers. Any other non-blank line, an unreadable
+    or non-finite value, a name given twice, an empty or missing file raises ``error``."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    out: dict[str, complex] = {}
+    for num, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        m = _PRINT_ALL_LINE.match(line.strip())
+        if not m:
+            raise error(f"{path}:{num}: unparsed line {line!r}")
+        parts = m.group(2).split(",")
+        try:
+            if len(parts) != (2 if complex_values else 1):
+                raise ValueError
+            value = complex(float(parts[0]), float(parts[1]) if complex_values else 0.0)
+        except ValueError:
+            raise error(f"{path}:{num}: unreadable value in {line!r}") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise error(f"{path}:{num}: non-finite value in {line!r}")
+        name = m.group(1).lower()
+        if name in out:
+            raise error(f"{path}:{num}: {name} given twice")
+        out[name] = value
+    if not out:
+        raise error(f"{path}: no values")
+    return out
