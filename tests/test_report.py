@@ -70,3 +70,20 @@ def test_commit_marks_changes(tmp_path):
 
 def test_commit_outside_git(tmp_path):
     assert provenance.commit(tmp_path) == "unknown (not a git checkout)"
+
+
+def test_report_takes_the_committed_benchmark_when_the_build_has_none(tmp_path):
+    import json
+    from pathlib import Path
+
+    from dalnac.report import write_report
+
+    (tmp_path / "flow.json").write_text(json.dumps(_rec()))
+    text = write_report(tmp_path / "flow.json", tmp_path / "report.md").read_text()
+    committed = Path(__file__).resolve().parents[1] / "reports" / "lna_core_small_bench.md"
+    first = committed.read_text().splitlines()[0]
+    assert first.startswith("Benchmark: `python -m dalnac.benchmark") and " at commit " in first
+    assert "## Cost of the benches (`make bench`)" in text and first in text
+    (tmp_path / "bench.md").write_text("Benchmark: this build's own\n")
+    text = write_report(tmp_path / "flow.json", tmp_path / "report.md").read_text()
+    assert "Benchmark: this build's own" in text and first not in text

@@ -143,6 +143,8 @@ def write_report(flow_json: Path, out: Path) -> Path:
     md_path = rec["steps"].get("judge", {}).get("data", {}).get("md")
     judge_md = Path(md_path).read_text() if md_path and Path(md_path).is_file() else None
     bench = Path(flow_json).parent / "bench.md"
+    if not bench.is_file():     # the committed record of `make bench` (it names its commit)
+        bench = Path(__file__).resolve().parents[2] / "reports" / f"{rec['cell']}_bench.md"
     Path(out).write_text(render(rec, judge_md, bench.read_text() if bench.is_file() else None))
     return Path(out)
 

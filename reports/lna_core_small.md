@@ -1,17 +1,17 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit faba2ad3a4e415b61ac97ab3c9f278d883f2874b, finished 2026-12-17T19:29:53+00:00 (UTC) on 3 cores. Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit 80881bb84696098d110e6ad2e218004bfc93039d, finished 2026-12-17T20:47:00+00:00 (UTC) on 4 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 4.1 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 20.7 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 5.9 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 3.3 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 21.8 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 6.0 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 124.1 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
-| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 2.9 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
-| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 719.0 | 3 corners simulated on the extracted (RC) netlist |
-| judge | judge against the specification; met-record regression check | PASS | 0.2 | judged; no regression of a met row |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 131.6 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 2.6 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 802.5 | 3 corners simulated on the extracted (RC) netlist |
+| judge | judge against the specification; met-record regression check | PASS | 0.1 | judged; no regression of a met row |
 
 ## Sign-off
 

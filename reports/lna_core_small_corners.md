@@ -1,17 +1,17 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --build build/corners --corners full` at commit dee3bb0a53e69a0fa9366161812c0d1392a15bb7+changes, finished 2026-12-17T19:52:22+00:00 (UTC) on 5 cores. Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build/corners --corners full` at commit 80881bb84696098d110e6ad2e218004bfc93039d, finished 2026-12-17T21:26:18+00:00 (UTC) on 4 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 3.1 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 22.7 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 4.2 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 3.7 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 21.6 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 7.6 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 99.1 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
-| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 10.1 | 17 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.92 mV (mos_ff/res_wcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
-| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 2673.3 | 17 corners simulated on the extracted (RC) netlist |
-| judge | judge against the specification; met-record regression check | PASS | 0.4 | judged; no regression of a met row |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 134.6 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 12.3 | 17 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.92 mV (mos_ff/res_wcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 3147.2 | 17 corners simulated on the extracted (RC) netlist |
+| judge | judge against the specification; met-record regression check | PASS | 0.5 | judged; no regression of a met row |
 
 ## Sign-off
 
@@ -193,6 +193,23 @@ Two-tone transient: run on the reduced RC netlist (parallel fingers merged where
 - Monte Carlo (the specification's 30 CI / 300 full samples): not built yet.
 - Corners: all 17 combinations ran.
 - The two-tone transient on the full (unreduced) RC netlist: not run here (hours per corner); reports/lna_core_small_shortcuts.md (`make shortcuts`) compares it with the reduced netlist at the typical corner.
+
+## Cost of the benches (`make bench`)
+
+Benchmark: `python -m dalnac.benchmark lna_core_small --build build` at commit dee3bb0a53e69a0fa9366161812c0d1392a15bb7, 2026-12-17T19:02:59+00:00 (UTC), 6 cores, corner mos_tt/res_typ/cap_typ; one bench at a time.
+
+| bench | CC netlist (s) | RC netlist (s) | RC / CC | note |
+|---|---|---|---|---|
+| extraction (kpex) | 12.08 | 98.70 | 8.17 | 4 threads |
+| op | 0.22 | 1.02 | 4.72 |  |
+| sp | 0.32 | 26.91 | 84.78 |  |
+| noise | 0.27 | 4.03 | 15.18 |  |
+| ac | 0.22 | 2.52 | 11.65 |  |
+| op with node voltages (drift gate) | 0.22 | 1.22 | 5.61 |  |
+| reduction for the transient (node voltages, finger merge, TICER) | 0.00 | 3.95 | - | RC only; 116 MOS instances -> 10, 2459 nodes -> 110 |
+| two-tone, one run (20 ns + 2 windows at 1 ps, -25 dBm) | 36.47 | 78.47 | 2.15 | RC: reduced netlist (the flow's) |
+| short transient, 2 ns at 1 ps: reduced RC | 0.72 | 1.37 | 1.91 |  |
+| short transient, 2 ns at 1 ps: full RC (not run by the flow) | 0.72 | 63.31 | 88.20 |  |
 
 ## Figures
 
