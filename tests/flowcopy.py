@@ -41,9 +41,15 @@ def copy_project(dest: Path, patch: Path | None = None) -> Path:
     return dest
 
 
+FLOW_HANG_GUARD_S = 24 * 3600.0
+"""Wall-clock guard against a hung flow copy, s: an outer bound only, far above any flow run
+here; the flow's own runs are bounded by counts. Its firing is a failure, never a verdict."""
+
+
 def run_flow(copy: Path, steps: str, cell: str = "lna_core_small",
-             timeout_s: float = 1800) -> dict:
-    """Run ``python -m dalnac.flow`` from the copy's own sources; return its flow.json."""
+             timeout_s: float = FLOW_HANG_GUARD_S) -> dict:
+    """Run ``python -m dalnac.flow`` from the copy's own sources; return its flow.json.
+    ``timeout_s`` is the hang guard (s)."""
     env = dict(os.environ)
     env["PYTHONPATH"] = str(copy / "src")
     env["PDK"] = "ihp-sg13g2"
@@ -52,9 +58,13 @@ def run_flow(copy: Path, steps: str, cell: str = "lna_core_small",
                          env=env, cwd=copy, capture_output=True, text=True, check=True).stdout
     if not Path(who.strip()).resolve().is_relative_to(copy.resolve()):
         raise RuntimeError(f"the copy's flow would import dalnac from {who.strip()}, not the copy")
-    p = subprocess.run([sys.executable, "-m", "dalnac.flow", cell, "--build", str(build),
-                        "--steps", steps, "--cores", "2"],
-                       env=env, cwd=copy, capture_output=True, text=True, timeout=timeout_s)
+    try:
+        p = subprocess.run([sys.executable, "-m", "dalnac.flow", cell, "--build", str(build),
+                            "--steps", steps, "--cores", "2"],
+                           env=env, cwd=copy, capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise RuntimeError(f"the hang guard fired: the flow copy in {copy} still ran after "
+                           f"{timeout_s:g} s (an outer bound against a hang) and was killed") from exc
     rec_path = build / cell / "flow.json"
     if not rec_path.is_file():
         raise RuntimeError(f"flow wrote no record (exit {p.returncode}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")

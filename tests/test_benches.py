@@ -3,11 +3,13 @@
 Cross-checks: (a) NF of .noise against the NF of .sp's noise option, (b) PDC against the
 operating-point current of the devices, (c) S21 of .sp against the .ac voltage gain into
 50 ohm, the two-tone chain against a memoryless cubic with a known intercept, and (f) a
-crashing deck, a deck writing no data and a garbled netlist line each raise.
+crashing deck, a deck writing no data, a garbled netlist line, a garbled waveform, a run past
+a count limit, a run that cannot converge and a hung ngspice each raise.
 """
 import json
 import math
 import os
+import re
 import stat
 from pathlib import Path
 
@@ -24,8 +26,8 @@ from dalnac.benches.noise import run_noise
 from dalnac.benches.runner import BenchError, run_deck
 from dalnac.benches.setup import Bench
 from dalnac.benches.sparams import run_sp
-from dalnac.benches.two_tone import (TranSettings, TwoToneSpec, fit_iip3, measure_iip3,
-                                     run_level, tone_amplitude)
+from dalnac.benches.two_tone import (TranSettings, TwoToneConfig, TwoToneSpec, fit_iip3,
+                                     measure_iip3, run_level, tone_amplitude)
 from dalnac.figures import Corner, CornerFigures
 
 CASES = Path(__file__).parent / "cases"
@@ -224,12 +226,177 @@ def test_failure_in_log_raises_though_exit_is_zero(tmp_path, monkeypatch, messag
         run_deck(_tiny_deck("op"), tmp_path / "run", ["out.txt"])
 
 
+def test_hang_guard_fires_on_a_run_that_never_ends(tmp_path, monkeypatch):
+    """An ngspice that never exits: the 1 s guard fires whatever the machine's load (the
+    verdict does not depend on how fast anything runs) and the process is killed."""
+    _fake_ngspice(tmp_path, monkeypatch, "echo $$ > pid\nexec sleep 100000")
+    with pytest.raises(BenchError, match="hang guard fired"):
+        run_deck(_tiny_deck("op"), tmp_path / "run", ["out.txt"], timeout_s=1)
+    pid = int((tmp_path / "run" / "pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        os.kill(pid, 0)
+
+
+def test_hang_guard_is_an_outer_bound():
+    assert runner.HANG_GUARD_S >= 12 * 3600
+    assert TwoToneConfig().timeout_s is None      # the two-tone runs use the same guard
+
+
+# ---- count limits in every deck (runner's constants)
+
+def _decks(bench):
+    ctx = dict(npoints=3, fstart=1e9, fstop=2e9)
+    return {
+        "op.j2": runner.render("op.j2", **bench.context(ground_probe=True, probes=[])),
+        "sp.j2": runner.render("sp.j2", **bench.context(**ctx)),
+        "noise.j2": runner.render("noise.j2", **bench.context(**ctx)),
+        "ac.j2": runner.render("ac.j2", **bench.context(**ctx)),
+        "op_nodes.j2": runner.render("op_nodes.j2", **bench.context(
+            ground_probe=True, width=80, currents_file="c.txt", nodes_file="n.txt")),
+        "nodes_dc_ac.j2": runner.render("nodes_dc_ac.j2", **bench.context(
+            f_hz=4e9, width=80, dc_file="d.txt", ac_file="a.txt")),
+        "tran.j2": runner.render("tran.j2", **bench.context(
+            norton=True, f1=4e9, f2=4.01e9, pin_dbm=-30, amp=0.02, reltol=1e-5, vntol=1e-9,
+            abstol=1e-12, tstep=1e-12, tstart=20e-9, tstop=220e-9)),
+    }
+
+
+def test_every_deck_sets_the_count_limits():
+    b, _ = cubic_bench()
+    for name, deck in _decks(b).items():
+        assert (f".options itl1={runner.ITL1} itl2={runner.ITL2} itl4={runner.ITL4} "
+                f"gminsteps={runner.GMIN_STEPS} srcsteps={runner.SRC_STEPS}\n") in deck, name
+        # plain Newton first, the two ladders, no operating point from a transient
+        assert f"\noptran 1 {runner.GMIN_STEPS} {runner.SRC_STEPS} 0 0 0\n" in deck, name
+        assert deck.index("optran") > deck.index(".control"), name
+    tran = _decks(b)["tran.j2"]
+    assert "\nstop after 400000\n" in tran                # 2 per 1 ps step over 200 ns kept
+    assert tran.index("stop after") < tran.index("\ntran ")
+    assert "\nrusage tranpoints accept rejected\n" in tran
+
+
+def _tone_case_run(tmp_path, monkeypatch, case: str, accepted: int, rejected: int = 0):
+    """run_level on a fake ngspice that writes tests/cases/garbled/<case> as tran.dat and logs
+    the given time-point counts. Tones 125 and 187.5 GHz: a 16 ps window, 16 samples at 1 ps
+    after 2 ps of settling (the case files' grid); limit 2 x 18 = 36 points."""
+    src = CASES / "garbled" / case
+    _fake_ngspice(tmp_path, monkeypatch, f"cp '{src}' tran.dat\n"
+                  f"echo 'Accepted timepoints = {accepted}'\n"
+                  f"echo 'Rejected timepoints = {rejected}'\nexit 0")
+    spec = TwoToneSpec(f1_hz=125e9, spacing_hz=62.5e9)
+    settings = TranSettings(settle_s=2e-12, tstep_s=1e-12)
+    b, _ = cubic_bench()
+    return run_level(b, tmp_path / "run", -30.0, settings, spec, windows=1)
+
+
+def test_run_level_reads_a_good_waveform(tmp_path, monkeypatch):
+    res = _tone_case_run(tmp_path, monkeypatch, "tran_good.dat", 20)
+    # 0.1 V per tone into 50 ohm is -10 dBm; 1 mV at the IM3 bins is -50 dBm
+    assert res.window_a["f1"] == pytest.approx(-10.0, abs=1e-6)
+    assert res.window_a["f2"] == pytest.approx(-10.0, abs=1e-6)
+    assert res.window_a["im3_low"] == pytest.approx(-50.0, abs=1e-5)
+    assert res.window_a["im3_high"] == pytest.approx(-50.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, match", [
+    ("tran_short.dat", "expected 17"), ("tran_cut_mid_line.dat", "cut off"),
+    ("tran_nonuniform.dat", "not uniform"), ("tran_late_start.dat", "not uniform"),
+    ("tran_nan.dat", "non-finite"), ("tran_inf.dat", "non-finite"),
+    ("tran_other_column.dat", "no column"), ("tran_ragged.dat", "columns")])
+def test_run_level_refuses_a_garbled_waveform(tmp_path, monkeypatch, case, match):
+    with pytest.raises(BenchError, match=match):
+        _tone_case_run(tmp_path, monkeypatch, case, 20)
+    assert not (tmp_path / "run" / "powers.json").exists()
+
+
+@pytest.mark.parametrize("accepted, rejected, ok", [(36, 0, True), (37, 0, False),
+                                                    (30, 7, False)])
+def test_run_level_time_point_limit_each_side(tmp_path, monkeypatch, accepted, rejected, ok):
+    if ok:
+        _tone_case_run(tmp_path, monkeypatch, "tran_good.dat", accepted, rejected)
+    else:
+        with pytest.raises(BenchError, match="time points, more than its limit of 36"):
+            _tone_case_run(tmp_path, monkeypatch, "tran_good.dat", accepted, rejected)
+
+
+def test_run_level_without_point_counts_fails(tmp_path, monkeypatch):
+    src = CASES / "garbled" / "tran_good.dat"
+    _fake_ngspice(tmp_path, monkeypatch, f"cp '{src}' tran.dat\nexit 0")
+    b, _ = cubic_bench()
+    with pytest.raises(BenchError, match="accepted and rejected"):
+        run_level(b, tmp_path / "run", -30.0, TranSettings(settle_s=2e-12),
+                  TwoToneSpec(f1_hz=125e9, spacing_hz=62.5e9), windows=1)
+
+
+# ---- runs that cannot converge fail with ngspice's reason (real ngspice, counts only)
+
+def _behavioural_bench(body: str, cell: str = "beh") -> Bench:
+    """A test-only DUT of behavioural sources (built directly, not through netlist_prep)."""
+    text = f".subckt {cell} IN OUT VDD VSS VB VCAS\nRIN IN 0 50\nROUT IN OUT 50\n{body}.ends\n"
+    prepared = PreparedNetlist(text=text, cell=cell, ports=["IN", "OUT", "VDD", "VSS", "VB",
+                                                            "VCAS"])
+    return Bench(prepared=prepared, corner=TT, bias=dict(BIAS))
+
+
+NO_DC_SOLUTION = "B1 0 a I = 1 + v(a)*v(a)\n"
+"""KCL at node a: 1 + v^2 (+ the 1 Tohm shunt) = 0 has no real root."""
+
+
 @flow
-def test_timeout_raises(tmp_path):
-    deck = ("slow\nV1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1f 1m\n"
-            "wrdata t.dat v(a)\n.endc\n.end\n")
-    with pytest.raises(BenchError, match="timed out"):
-        run_deck(deck, tmp_path, ["t.dat"], timeout_s=2)
+def test_operating_point_without_solution_fails_after_both_ladders(tmp_path):
+    b = _behavioural_bench(NO_DC_SOLUTION)
+    with pytest.raises(BenchError) as err:
+        run_op(b, tmp_path / "op")
+    msg = str(err.value)
+    assert "op.cir" in msg and "gmin stepping failed" in msg and "source stepping failed" in msg
+    log = (tmp_path / "op" / "op.log").read_text()
+    assert "spice3 gmin stepping" in log          # the fixed ladder, not the dynamic one
+    assert "Transient op" not in log              # no operating point from a transient
+
+
+@flow
+def test_small_signal_bench_without_operating_point_fails(tmp_path):
+    with pytest.raises(BenchError, match="gmin stepping failed"):
+        run_sp(_behavioural_bench(NO_DC_SOLUTION), tmp_path / "sp")
+
+
+@flow
+def test_transient_that_loses_its_solution_fails_with_the_reason(tmp_path):
+    """KCL at node a: v^2 = 1 - t / 10 ps, no root after 10 ps: every time point past it
+    exceeds ITL4 iterations, the step is cut down to ngspice's least step, and the run fails."""
+    b = _behavioural_bench("B1 0 a I = v(a)*v(a) - 1 + time*1e11\nRA a 0 1meg\n")
+    with pytest.raises(BenchError, match="(?i)timestep too small"):
+        run_level(b, tmp_path / "tran", -30.0, TranSettings())
+
+
+@flow
+def test_time_point_limit_stops_a_transient(tmp_path):
+    """A DUT with a 0.2 ps pulse train: its edges force about 20 points per 1 ps step, past
+    the limit of 2; ngspice stops the run at the limit and the bench fails with that reason."""
+    b = _behavioural_bench("VP p 0 pulse(0 1 0 0.05p 0.05p 0.05p 0.2p)\nRP p 0 1k\n")
+    spec = TwoToneSpec(f1_hz=125e9, spacing_hz=62.5e9)
+    with pytest.raises(BenchError, match="time-point limit") as err:
+        run_level(b, tmp_path / "tran", -30.0, TranSettings(settle_s=2e-12), spec)
+    assert re.search(r"condition met: stop\s+after 32", str(err.value))   # 2 x 16 kept
+
+
+@flow
+def test_settling_points_over_the_limit_fail(tmp_path):
+    """Breakpoints only before the kept data (a PWL source with 100 corners in the first
+    2 ps): the kept part stays under its limit, the whole run's points do not."""
+    corners = " ".join(f"{k * 0.02e-12:.4g} {k % 2}" for k in range(100))
+    b = _behavioural_bench(f"VP p 0 pwl({corners})\nRP p 0 1k\n")
+    spec = TwoToneSpec(f1_hz=125e9, spacing_hz=62.5e9)
+    with pytest.raises(BenchError, match="more than its limit of 36"):
+        run_level(b, tmp_path / "tran", -30.0, TranSettings(settle_s=2e-12), spec)
+
+
+@flow
+def test_dut_with_its_input_device_off_draws_no_current(tmp_path):
+    """The test DUT at VB = 0 draws 3.4 nA (its devices off): not a figure, a failure."""
+    b = Bench.from_files(DUT, CELL, TT, {"VB": 0.0, "VCAS": 1.2}, tmp_path)
+    with pytest.raises(BenchError, match="draws no current"):
+        run_op(b, tmp_path / "op")
 
 
 def test_killed_ngspice_raises(tmp_path, monkeypatch):

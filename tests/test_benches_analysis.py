@@ -1,6 +1,7 @@
 """Bench arithmetic without ngspice: IIP3 fit, DFT bins, Touchstone and K/|Delta|, grids,
 noise figure, bias and cross-check gates."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,12 +10,16 @@ import skrf
 from dalnac.benches import corner as corner_mod
 from dalnac.benches.grid import BAND_GRID, SP_GRID, LinGrid, band_mask, check_on_grid
 from dalnac.benches.noise import nf_db
-from dalnac.benches.runner import BenchError, read_print, read_wrdata
+from dalnac.benches import dc as dc_mod
+from dalnac.benches import runner
+from dalnac.benches.runner import BenchError, read_print, read_print_all, read_wrdata
 from dalnac.benches.setup import check_bias
 from dalnac.benches.sparams import read_touchstone, rollett
 from dalnac.benches.two_tone import (TwoToneConfig, TwoToneSpec, UndecidedError, bin_powers_dbm,
-                                     fit_iip3, samples_per_window, tone_amplitude, tone_bins,
-                                     window_s)
+                                     fit_iip3, read_tran, samples_per_window, tone_amplitude,
+                                     tone_bins, window_s)
+
+GARBLED = Path(__file__).parent / "cases" / "garbled"
 
 PIN = [-35.0, -30.0, -25.0]
 
@@ -305,6 +310,127 @@ def test_read_wrdata_and_print(tmp_path):
     assert read_print(q, ["i(vdd)", "v(out)"]) == {"i(vdd)": -5.5e-3, "v(out)": 0.64}
     with pytest.raises(BenchError, match="no value"):
         read_print(q, ["i(vb)"])
+
+
+# ---- garbled outputs of ngspice (tests/cases/garbled): refused, never a figure
+
+TRAN_START, TRAN_STEP, TRAN_SAMPLES = 2e-12, 1e-12, 16   # the case files' grid
+
+
+def test_read_tran_good_case():
+    v = read_tran(GARBLED / "tran_good.dat", TRAN_START, TRAN_STEP, TRAN_SAMPLES)
+    assert v.size == TRAN_SAMPLES and v[0] == pytest.approx(0.202) and v[8] == pytest.approx(0.0)
+    # the grid from a start one step later is not the file's grid
+    with pytest.raises(BenchError, match="not uniform"):
+        read_tran(GARBLED / "tran_good.dat", TRAN_START + TRAN_STEP, TRAN_STEP, TRAN_SAMPLES)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("tran_short.dat", "12 samples, expected 17"),       # fewer samples than the window needs
+    ("tran_cut_mid_line.dat", "cut off"),                # last row stops inside a number
+    ("tran_nonuniform.dat", "not uniform.*sample 7"),    # one time half a step off
+    ("tran_late_start.dat", "not uniform.*sample 0"),    # the grid starts a step late
+    ("tran_nan.dat", "non-finite"), ("tran_minus_nan.dat", "non-finite"),
+    ("tran_inf.dat", "non-finite"),
+    ("tran_other_column.dat", "no column"),
+    ("tran_ragged.dat", "1 values, 2 columns"),
+])
+def test_read_tran_refuses_a_garbled_file(name, match):
+    with pytest.raises(BenchError, match=match):
+        read_tran(GARBLED / name, TRAN_START, TRAN_STEP, TRAN_SAMPLES)
+
+
+def test_read_tran_missing_file():
+    with pytest.raises(BenchError, match="no such file"):
+        read_tran(GARBLED / "absent.dat", TRAN_START, TRAN_STEP, TRAN_SAMPLES)
+
+
+@pytest.mark.parametrize("name", ["tran_nan.dat", "tran_minus_nan.dat", "tran_inf.dat"])
+def test_read_wrdata_refuses_non_finite_values(name):
+    with pytest.raises(BenchError, match=r":7: non-finite value"):
+        read_wrdata(GARBLED / name, ["v(outl)"])
+
+
+def test_read_wrdata_refuses_a_row_cut_mid_line():
+    with pytest.raises(BenchError, match="cut off"):
+        read_wrdata(GARBLED / "tran_cut_mid_line.dat", ["v(outl)"])
+
+
+def test_read_print_good_case():
+    got = read_print(GARBLED / "op_good.txt", ["i(vdd)", "v(out)"])
+    assert got == {"i(vdd)": -5.56271786243e-03, "v(out)": 6.371222409917e-01}
+
+
+@pytest.mark.parametrize("name, match", [
+    ("op_garbled_value.txt", "unreadable value"),
+    ("op_nan.txt", "non-finite"), ("op_minus_inf.txt", "non-finite"),
+    ("op_extra_token.txt", "unparsed line"),
+    ("op_twice.txt", "given twice"),
+    ("op_cut_mid_line.txt", "cut off"),
+    ("absent.txt", "no such file"),
+])
+def test_read_print_refuses_a_garbled_file(name, match):
+    with pytest.raises(BenchError, match=match):
+        read_print(GARBLED / name, ["i(vdd)", "v(out)"])
+
+
+@pytest.mark.parametrize("name, match", [("nodes_ac_garbled.txt", "unreadable value"),
+                                         ("nodes_ac_nan.txt", "non-finite")])
+def test_read_print_all_refuses_a_garbled_complex_value(name, match):
+    with pytest.raises(BenchError, match=match):
+        read_print_all(GARBLED / name, complex_values=True)
+
+
+def test_read_op_good_case():
+    dc = dc_mod.read_op(GARBLED / "op_good.txt")
+    assert dc.i_vdd == pytest.approx(5.56271786243e-03)
+    assert dc.pdc_supply_mw == pytest.approx(1.2 * 5.56271786243)
+
+
+@pytest.mark.parametrize("name", ["op_zero_current.txt", "op_off_current.txt",
+                                  "op_reversed_current.txt"])
+def test_read_op_refuses_a_dut_that_draws_no_current(name):
+    # zero, 3.4 nA (the test DUT with its input device off) and a supply taking current in
+    with pytest.raises(BenchError, match="draws no current"):
+        dc_mod.read_op(GARBLED / name)
+
+
+@pytest.mark.parametrize("scale, ok", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_read_op_least_supply_current_each_side(tmp_path, scale, ok):
+    i = dc_mod.MIN_SUPPLY_A * scale
+    text = (GARBLED / "op_good.txt").read_text().replace("i(vdd) = -5.56271786243e-03",
+                                                          f"i(vdd) = {-i!r}")
+    (tmp_path / "op.txt").write_text(text)
+    if ok:
+        assert dc_mod.read_op(tmp_path / "op.txt").i_vdd == i
+    else:
+        with pytest.raises(BenchError, match="draws no current"):
+            dc_mod.read_op(tmp_path / "op.txt")
+
+
+@pytest.mark.parametrize("name", ["op_garbled_value.txt", "op_nan.txt", "op_cut_mid_line.txt"])
+def test_read_op_refuses_a_garbled_file(name):
+    with pytest.raises(BenchError):
+        dc_mod.read_op(GARBLED / name)
+
+
+# ---- the transient's time-point count, read from its log
+
+def test_transient_points_from_the_log():
+    log = "...\nTransient timepoints = 230\nAccepted timepoints = 220\nRejected timepoints = 10\n"
+    assert runner.transient_points(log) == 230
+    for bad in ("Accepted timepoints = 220\n", "Rejected timepoints = 0\n", "",
+                "Accepted timepoints = 2\nAccepted timepoints = 2\nRejected timepoints = 0\n"):
+        with pytest.raises(BenchError):
+            runner.transient_points(bad)
+
+
+def test_tran_point_limit():
+    assert runner.tran_point_limit(18e-12, 1e-12) == 36          # 2 per step
+    assert runner.tran_point_limit(220e-9, 1e-12) == 440000
+    assert runner.tran_point_limit(100e-9, 0.125e-12) == 1600000
+    with pytest.raises(BenchError):
+        runner.tran_point_limit(0.0, 1e-12)
 
 
 def test_config_levels_respect_spec():

@@ -124,6 +124,90 @@ def test_reader_not_a_report_raises(tmp_path):
         drc.read_lyrdb(tmp_path / "x.lyrdb")
 
 
+# --- marker boxes, on reports built here with klayout.rdb ------------------------------------
+
+def _rdb_report(path: Path, rules: list[str], items, placements=(), top: str = "top") -> Path:
+    """A report declaring ``rules``; ``items``: (rule, cell, value or None) with cell 'top' or
+    'sub'; ``placements``: (dx, dy) um of 'sub' in 'top'."""
+    import klayout.db as kdb
+    import klayout.rdb as krdb
+
+    db = krdb.ReportDatabase("t")
+    db.top_cell_name = top
+    cells = {"top": db.create_cell("top"), "sub": db.create_cell("sub")}
+    for dx, dy in placements:
+        cells["sub"].add_reference(krdb.RdbReference(kdb.DCplxTrans(dx, dy), cells["top"].rdb_id()))
+    cats = {r: db.create_category(r) for r in rules}
+    for rule, cell, value in items:
+        it = db.create_item(cells[cell].rdb_id(), cats[rule].rdb_id())
+        if value is not None:
+            it.add_value(value)
+    db.save(str(path))
+    return path
+
+
+def _pair(x0: float, x1: float, y0: float, y1: float):
+    """An edge pair as a space check writes it: two facing vertical edges, x0 < x1, um."""
+    import klayout.db as kdb
+    import klayout.rdb as krdb
+
+    return krdb.RdbItemValue(kdb.DEdgePair(kdb.DEdge(x0, y1, x0, y0), kdb.DEdge(x1, y0, x1, y1)))
+
+
+def _rounded(boxes) -> list[tuple[float, ...]]:
+    return sorted(tuple(round(v, 6) for v in b) for b in boxes)
+
+
+def test_markers_of_items_in_top_cell(tmp_path, all_jobs):
+    main, ant, _ = all_jobs
+    rep = _rdb_report(tmp_path / "r.lyrdb", all_jobs,
+                      [(main, "top", _pair(1.0, 1.175, 0.0, 1.0)), (ant, "top", _pair(5.0, 6.0, 2.0, 3.0)),
+                       (main, "top", _pair(-2.0, -1.5, 4.0, 4.5))])
+    assert drc.read_lyrdb(rep) == (3, {main: 2, ant: 1})
+    got = drc.read_markers(rep)
+    assert sorted(got) == sorted([main, ant])
+    assert _rounded(got[main]) == [(-2.0, 4.0, -1.5, 4.5), (1.0, 0.0, 1.175, 1.0)]
+    assert _rounded(got[ant]) == [(5.0, 2.0, 6.0, 3.0)]
+
+
+def test_markers_of_a_child_cell_once_per_placement(tmp_path, all_jobs):
+    main = all_jobs[0]
+    rep = _rdb_report(tmp_path / "r.lyrdb", all_jobs, [(main, "sub", _pair(0.0, 0.1, 0.0, 1.0))],
+                      placements=[(10.0, 0.0), (0.0, -20.0)])
+    got = drc.read_markers(rep)
+    assert _rounded(got[main]) == [(0.0, -20.0, 0.1, -19.0), (10.0, 0.0, 10.1, 1.0)]
+
+
+def test_markers_of_an_unplaced_cell_raise(tmp_path, all_jobs):
+    rep = _rdb_report(tmp_path / "r.lyrdb", all_jobs, [(all_jobs[0], "sub", _pair(0.0, 0.1, 0.0, 1.0))])
+    with pytest.raises(DrcError, match="not placed"):
+        drc.read_markers(rep)
+
+
+def test_markers_item_without_shape_raises(tmp_path, all_jobs):
+    import klayout.rdb as krdb
+
+    for value in (None, krdb.RdbItemValue("just a note")):
+        rep = _rdb_report(tmp_path / "r.lyrdb", all_jobs, [(all_jobs[0], "top", value)])
+        with pytest.raises(DrcError, match="no shape"):
+            drc.read_markers(rep)
+
+
+def test_markers_keep_the_report_checks(tmp_path, all_jobs):
+    """read_markers refuses what read_lyrdb refuses: here a report without antenna categories."""
+    cats = [r for r in all_jobs if r != all_jobs[1]]
+    rep = _rdb_report(tmp_path / "r.lyrdb", cats, [(cats[0], "top", _pair(0.0, 0.1, 0.0, 1.0))])
+    with pytest.raises(DrcError, match="antenna"):
+        drc.read_markers(rep)
+    with pytest.raises(DrcError, match="missing"):
+        drc.read_markers(tmp_path / "none.lyrdb")
+
+
+def test_markers_of_a_clean_report_are_none(tmp_path, all_jobs):
+    rep = _rdb_report(tmp_path / "r.lyrdb", all_jobs, [])
+    assert drc.read_markers(rep) == {}
+
+
 # --- inputs refused before the kit runs -------------------------------------------------------
 
 def test_missing_gds_raises(tmp_path):
@@ -229,6 +313,7 @@ def nmos_pair_drc(tmp_path_factory):
 def test_nmos_pair_is_clean(nmos_pair_drc):
     assert nmos_pair_drc.count == 0, nmos_pair_drc.by_rule
     assert nmos_pair_drc.by_rule == {}
+    assert drc.read_markers(nmos_pair_drc.report) == {}
     assert nmos_pair_drc.report.name == "nn2_nn2_full.lyrdb"
 
 
@@ -288,3 +373,8 @@ def test_metal1_space_one_grid_below_limit_fails(tmp_path):
     res = drc.run_drc(cell.gds, cell.cell, tmp_path / "run")
     assert res.count == 1
     assert res.by_rule == {"M1.b": 1}
+    # the one marker lies in the gap between the two 1 um boxes (x from 1 to 1 + space)
+    (marker,) = drc.read_markers(res.report)["M1.b"]
+    x0, y0, x1, y1 = marker
+    assert x0 == pytest.approx(1.0) and x1 == pytest.approx(1.0 + space)
+    assert 0.0 <= y0 < y1 <= 1.0

@@ -283,6 +283,9 @@ def test_read_currents(tmp_path):
     vals = dict(CURRENTS_OK, **{"i(vgnd)": 5.0e-3 + 3e-10})
     cur = read_currents(_currents(tmp_path, vals))
     assert cur["vdd"] == 5.0e-3 and cur["vb"] == 1e-10 and cur["gnd"] == 5.0e-3 + 3e-10
+    # just above the least current a DUT that draws current at all has (dc.MIN_SUPPLY_A)
+    low = dict(vals, **{"i(vdd)": -1.01e-6, "i(vgnd)": 1.01e-6 + 3e-10})
+    assert read_currents(_currents(tmp_path, low))["vdd"] == 1.01e-6
 
 
 @pytest.mark.parametrize("change,match", [
@@ -291,6 +294,7 @@ def test_read_currents(tmp_path):
     ({"i(vdd)": math.nan}, "nan"),
     ({"i(vdd)": 5.0e-3}, "delivers"),             # sign: the supply takes current in
     ({"i(vgnd)": 5.01e-3}, "ground current"),     # Kirchhoff broken
+    ({"i(vdd)": -0.99e-6, "i(vgnd)": 0.99e-6 + 3e-10}, "draws no current"),  # just below 1 uA
 ])
 def test_read_currents_missing_or_garbled_raises(tmp_path, change, match):
     vals = dict(CURRENTS_OK, **{"i(vgnd)": 5.0e-3 + 3e-10})

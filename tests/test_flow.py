@@ -63,3 +63,13 @@ def test_record_names_command_and_commit(tmp_path):
     prov = rec["provenance"]
     assert prov["command"] == f"python -m dalnac.flow lna_core_small --build {tmp_path} --steps sim"
     assert prov["commit"].split("+")[0].isalnum() and len(prov["commit"].split("+")[0]) == 40
+
+
+def test_an_earlier_runs_judge_output_is_removed_as_a_run_starts(tmp_path):
+    """CI prints build/<cell>/judge.txt: a run that does not reach the judge leaves none."""
+    cell = tmp_path / "lna_core_small"
+    cell.mkdir()
+    for name in ("judge.txt", "judge.md"):
+        (cell / name).write_text("UNMET FIGURES (0):\n")
+    assert main(["lna_core_small", "--build", str(tmp_path), "--steps", "sim,judge"]) != 0
+    assert not (cell / "judge.txt").exists() and not (cell / "judge.md").exists()

@@ -101,3 +101,19 @@ def test_unknown_top_cell_fails(tmp_path):
     gds = write_gds(_two_arrays(), tmp_path / "pair.gds")
     with pytest.raises(GuardRingError, match="no cell"):
         check_gds(gds, "nokit_cell")
+
+
+def test_tiler_has_no_switch_to_drop_the_ring():
+    """A planted fault is a patch on a copy, never a switch in the product: nmos_array has no
+    parameter that leaves its ring out, and every array it draws passes the rule."""
+    import inspect
+
+    assert "ring" not in inspect.signature(nmos_array).parameters
+
+
+@pytest.mark.parametrize("kw", [{}, {"s_side": "bottom", "s_to_ring": True, "d_side": "top"},
+                                {"s_side": "right"}])
+def test_every_tiled_array_has_its_ring(kw, tmp_path):
+    gds = write_gds(nmos_array("A", 3, 1.0, 0.13, **kw), tmp_path / "a.gds")
+    res = check_gds(gds, "A")
+    assert res.ok and len(res.arrays) == 1, res.report()

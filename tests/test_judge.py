@@ -285,6 +285,23 @@ def test_print_unmet_without_figures(capsys):
 
 # ---------------------------------------------------------------- (h) regressions, (i) CLI
 
+def test_stand_in_lists_every_row_even_when_met():
+    """A stand-in's met rows never leave the list: the specification is about the LNA."""
+    t = J.judge(three())
+    assert all(r.met for r in t.binding)
+    subject = J.unmet_items(t, SPEC, set(), set(), cell=J.SUBJECT_CELL)
+    assert [u for u in subject if u.kind == "binding"] == []
+    stand_in = J.unmet_items(t, SPEC, set(), set(), cell="lna_core_small")
+    assert [u.id for u in stand_in if u.kind == "binding"] == [r.id for r in LIMITS.binding]
+    assert {u.id for u in stand_in if u.kind == "stretch"} == {r.id for r in LIMITS.stretch}
+    assert any(u.id == "MONTE_CARLO" for u in stand_in)
+    s21 = next(u for u in stand_in if u.id == "S21")
+    assert s21.figure.startswith("stand-in lna_core_small: worst S21 12 dB")
+    assert "the LNA does not exist yet" in s21.reason and "met" in s21.reason
+    assert len(stand_in) == len(subject) + len(LIMITS.binding) + len(
+        [r for r in t.stretch if r.met])
+
+
 def test_check_regressions():
     t = J.judge(three(ss=at_edge("NF", 4.1)))
     assert [r.id for r in J.check_regressions(t, {"NF", "S21"})] == ["NF"]
@@ -293,13 +310,22 @@ def test_check_regressions():
         J.check_regressions(t, {"GAIN"})
 
 
-def run(tmp_path, figs=None, record=None, raw=None, extra=()):
-    """Run the CLI in-process on figures (or raw text) and a met record; returns the exit code."""
+def record_text(cell, met, corners="ci", role=None, commit="0" * 40):
+    """One [[record]] of a met record for ``cell``."""
+    role = role or ("subject" if cell == J.SUBJECT_CELL else "stand-in")
+    return (f'[[record]]\ncell = "{cell}"\nrole = "{role}"\ncorners = "{corners}"\n'
+            f'met = {json.dumps(met)}\ncommand = "python -m dalnac.flow {cell} --corners '
+            f'{corners}"\ncommit = "{commit}"\nreport = "reports/{cell}.md"\n')
+
+
+def run(tmp_path, figs=None, record=None, raw=None, extra=(), cell=J.SUBJECT_CELL):
+    """Run the CLI in-process on figures (or raw text) of ``cell`` and a met record; returns
+    the exit code."""
     path = tmp_path / "figures.json"
     if raw is not None:
         path.write_text(raw)
     elif figs is not None:
-        figures_io.write(path, "LNA", figs)
+        figures_io.write(path, cell, figs)
     args = ["--figures", str(path), "--md", str(tmp_path / "judge.md"), *extra]
     if record is not None:
         (tmp_path / "met.toml").write_text(record)
@@ -308,13 +334,31 @@ def run(tmp_path, figs=None, record=None, raw=None, extra=()):
 
 
 def test_cli_regression_exits_1(tmp_path, capsys):
-    assert run(tmp_path, three(ss=at_edge("S21", 9.9)), 'met = ["S21"]\n') == 1
+    assert run(tmp_path, three(ss=at_edge("S21", 9.9)), record_text(J.SUBJECT_CELL, ["S21"])) == 1
     assert "REGRESSIONS (1)" in capsys.readouterr().out
 
 
+def test_cli_stand_in_regression_exits_1_and_lists_every_row(tmp_path, capsys):
+    rec = record_text("lna_core_small", ["S11"])
+    assert run(tmp_path, three(ss=at_edge("S11", -9.9)), rec, cell="lna_core_small") == 1
+    out = capsys.readouterr().out
+    assert out.startswith("STAND-IN lna_core_small") and "REGRESSIONS (1)" in out
+    # met on the stand-in, gated for it, and still listed as unmet
+    assert run(tmp_path, three(), rec, cell="lna_core_small") == 0
+    unmet = capsys.readouterr().out.split("UNMET FIGURES (")[-1]
+    for row in LIMITS.binding:
+        assert re.search(rf"binding +{row.id} +stand-in lna_core_small", unmet), row.id
+
+
+def test_cli_records_of_other_cells_do_not_gate(tmp_path):
+    rec = record_text("lna_core_small", ["S21"]) + record_text(J.SUBJECT_CELL, [], "full")
+    assert run(tmp_path, three(ss=at_edge("S21", 9.9)), rec) == 0
+    assert run(tmp_path, three(ss=at_edge("S21", 9.9)), rec, cell="lna_core_small") == 1
+
+
 def test_cli_met_rows_and_never_met_rows_exit_0(tmp_path, capsys):
-    assert run(tmp_path, three(), 'met = ["S21", "S11", "NF", "IIP3", "PDC", "K"]\n') == 0
-    assert run(tmp_path, three(ss=at_edge("S21", 9.9)), "met = []\n") == 0
+    assert run(tmp_path, three(), record_text(J.SUBJECT_CELL, [r.id for r in LIMITS.binding])) == 0
+    assert run(tmp_path, three(ss=at_edge("S21", 9.9)), record_text(J.SUBJECT_CELL, [])) == 0
     out = capsys.readouterr().out
     assert "UNMET FIGURES (" in out
     unmet = out.split("UNMET FIGURES (")[-1]
@@ -322,14 +366,14 @@ def test_cli_met_rows_and_never_met_rows_exit_0(tmp_path, capsys):
     assert "Unmet figures" in (tmp_path / "judge.md").read_text()
 
 
-@pytest.mark.parametrize("raw", ["{not json", '{"cell": "LNA", "corners": []}',
-                                 '{"cell": "LNA"}', ""])
+@pytest.mark.parametrize("raw", ["{not json", '{"cell": "lna", "corners": []}',
+                                 '{"cell": "lna"}', ""])
 def test_cli_garbled_figures_exit_2(tmp_path, raw):
     assert run(tmp_path, raw=raw) == 2
 
 
 def test_cli_nan_in_figures_exits_2(tmp_path):
-    data = {"cell": "LNA", "corners": [c.to_json() for c in three()]}
+    data = {"cell": J.SUBJECT_CELL, "corners": [c.to_json() for c in three()]}
     data["corners"][1]["s21_db"]["values"][3] = math.nan
     assert run(tmp_path, raw=json.dumps(data)) == 2
 
@@ -344,9 +388,35 @@ def test_cli_undecided_or_too_few_corners_exit_2(tmp_path):
     assert run(tmp_path, three()[:2]) == 2
 
 
-@pytest.mark.parametrize("record", ["met = [S21\n", 'met = "S21"\n', 'met = ["GAIN"]\n', ""])
+GOOD_RECORD = record_text("lna", ["S21"])
+
+
+@pytest.mark.parametrize("record", [
+    "met = [S21\n", 'met = ["S21"]\n', "", "[[record]]\n",
+    GOOD_RECORD.replace('["S21"]', '"S21"'),                         # met not a list
+    GOOD_RECORD.replace('["S21"]', '["GAIN"]'),                      # not a binding row
+    GOOD_RECORD.replace('["S21"]', '["S21", "S21"]'),                # repeated
+    GOOD_RECORD.replace('"subject"', '"stand-in"'),                  # the LNA as a stand-in
+    record_text("lna_core_small", ["S21"], role="subject"),          # a stand-in as the subject
+    GOOD_RECORD.replace('corners = "ci"', 'corners = "some"'),
+    GOOD_RECORD.replace("0" * 40, "0" * 39),                         # not a full hash
+    GOOD_RECORD.replace("0" * 40, "0" * 40 + "+changes"),            # a dirty tree
+    GOOD_RECORD.replace("--corners ci", "--corners full"),           # command of another run
+    GOOD_RECORD.replace('report = "reports/lna.md"\n', ""),          # no report
+    GOOD_RECORD + 'extra = "x"\n',                                   # unknown key
+    GOOD_RECORD + GOOD_RECORD,                                       # one run recorded twice
+])
 def test_cli_garbled_record_exits_2(tmp_path, record):
     assert run(tmp_path, three(), record) == 2
+
+
+def test_cli_missing_record_exits_2(tmp_path, capsys):
+    figures_io.write(tmp_path / "figures.json", J.SUBJECT_CELL, three())
+    assert J.main(["--figures", str(tmp_path / "figures.json"),
+                   "--record", str(tmp_path / "absent.toml")]) == 2
+    captured = capsys.readouterr()
+    assert "absent.toml: file not found" in captured.err
+    assert captured.out.startswith("UNMET FIGURES (")
 
 
 def test_cli_no_figures_exits_2(tmp_path, capsys):
@@ -355,10 +425,10 @@ def test_cli_no_figures_exits_2(tmp_path, capsys):
 
 
 def test_cli_as_a_module(tmp_path):
-    figures_io.write(tmp_path / "figures.json", "LNA", three())
+    figures_io.write(tmp_path / "figures.json", J.SUBJECT_CELL, three())
     p = subprocess.run([sys.executable, "-m", "dalnac.judge", "--figures",
                         str(tmp_path / "figures.json"), "--area-mm2", "0.3"],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     assert "UNMET FIGURES (" in p.stdout and "AREA" in p.stdout
 

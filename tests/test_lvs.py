@@ -39,6 +39,25 @@ def test_tolerance_of_unknown_device_raises():
         lvs.lvs_tolerance("nokit_nmos")
 
 
+# --- mismatch records ------------------------------------------------------------------------
+
+def test_mismatch_lines_are_the_details_format():
+    c = "nn2/NN2"
+    assert lvs.Mismatch("circuit", c, "nn2", "NN2", "NoMatch").line() == "circuit nn2/NN2: NoMatch"
+    assert lvs.Mismatch("net", c, "$3", None, "Mismatch").line() == "nn2/NN2 net $3 vs (none): Mismatch"
+    assert lvs.Mismatch("device", c, None, "2", "Mismatch").line() == "nn2/NN2 device (none) vs 2: Mismatch"
+    assert lvs.Mismatch("port", layout="A", schematic="B",
+                        text="Port mismatch 'A' vs. 'B'").line() == "log error: Port mismatch 'A' vs. 'B'"
+    assert lvs.Mismatch("log", text="x").line() == "log error: x"
+    assert lvs.Mismatch("extraction", text="y").line() == "extraction error: y"
+
+
+def _one_device(res: lvs.LvsResult) -> lvs.Mismatch:
+    devs = [m for m in res.items if m.kind == "device"]
+    assert len(devs) == 1, res.details
+    return devs[0]
+
+
 # --- netlist port line and the wrapper ------------------------------------------------------
 
 def test_subckt_ports_with_continuation():
@@ -188,6 +207,8 @@ def clean_wrapped(tmp_path_factory):
 def test_clean_wrapped_pair_matches(clean_wrapped):
     assert clean_wrapped.match, clean_wrapped.details
     assert clean_wrapped.details == []
+    assert clean_wrapped.items == []
+    assert lvs.read_mismatches(clean_wrapped.lvsdb, "nn2_lvs") == []
     assert clean_wrapped.lvsdb.name == "nn2_lvs.lvsdb"
 
 
@@ -198,6 +219,11 @@ def test_port_swap_in_child_line_fails(tmp_path, line):
     res = _wrapped(tmp_path, port_line=line)
     assert not res.match
     assert any("Port mismatch" in d for d in res.details), res.details
+    # the two swapped ports, each order once, and nothing else
+    assert [m.kind for m in res.items] == ["port", "port"], res.details
+    a, b = [p for p, q in zip(line, PORTS) if p != q]
+    assert {(m.layout, m.schematic) for m in res.items} == {(a, b), (b, a)}
+    assert res.details == [m.line() for m in res.items]
 
 
 @pytest.mark.flow
@@ -215,6 +241,33 @@ def test_netlist_w_just_past_tolerance_fails(tmp_path, sign):
     res = _wrapped(tmp_path, netlist_w_um=(1.0, 1.0 * (1 + sign * 1.5 * rel)))
     assert not res.match
     assert "circuit nn2/NN2: NoMatch" in res.details, res.details
+    _assert_m2_width(res, 1.0, 1.0 * (1 + sign * 1.5 * rel))
+
+
+def _assert_m2_width(res: lvs.LvsResult, w_layout: float, w_netlist: float) -> None:
+    """The devices reported are the netlist's M2 ('2' to KLayout) and its layout counterpart,
+    differing in W alone; M1 and any net M2 does not touch are not reported. In this
+    two-device cell the kit's LVS does not pair M2 at all: each side is reported alone, with
+    M2's nets and pins (the unlabelled X as '$<id>' on the layout side), and the wrapper's
+    compare is skipped with log errors."""
+    m2_nets = {"X", "G2", "B", "SUB"}
+    devs = [m for m in res.items if m.kind == "device"]
+    assert devs and all(m.device_class == pdk.NMOS for m in devs), res.details
+    sch = [m for m in devs if m.schematic is not None]
+    lay = [m for m in devs if m.layout is not None]
+    assert [m.schematic for m in sch] == ["2"] and len(lay) == 1, res.details
+    sp, sn = sch[0].params[1], sch[0].nets[1]
+    lp, ln = lay[0].params[0], lay[0].nets[0]
+    assert sp["W"] == pytest.approx(w_netlist, rel=1e-9)
+    assert lp["W"] == pytest.approx(w_layout, rel=1e-9)
+    assert lp["L"] == pytest.approx(sp["L"], rel=1e-9)
+    assert set(sn.values()) == m2_nets
+    assert all(n in m2_nets or n.startswith("$") for n in ln.values()), ln
+    for m in res.items:
+        if m.kind in ("net", "pin"):
+            assert m.schematic is None or m.schematic in m2_nets, m
+            assert m.layout is None or m.layout in m2_nets or m.layout.startswith("$"), m
+    assert {m.kind for m in res.items} <= {"circuit", "net", "device", "pin", "log"}, res.details
 
 
 @pytest.mark.flow
@@ -230,6 +283,7 @@ def test_layout_device_one_grid_wider_fails(tmp_path):
     res = _wrapped(tmp_path, layout_w_um=(1.0, 1.0 + pdk.GRID_UM))
     assert not res.match
     assert "circuit nn2/NN2: NoMatch" in res.details, res.details
+    _assert_m2_width(res, 1.0 + pdk.GRID_UM, 1.0)
 
 
 @pytest.mark.flow

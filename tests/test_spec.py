@@ -104,3 +104,42 @@ def test_default_spec_path_is_beside_the_repository(monkeypatch):
     monkeypatch.delenv(spec.SPEC_ENV, raising=False)
     assert spec.spec_path() == spec.repo_root().parent / "shared" / "specification" / "uwb-lna.toml"
     assert (spec.repo_root() / "src" / "dalnac" / "limits.toml").is_file()
+
+
+# ---------------------------------------------------------------- supply, Z0, temperature
+
+def _deck(template: str, **extra) -> str:
+    """A bench deck rendered as the benches render it (no run)."""
+    from types import SimpleNamespace
+
+    from dalnac.benches.runner import render
+    from dalnac.benches.setup import Bench
+
+    prepared = SimpleNamespace(cell="dut", ports=["IN", "OUT", "VDD", "VSS", "VB", "VCAS"])
+    bench = Bench(prepared=prepared, corner=Corner("mos_tt", "res_typ", "cap_typ"),
+                  bias={"VB": 0.7, "VCAS": 1.0})
+    ctx = bench.context(npoints=3, fstart=3.1e9, fstop=4.8e9, **extra)
+    return render(template, **ctx)
+
+
+def test_supply_reference_impedance_and_temperature_are_the_specifications():
+    """The code's supply, port impedance and temperature against supply_v, z0_ohm and
+    temperature_c of the specification file, as constants and as the decks carry them."""
+    import re
+
+    from dalnac import pdk
+    from dalnac.benches import runner, setup
+    from dalnac.designs import sizing
+
+    s = spec.load_spec()
+    assert s.process == pdk.PDK_NAME
+    assert pdk.VDD_V == s.supply_v
+    assert runner.Z0_OHM == sizing.Z0 == s.z0_ohm
+    assert setup.TEMP_C == s.temperature_c
+    sp = _deck("sp.j2")
+    assert [float(t) for t in re.findall(r"^\.options temp=(\S+)$", sp, re.M)] == [s.temperature_c]
+    assert [float(z) for z in re.findall(r"portnum \d z0 (\S+)", sp)] == [s.z0_ohm] * 2
+    assert [float(v) for v in re.findall(r"^VDD vdd 0 dc (\S+)$", sp, re.M)] == [s.supply_v]
+    noise = _deck("noise.j2")
+    assert [float(r) for r in re.findall(r"^R(?:SRC|LOAD) \S+ \S+ (\S+)", noise, re.M)] == \
+        [s.z0_ohm] * 2

@@ -30,6 +30,8 @@ DESIGNS = {"lna_core_small": "dalnac.designs.lna_core_small"}
 STEPS = ("gen", "drc", "lvs", "guard", "pex", "drift", "sim", "judge")
 NEEDS = {"drc": "gen", "lvs": "gen", "guard": "gen", "pex": "gen", "drift": "pex", "sim": "pex",
          "judge": "sim"}
+STALE_OUTPUTS = ("judge.txt", "judge.md")
+"""Files of an earlier run's judge, removed as a run starts (CI prints judge.txt)."""
 PEX_THREADS = 4
 """kpex's worker threads (a count)."""
 
@@ -228,6 +230,8 @@ class Flow:
     # -- driver ---------------------------------------------------------------------------
     def run(self, wanted: list[str]) -> bool:
         self.dir.mkdir(parents=True, exist_ok=True)
+        for stale in STALE_OUTPUTS:     # an earlier run's verdict never stands in for this one
+            (self.dir / stale).unlink(missing_ok=True)
         for name in STEPS:
             st = self.steps[name]
             if name not in wanted:

@@ -7,10 +7,16 @@ a step coarser than max_step_mhz leaves its row undecided, and so does a NaN or 
 Undecided is never met. The limits come from the project's copy (dalnac/limits.toml); the
 cells and faults still to build come from the specification file.
 
+The specification's rows are about the LNA (dalnac.records.SUBJECT_CELL). Figures of any other
+cell are a stand-in's: its table is printed under a STAND-IN heading, and every binding and
+stretch row, AREA and Monte Carlo stay in the list of unmet figures until the LNA meets them.
+A stand-in's met record still gates its own regressions.
+
 CLI: python -m dalnac.judge --figures build/<cell>/figures.json [--area-mm2 X]
      [--record reports/met.toml] [--md out.md]     (or --no-figures REASON)
-Exit 0: judged, no regression against the met record; 1: a row of the record is now missed;
-2: judging could not run (missing or garbled input, too few corners, an undecided binding row).
+Exit 0: judged, no regression against the cell's met records; 1: a row of one of them is now
+missed; 2: judging could not run (missing or garbled input, too few corners, an undecided
+binding row, a met record that cannot be trusted).
 """
 from __future__ import annotations
 
@@ -22,7 +28,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dalnac import figures as figures_io
+from dalnac import records as records_io
 from dalnac.figures import CornerFigures
+from dalnac.records import SUBJECT_CELL, RecordError, role_of
 from dalnac.spec import (Corners, Limits, Row, Spec, SpecError, load_limits, load_spec,
                          repo_root)
 
@@ -287,12 +295,10 @@ def built_items(root: Path | str) -> tuple[set[str], set[str]]:
     return out[0], out[1]
 
 
-def load_met_record(path: Path | str) -> set[str]:
-    """Binding row ids listed under ``met`` in the met record (reports/met.toml)."""
-    ids = _toml(Path(path)).get("met")
-    if not isinstance(ids, list) or not all(isinstance(i, str) for i in ids):
-        raise JudgeError(f"{path}: 'met' must be a list of binding row ids, got {ids!r}")
-    return set(ids)
+def load_met_record(path: Path | str, cell: str) -> set[str]:
+    """Binding row ids that the met records (reports/met.toml) of ``cell`` hold met."""
+    ids = {r.id for r in load_limits().binding}
+    return records_io.met_rows(records_io.load(path, ids), cell)
 
 
 def check_regressions(table: Table, met_record) -> list[RowResult]:
@@ -343,11 +349,19 @@ def _describe(r: RowResult) -> str:
     return "; ".join(parts)
 
 
-def unmet_items(table: Table, spec: Spec, built_cells=(), built_faults=()) -> list[Unmet]:
+def unmet_items(table: Table, spec: Spec, built_cells=(), built_faults=(), *,
+                cell: str = SUBJECT_CELL) -> list[Unmet]:
     """Every binding row not met, every stretch row not met or not measured, every cell and
-    fault of the specification not yet built."""
-    rows = [Unmet(r.kind, r.id, _describe(r), r.reason or r.status)
-            for r in table.binding + table.stretch if not r.met]
+    fault of the specification not yet built. When ``cell`` is not the LNA, its table is a
+    stand-in's: every binding and stretch row is listed, with the stand-in's worst figure."""
+    if role_of(cell) == "subject":
+        rows = [Unmet(r.kind, r.id, _describe(r), r.reason or r.status)
+                for r in table.binding + table.stretch if not r.met]
+    else:
+        rows = [Unmet(r.kind, r.id, f"stand-in {cell}: " + (_describe(r) or "no figure"),
+                      f"the LNA does not exist yet; the stand-in's row is {r.status}"
+                      + (f" ({r.reason})" if r.reason else "") + ", which never counts")
+                for r in table.binding + table.stretch]
     return rows + _rest(spec, set(built_cells), set(built_faults))
 
 
@@ -452,7 +466,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         cell, figs = figures_io.read(args.figures)
         table = judge(figs, limits=limits, area_mm2=args.area_mm2)
-        record = load_met_record(args.record) if args.record else None
+        record = load_met_record(args.record, cell) if args.record else None
         regressions = check_regressions(table, record) if record is not None else []
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
         reason = f"judging could not run on {args.figures}: {type(exc).__name__}: {exc}"
@@ -460,13 +474,21 @@ def main(argv: list[str] | None = None) -> int:
         print_unmet_without_figures(reason, spec=spec, md=args.md)
         return 2
 
-    header = f"Cell {cell}, {len(figs)} corners: {', '.join(f.corner.name for f in figs)}"
-    items = unmet_items(table, spec, cells, faults)
+    corners = f"{len(figs)} corners: {', '.join(f.corner.name for f in figs)}"
+    if role_of(cell) == "subject":
+        header = f"Cell {cell}, {corners}"
+    else:
+        header = (f"STAND-IN {cell}, {corners}. The specification is about the LNA "
+                  f"({SUBJECT_CELL}), which does not exist yet: this table is the stand-in's, "
+                  f"judged against the specification's limits, and none of its rows counts "
+                  f"as met.")
+    items = unmet_items(table, spec, cells, faults, cell=cell)
     print(header, format_table(table), "", format_unmet(items), sep="\n")
     if record is None:
         print("\nNo met record given: regressions not checked.")
     if regressions:
-        print(f"\nREGRESSIONS ({len(regressions)}): rows of {args.record} now not met:")
+        print(f"\nREGRESSIONS ({len(regressions)}): rows that {args.record} holds met on "
+              f"{cell} are now not met:")
         print("\n".join(f"  {r.id}: {r.status}; {r.reason}" for r in regressions))
     undecided = [r for r in table.binding if r.status == "undecided"]
     if undecided:
@@ -475,7 +497,6 @@ def main(argv: list[str] | None = None) -> int:
     if args.md is not None:
         args.md.write_text(to_markdown(table, items, header))
     return 2 if undecided else 1 if regressions else 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -168,6 +168,11 @@ RPPD_SHEET_OHM = 260.0
 """rppd sheet resistance at res_typ, ohm/square (cornerRES.lib, rsh_rppd)."""
 CMIM_F_PER_UM2 = 1.5e-15
 """cap_cmim area capacitance, F/um^2 (the PCell's Cspec of 1.5 fF/um^2)."""
+RPPD_DW_UM = 0.012
+"""Width the kit's rppd model adds to the drawn width in the body term, um (resistors_mod.lib:
+weff = w + 0.006 um in the subckt, xw = 0.006 um in the res_rppd model)."""
+CMIM_F_PER_UM_EDGE = 40e-18
+"""cap_cmim perimeter capacitance, F/um (cmim_core's CJSW, capacitors_mod.lib)."""
 
 VDD_V = 1.2
 """Nominal supply of the low-voltage devices, V."""

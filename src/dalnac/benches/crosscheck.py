@@ -32,8 +32,9 @@ class AcResult:
 
 
 def run_ac(bench: Bench, run_dir: Path, grid: LinGrid = BAND_GRID,
-           timeout_s: float = 600.0) -> AcResult:
-    """.ac voltage gain into 50 ohm from a 50 ohm source, as S21 = 2 V(load) / V(EMF)."""
+           timeout_s: float | None = None) -> AcResult:
+    """.ac voltage gain into 50 ohm from a 50 ohm source, as S21 = 2 V(load) / V(EMF).
+    ``timeout_s``: the run's hang guard (s; None: runner.HANG_GUARD_S)."""
     deck = render("ac.j2", **bench.context(npoints=grid.npoints, fstart=grid.start_hz,
                                            fstop=grid.stop_hz))
     run = run_deck(deck, run_dir, ["ac.dat"], dut_text=bench.prepared.text,

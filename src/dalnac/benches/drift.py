@@ -34,6 +34,7 @@ from .. import pdk
 from ..figures import Corner
 from ..signoff.pex import net_of_node
 from .corner import KCL_REL
+from .dc import MIN_SUPPLY_A
 from .netlist_prep import PreparedNetlist, prepare_file
 from .runner import BENCH_NODES, BenchError, read_print, read_print_all, render, run_deck
 from .setup import Bench, check_bias
@@ -369,7 +370,7 @@ def op_point(prepared: PreparedNetlist, i_supply: float, voltages: dict[str, flo
 
 def read_currents(path: Path) -> dict[str, float]:
     """Source currents of the node bench as delivered (A): vdd, vb, vcas, and gnd (into
-    ground through VSS). A missing or non-finite value, a supply that delivers nothing, or
+    ground through VSS). A missing or non-finite value, a supply below dc.MIN_SUPPLY_A, or
     a ground current off the sources' sum by more than KCL_REL raises DriftError."""
     try:
         raw = read_print(Path(path), list(_SOURCES))
@@ -380,8 +381,9 @@ def read_currents(path: Path) -> dict[str, float]:
             raise DriftError(f"{path}: {name} = {value}")
     cur = {"vdd": -raw["i(vdd)"], "vb": -raw["i(vb)"], "vcas": -raw["i(vcas)"],
            "gnd": raw["i(vgnd)"]}
-    if not cur["vdd"] > 0:
-        raise DriftError(f"{path}: the supply delivers {cur['vdd']} A")
+    if not cur["vdd"] >= MIN_SUPPLY_A:
+        raise DriftError(f"{path}: the supply delivers {cur['vdd']} A, below {MIN_SUPPLY_A} A: "
+                         f"the DUT draws no current")
     kcl = abs(cur["gnd"] - (cur["vdd"] + cur["vb"] + cur["vcas"])) / cur["vdd"]
     if kcl > KCL_REL:
         raise DriftError(f"{path}: ground current off the sources' sum by {kcl:.3g} (relative)")
@@ -389,7 +391,7 @@ def read_currents(path: Path) -> dict[str, float]:
 
 
 def run_op_nodes(bench: Bench, run_dir: Path, *, fold: bool, label: str = "",
-                 timeout_s: float = 600.0) -> OpPoint:
+                 timeout_s: float | None = None) -> OpPoint:
     """Run the node bench of ``bench`` in ``run_dir``; its operating point for the gate."""
     run_dir = Path(run_dir)
     deck = render("op_nodes.j2", **bench.context(ground_probe=True, width=PRINT_WIDTH,
@@ -411,7 +413,7 @@ def run_op_nodes(bench: Bench, run_dir: Path, *, fold: bool, label: str = "",
 
 def run_drift(schematic_netlist: Path, extracted_netlist: Path, cell: str, corner: Corner,
               bias: dict, run_dir: Path, internal_ports: tuple[str, ...] = (),
-              limits: DriftLimits = DriftLimits(), timeout_s: float = 600.0) -> DriftResult:
+              limits: DriftLimits = DriftLimits(), timeout_s: float | None = None) -> DriftResult:
     """The gate at one corner: both netlists through the node bench, in ``run_dir/schematic``
     and ``run_dir/extracted``; the result also goes to ``run_dir/drift.json``.
 

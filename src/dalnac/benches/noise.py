@@ -60,7 +60,7 @@ class NoiseResult:
     run: RunResult
 
 
-def run_noise(bench: Bench, run_dir: Path, timeout_s: float = 600.0) -> NoiseResult:
+def run_noise(bench: Bench, run_dir: Path, timeout_s: float | None = None) -> NoiseResult:
     """Run the .noise bench over the band grid in ``run_dir``; NF per frequency."""
     deck = render("noise.j2", **bench.context(npoints=BAND_GRID.npoints,
                                               fstart=BAND_GRID.start_hz,

@@ -75,7 +75,7 @@ class NodeVoltages:
 
 
 def run_node_voltages(bench: Bench, run_dir: Path, f_hz: float,
-                      timeout_s: float = 600.0) -> NodeVoltages:
+                      timeout_s: float | None = None) -> NodeVoltages:
     """One ngspice run: the operating point and the .ac solution at ``f_hz`` of every node of
     the DUT (ports by their bench nodes; VSS is ground)."""
     run_dir = Path(run_dir)

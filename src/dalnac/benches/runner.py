@@ -2,9 +2,21 @@
 
 Every run folder holds the deck, the DUT's simulation netlist, a copy of the kit's .spiceinit
 and the log. ngspice runs in batch mode, single-threaded (``set num_threads=1`` in the deck,
-OMP_NUM_THREADS=1 in its environment), with PDK=ihp-sg13g2. A run that crashes, exits non-zero,
-times out, prints an analysis failure or leaves an expected output missing or empty raises
-:class:`BenchError`; nothing is read from such a run.
+OMP_NUM_THREADS=1 in its environment), with PDK=ihp-sg13g2.
+
+Every run is bounded by counts, set in each deck from the constants below: Newton iterations
+per operating-point attempt (ITL1), per gmin or source step (ITL2) and per transient time point
+(ITL4); a fixed gmin ladder of GMIN_STEPS and a fixed source ladder of SRC_STEPS steps when the
+plain Newton iteration of an operating point fails; no operating point from a transient
+(ngspice's ``optran`` off); a transient's time points (:func:`tran_point_limit`): ngspice stops
+a run at that many kept points ('stop after'), and the two-tone bench reads the points of the
+whole run, settling included, back from its log (:func:`transient_points`) against the same
+limit. A run that needs more fails with ngspice's own message. The wall clock is only a guard
+against a hang (HANG_GUARD_S, far above any run's length), never a verdict on a run that ends.
+
+A run that crashes, exits non-zero, prints an analysis failure, reaches a count limit, fires
+the hang guard or leaves an expected output missing or empty raises :class:`BenchError`, which
+names the run and ngspice's message; nothing is read from such a run.
 """
 from __future__ import annotations
 
@@ -36,10 +48,53 @@ DC_BLOCK_F = 10e-9
 """Ideal output DC-block of every bench, F (0.16 ohm at 0.1 GHz). A 1 uF block stalls the
 transient at its first steps (timestep too small), so all benches use this one value."""
 
+ITL1 = 100
+"""Newton iterations of one operating-point attempt (ngspice's itl1). ngspice raises any
+iteration limit below 100 to 100 (a deck with itl1=3 converged in 6 iterations in ngspice 45
+here), so 100 is also what its defaults (itl1 100, itl2 50, itl4 10) amount to: the benches'
+numbers are those of the default limits (lna_core_small's schematic netlist at the typical
+corner gave the same .op, .sp, .noise, .ac and two-tone results to the last printed digit)."""
+ITL2 = 100
+"""Newton iterations of one step of the gmin or source ladder (itl2)."""
+ITL4 = 100
+"""Newton iterations of one transient time point (itl4); a point that needs more is retried
+with a smaller step, down to ngspice's least step (then 'timestep too small')."""
+GMIN_STEPS = 10
+"""Steps of the fixed gmin ladder (1e-2 S down to gmin, one decade a step) an operating point
+tries when its plain Newton iteration fails (no ngspice log under build/ here shows a gmin or
+source ladder in use)."""
+SRC_STEPS = 100
+"""Steps of the fixed source ladder (sources at 0, 1, ... 100 %) tried after the gmin ladder."""
+TRAN_POINTS_PER_STEP = 2.0
+"""Most time points a transient may take per print step (which is also its largest step). The
+two-tone runs of lna_core_small's reduced RC netlist at the typical corner took 220008 points
+over 220 ns at 1 ps, 240008 over 120 ns at 0.5 ps and 120008 over 120 ns at 1 ps with reltol
+1e-6, none rejected: 1.0001 per step at most."""
+HANG_GUARD_S = 24 * 3600.0
+"""Wall-clock guard against a hung ngspice, s: an outer bound only (the longest run measured
+here, the full RC netlist's two-tone run, took about 2.4 h: reports/lna_core_small_shortcuts.md).
+Every run is bounded by the counts above; the guard firing is a failure, never a verdict."""
+
+
+def tran_point_limit(span_s: float, tstep_s: float) -> int:
+    """Most time points of a transient over ``span_s`` at print step ``tstep_s`` (s):
+    TRAN_POINTS_PER_STEP per step, rounded up (the step count rounded to 1e-9 first, so that
+    floating-point rounding of a whole number of steps does not add a point)."""
+    if not (span_s > 0 and tstep_s > 0):
+        raise BenchError(f"transient span {span_s} s and step {tstep_s} s must be positive")
+    return math.ceil(TRAN_POINTS_PER_STEP * round(span_s / tstep_s, 9))
+
+
+DECK_LIMITS = {"ITL1": ITL1, "ITL2": ITL2, "ITL4": ITL4, "GMIN_STEPS": GMIN_STEPS,
+               "SRC_STEPS": SRC_STEPS, "tran_point_limit": tran_point_limit}
+"""The count limits as the templates name them (jinja2 globals)."""
+
 # Lines of an ngspice log that mean the analysis did not do what was asked, even where
-# ngspice still exits 0.
+# ngspice still exits 0. An operating point found by a transient ('Transient op') is not a
+# DC solution; 'condition met' is a count limit ('stop after') that fired.
 _FAILURE = re.compile(
     r"timestep too small|singular matrix|gmin stepping failed|source stepping failed|"
+    r"transient op|condition met|"
     r"no convergence|iteration limit reached|simulation interrupted|aborted|"
     r"^\s*error\b|\berror:|fatal|unknown (?:subckt|model|parameter)|could not find|"
     r"can't find|cannot open|not found|\bno such\b|not a valid|undefined",
@@ -50,6 +105,7 @@ _ENV = jinja2.Environment(
     undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
     lstrip_blocks=True)
 _ENV.filters["num"] = lambda v: f"{float(v):.12g}"
+_ENV.globals.update(DECK_LIMITS)
 
 
 def render(template: str, **context) -> str:
@@ -78,13 +134,16 @@ class RunResult:
 
 
 def run_deck(deck: str, run_dir: Path, outputs: list[str], *, dut_text: str | None = None,
-             timeout_s: float = 600.0, name: str = "bench") -> RunResult:
+             timeout_s: float | None = None, name: str = "bench") -> RunResult:
     """Write ``deck`` (and the DUT netlist) into ``run_dir``, run ngspice, check ``outputs``.
 
     ``outputs`` are files (relative to ``run_dir``) the deck must write; each must exist and be
-    non-empty afterwards. Raises BenchError on any failure. Wall time in seconds.
+    non-empty afterwards. ``timeout_s`` is the hang guard (s; None: HANG_GUARD_S), not a limit
+    on a run: the decks bound every run by counts. Raises BenchError on any failure, naming the
+    run and ngspice's message. Wall time in seconds.
     """
     run_dir = Path(run_dir)
+    guard_s = HANG_GUARD_S if timeout_s is None else float(timeout_s)
     run_dir.mkdir(parents=True, exist_ok=True)
     for out in outputs:  # stale data from an earlier run must not pass as this run's
         (run_dir / out).unlink(missing_ok=True)
@@ -100,47 +159,94 @@ def run_deck(deck: str, run_dir: Path, outputs: list[str], *, dut_text: str | No
                                 stdout=log, stderr=subprocess.STDOUT, env=pdk.tool_env(),
                                 start_new_session=True)
         try:
-            rc = proc.wait(timeout=timeout_s)
+            rc = proc.wait(timeout=guard_s)
         except subprocess.TimeoutExpired:
             os.killpg(proc.pid, signal.SIGKILL)
             proc.wait()
-            raise BenchError(f"{deck_path}: ngspice timed out after {timeout_s:.0f} s")
+            raise BenchError(f"{deck_path}: the hang guard fired: ngspice still ran after "
+                             f"{guard_s:g} s (an outer bound against a hang; the deck bounds "
+                             f"the run by counts) and was killed; log {log_path}") from None
     seconds = time.monotonic() - start
     text = log_path.read_text(errors="replace")
-    tail = "\n".join(text.splitlines()[-15:])
-    if rc != 0:
-        raise BenchError(f"{deck_path}: ngspice exited with {rc}; log {log_path}:\n{tail}")
-    bad = _FAILURE.search(text)
-    if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())]
-        raise BenchError(f"{deck_path}: ngspice reported {line.strip()!r}; log {log_path}")
+    reasons = failure_lines(text)
+    if rc != 0 or reasons:
+        tail = "\n".join(text.splitlines()[-15:])
+        why = "; ".join(repr(r) for r in reasons) if reasons else f"(no failure line)\n{tail}"
+        if any("condition met" in r.lower() for r in reasons):
+            head = "ngspice stopped the transient at its time-point limit"
+        elif rc != 0:
+            head = f"ngspice exited with {rc}"
+        else:
+            head = "ngspice reported a failure"
+        raise BenchError(f"{deck_path}: {head}: {why}; log {log_path}")
     for out in outputs:
         path = run_dir / out
         if not path.is_file() or path.stat().st_size == 0:
+            tail = "\n".join(text.splitlines()[-15:])
             raise BenchError(f"{deck_path}: ngspice wrote no {out}; log {log_path}:\n{tail}")
     return RunResult(run_dir=run_dir, log=text, seconds=seconds)
+
+
+def failure_lines(log: str, most: int = 5) -> list[str]:
+    """The first ``most`` distinct lines of an ngspice log that report a failure."""
+    out: list[str] = []
+    for line in log.splitlines():
+        if _FAILURE.search(line) and line.strip() not in out:
+            out.append(line.strip())
+            if len(out) == most:
+                break
+    return out
+
+
+_POINTS = re.compile(r"^(Accepted|Rejected) timepoints = (\d+)\s*$", re.MULTILINE)
+
+
+def transient_points(log: str, where: str = "ngspice log") -> int:
+    """Time points (accepted plus rejected) of the one transient in an ngspice log, from its
+    ``rusage tranpoints accept rejected`` lines; BenchError when they are not there once each."""
+    found: dict[str, int] = {}
+    for kind, count in _POINTS.findall(log):
+        if kind in found:
+            raise BenchError(f"{where}: '{kind} timepoints' given twice")
+        found[kind] = int(count)
+    if set(found) != {"Accepted", "Rejected"}:
+        raise BenchError(f"{where}: no count of accepted and rejected time points")
+    return found["Accepted"] + found["Rejected"]
 
 
 def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     """Read a ``wrdata`` file written with wr_singlescale and wr_vecnames.
 
     Returns the scale column under its header name and each of ``names`` (case-insensitive);
-    a missing column, a ragged row or a non-number raises BenchError.
+    a missing column, a ragged row, a non-number, a non-finite value (nan, inf) or a file cut
+    in the middle of a line (ngspice ends every row with a newline) raises BenchError.
     """
     path = Path(path)
-    lines = path.read_text().splitlines()
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    lines = text.splitlines()
     if len(lines) < 2:
         raise BenchError(f"{path}: no data rows")
+    if not text.endswith("\n"):
+        raise BenchError(f"{path}: the last row is cut off (no newline at the end)")
     header = lines[0].split()
     lower = [h.lower() for h in header]
-    try:
-        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as exc:
-        raise BenchError(f"{path}: unreadable number: {exc}") from exc
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise BenchError(f"{path}: {len(header)} columns named but rows differ")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: non-finite values")
+    body = [(num, ln) for num, ln in enumerate(lines[1:], start=2) if ln.strip()]
+    rows = []
+    for num, ln in body:
+        try:
+            row = [float(x) for x in ln.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{num}: unreadable number in {ln!r}") from None
+        if len(row) != len(header):
+            raise BenchError(f"{path}:{num}: {len(row)} values, {len(header)} columns named")
+        if not all(math.isfinite(x) for x in row):
+            raise BenchError(f"{path}:{num}: non-finite value in {ln!r}")
+        rows.append(row)
+    if not rows:
+        raise BenchError(f"{path}: no data rows")
+    data = np.array(rows)
     out = {lower[0]: data[:, 0]}
     for n in names:
         if n.lower() not in lower[1:]:
@@ -149,23 +255,15 @@ def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return out
 
 
-_PRINT_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
 def read_print(path: Path, names: list[str]) -> dict[str, float]:
-    """Read the ``name = value`` lines of ngspice's ``print``; each of ``names`` must be there."""
-    values: dict[str, float] = {}
-    for line in Path(path).read_text().splitlines():
-        m = _PRINT_LINE.match(line)
-        if m:
-            try:
-                values[m.group(1).lower()] = float(m.group(2).rstrip(","))
-            except ValueError as exc:
-                raise BenchError(f"{path}: unreadable value in {line!r}") from exc
+    """The ``name = value`` lines of ngspice's ``print`` (one real value each); each of
+    ``names`` must be there. As :func:`read_print_all`: any other non-blank line, an unreadable
+    or non-finite value, a name given twice, an empty or missing file raises BenchError."""
+    values = read_print_all(path)
     missing = [n for n in names if n.lower() not in values]
     if missing:
         raise BenchError(f"{path}: no value for {missing}")
-    return {n: values[n.lower()] for n in names}
+    return {n: values[n.lower()].real for n in names}
 
 
 _PRINT_ALL_LINE = re.compile(r"^(\S+) = (\S+)$")
@@ -175,12 +273,16 @@ def read_print_all(path: Path, complex_values: bool = False,
                    error: type[BenchError] = BenchError) -> dict[str, complex]:
     """Every ``name = value`` (``complex_values``: ``name = re,im``) line of ngspice's ``print
     all``, names lower case, values as complex numbers. Any other non-blank line, an unreadable
-    or non-finite value, a name given twice, an empty or missing file raises ``error``."""
+    or non-finite value, a name given twice, an empty or missing file or one cut in the middle
+    of a line (ngspice ends every line with a newline) raises ``error``."""
     path = Path(path)
     if not path.is_file():
         raise error(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    if text and not text.endswith("\n"):
+        raise error(f"{path}: the last line is cut off (no newline at the end)")
     out: dict[str, complex] = {}
-    for num, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+    for num, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
         m = _PRINT_ALL_LINE.match(line.strip())

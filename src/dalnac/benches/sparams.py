@@ -87,7 +87,7 @@ def analyse(net: skrf.Network, nf_sp: dict[str, np.ndarray] | None, run: RunResu
                     k=k[stab], delta=delta[stab], run=run)
 
 
-def run_sp(bench: Bench, run_dir: Path, timeout_s: float = 600.0) -> SpResult:
+def run_sp(bench: Bench, run_dir: Path, timeout_s: float | None = None) -> SpResult:
     """Run the S-parameter bench in ``run_dir`` and return its figures."""
     deck = render("sp.j2", **bench.context(npoints=SP_GRID.npoints, fstart=SP_GRID.start_hz,
                                            fstop=SP_GRID.stop_hz))

@@ -12,6 +12,12 @@ window right after the settling time (A). The runs at the base settings go on fo
 window (B); IIP3 from B must match IIP3 from A within ``settle_db`` or the settling time is
 doubled (a counted number of times).
 
+Counts, not time: a run may take at most runner.tran_point_limit time points (2 per print step);
+ngspice stops it at that many kept points and the run's own count of points from time 0 on
+(its log) is checked against the same limit. The waveform file is read by :func:`read_tran`,
+which refuses (BenchError, never a figure) a missing column, a row cut off or ragged, a
+non-number, nan or inf, a time off the uniform grid, or fewer samples than the windows need.
+
 Fit: Pfund = Pin + G (slope exactly 1, G the mean of Pfund - Pin) and Pim3 = 3 Pin + C (slope
 exactly 3); IIP3 = (G - C) / 2, per IM3 side; the figure is the lower of the two sides. The
 free least-squares slopes must lie within 1 +- fund_slope_tol and 3 +- im3_slope_tol, else the
@@ -32,8 +38,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .runner import Z0_OHM, BenchError, render, run_deck
+from .runner import (TRAN_POINTS_PER_STEP, Z0_OHM, BenchError, read_wrdata, render,
+                     run_deck, tran_point_limit, transient_points)
 from .setup import Bench
+
+
+PRINT_REL = 5e-9
+"""Rounding of a time in the transient's wrdata file (9 significant digits), relative."""
 
 
 class UndecidedError(BenchError):
@@ -79,7 +90,8 @@ class TranSettings:
 
 @dataclass(frozen=True)
 class TwoToneConfig:
-    """How the bench measures: levels (dBm per tone), slope tolerances, loop counts."""
+    """How the bench measures: levels (dBm per tone), slope tolerances, loop counts, the
+    hang guard (s)."""
 
     # 3 dB apart, the top one at the ceiling: on the LNA core the IM3 of a -35 dBm level sat
     # near the transient's numerical floor (it moved 0.4-0.8 dB between reltol 1e-5, 1e-6
@@ -90,7 +102,9 @@ class TwoToneConfig:
     settle_db: float = 0.05
     max_tighten: int = 2
     max_settle_doublings: int = 2
-    timeout_s: float = 3600.0
+    # hang guard of each ngspice run, s (None: runner.HANG_GUARD_S); the deck bounds the run
+    # by its time-point and iteration counts
+    timeout_s: float | None = None
     keep_waveforms: bool = False
 
 
@@ -228,6 +242,30 @@ def _settings_tag(s: TranSettings, pin_dbm: float) -> str:
     return f"rt{s.reltol:.0e}_dt{s.tstep_s * 1e15:.0f}fs_st{s.settle_s * 1e9:.0f}ns_p{pin_dbm:+.1f}"
 
 
+def read_tran(path: Path, tstart_s: float, tstep_s: float, samples: int) -> np.ndarray:
+    """The first ``samples`` values of v(outl) (V) in a transient's ``wrdata`` file: time and
+    v(outl) on the uniform grid of ``tstep_s`` from ``tstart_s`` on (ngspice's linearize).
+
+    BenchError (never a figure) for a file runner.read_wrdata refuses (missing column, ragged or
+    cut-off row, non-number, nan or inf), times off that grid (by more than 1e-6 of a step plus
+    the print's rounding, PRINT_REL of the time), or fewer than ``samples`` + 1 points.
+    """
+    cols = read_wrdata(path, ["v(outl)"])
+    if "time" not in cols:
+        raise BenchError(f"{path}: the scale column is not time")
+    t, v = cols["time"], cols["v(outl)"]
+    if t.size < samples + 1:
+        raise BenchError(f"{path}: {t.size} samples, expected {samples + 1} (run ended early?)")
+    grid = tstart_s + np.arange(t.size) * tstep_s
+    # wrdata prints 9 significant digits: a time is good to PRINT_REL of itself
+    off = np.abs(t - grid) > 1e-6 * tstep_s + PRINT_REL * np.abs(grid)
+    if np.any(off):
+        k = int(np.argmax(off))
+        raise BenchError(f"{path}: time grid is not uniform from the settling time on: sample "
+                         f"{k} at {t[k]!r} s, expected {grid[k]!r} s")
+    return v[:samples]
+
+
 def run_level(bench: Bench, run_dir: Path, pin_dbm: float, settings: TranSettings,
               spec: TwoToneSpec = TwoToneSpec(), config: TwoToneConfig = TwoToneConfig(),
               windows: int = 1) -> LevelResult:
@@ -248,20 +286,14 @@ def run_level(bench: Bench, run_dir: Path, pin_dbm: float, settings: TranSetting
         tstep=settings.tstep_s, tstart=settings.settle_s, tstop=tstop))
     run = run_deck(deck, run_dir, ["tran.dat"], dut_text=bench.prepared.text,
                    timeout_s=config.timeout_s, name="tran")
+    points = transient_points(run.log, f"{run_dir}/tran.log")
+    limit = tran_point_limit(tstop, settings.tstep_s)
+    if points > limit:
+        raise BenchError(f"{run_dir}: the transient took {points} time points, more than its "
+                         f"limit of {limit} ({TRAN_POINTS_PER_STEP:g} per {settings.tstep_s:g} s "
+                         f"step over {tstop:g} s)")
     path = run_dir / "tran.dat"
-    try:
-        data = np.loadtxt(path, skiprows=1)
-    except ValueError as exc:
-        raise BenchError(f"{path}: unreadable: {exc}") from exc
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected two finite columns (time, v)")
-    t, v = data[:, 0], data[:, 1]
-    need = windows * n
-    if t.size < need + 1:
-        raise BenchError(f"{path}: {t.size} samples, expected {need + 1} (run ended early?)")
-    if abs(t[0] - settings.settle_s) > 1e-3 * settings.tstep_s or \
-            not np.allclose(np.diff(t[:need + 1]), settings.tstep_s, rtol=1e-6, atol=0):
-        raise BenchError(f"{path}: time grid is not uniform from the settling time on")
+    v = read_tran(path, settings.settle_s, settings.tstep_s, windows * n)
     result = LevelResult(pin_dbm=pin_dbm, settings=settings,
                          window_a=bin_powers_dbm(v[:n], bins),
                          window_b=bin_powers_dbm(v[n:2 * n], bins) if windows == 2 else None,

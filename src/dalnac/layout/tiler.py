@@ -57,7 +57,7 @@ def _r(name: str) -> float:
 
 
 def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_NAME,
-               ring: bool = True, s_side: str = "left", s_to_ring: bool = False,
+               s_side: str = "left", s_to_ring: bool = False,
                d_side: str = "right", current_a: float = 0.0) -> Cell:
     """An sg13_lv_nmos array of ``nf`` fingers, each ``w_um`` x ``l_um``, with ports
     D, G, S, B (B is the guard ring). Device names are ``{name}_{k}``, dummies ``{name}_DL``
@@ -219,8 +219,7 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     cell.marks["array"] = Box.of(g.activ.x0, g.activ.y0, strip_box(nu).x1 + (g.activ.x1 - g.strip_right.x1), g.activ.y1)
     cell.marks["ring_inner"] = inner
     cell.marks["ring_outer"] = inner.grown(RING_WIDTH)
-    if ring:
-        guard_ring(cell, inner, "S" if s_to_ring else "B")
+    guard_ring(cell, inner, "S" if s_to_ring else "B")
 
     # -- ports: Metal2 stubs across the ring, pins just outside it ----------------------
     # S and D stubs carry the array's current: their width comes from the routing budget.
@@ -248,7 +247,7 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
     else:
         d_pin = (out_r, dy)
         router.wire(cell, "Metal2", x_right, dy, out_r, dy, dbar_h, "D", current_a)
-    if s_to_ring and ring:
+    if s_to_ring:
         # the S stub's crossing of the ring ties the source to the ring
         ring_sides = [Box.of(inner.x0 - ring_w, inner.y0 - ring_w, inner.x1 + ring_w, inner.y0),
                       Box.of(inner.x0 - ring_w, inner.y0, inner.x0, inner.y1),
@@ -263,7 +262,7 @@ def nmos_array(name: str, nf: int, w_um: float, l_um: float, kit: str = pdk.PDK_
                                        s_pin[0] + half, s_pin[1] + half))
     cell.add_pin("D", "Metal2", Box.of(d_pin[0] - half, d_pin[1] - half,
                                        d_pin[0] + half, d_pin[1] + half))
-    if ring and not s_to_ring:
+    if not s_to_ring:
         bx = inner.cx if s_side != "bottom" else pdk.snap(inner.x0 + 1.0)
         cell.add_pin("B", "Metal1", Box.of(bx - half, inner.y0 - ring_w,
                                            bx + half, inner.y0))

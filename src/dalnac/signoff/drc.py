@@ -11,6 +11,8 @@ fails is only logged). The verdict is the number of items in the merged report. 
 is never the verdict: it is 1 both for violations and for a crash. A missing layout, a missing
 or unreadable report, a report without a categories section, an item whose category is not
 declared, a job whose categories are absent from the merged report, or a crash raise DrcError.
+read_markers gives, per rule, the bounding box of each marker (read with klayout.rdb), for
+checks of where a rule fired.
 
 Measured on this machine (KLayout 0.30.8): a two-transistor cell took 16 s with --mp=1 and
 66 s with --mp=2; a flat 120 um x 143 um array of 56k polygons took 40 s with --mp=1 and
@@ -27,6 +29,7 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as kdb
+import klayout.rdb as krdb
 
 from dalnac import pdk
 from dalnac.signoff.kitrun import run_logged
@@ -147,6 +150,75 @@ def read_lyrdb(report: Path, jobs: tuple[str, ...] = JOBS) -> tuple[int, dict[st
             raise DrcError(f"DRC report item names undeclared category {cat!r}: {report}")
         counts[cat] += 1
     return sum(counts.values()), dict(sorted(counts.items()))
+
+
+MarkerBox = tuple[float, float, float, float]
+"""(x0, y0, x1, y1) of one marker, um, in the top cell's frame."""
+
+_MAX_DEPTH = 64
+"""Deepest chain of cell references followed from a marker's cell up to the top cell."""
+
+
+def _value_bbox(v) -> kdb.DBox | None:
+    """Bounding box of one geometric item value, um; None for a string or number value."""
+    for test, get in (("is_edge_pair", "edge_pair"), ("is_edge", "edge"), ("is_polygon", "polygon"),
+                      ("is_box", "box"), ("is_path", "path")):
+        if getattr(v, test)():
+            return getattr(v, get)().bbox()
+    if v.is_text():
+        pt = v.text().position()
+        return kdb.DBox(pt, pt)
+    return None
+
+
+def read_markers(report: Path, jobs: tuple[str, ...] = JOBS) -> dict[str, list[MarkerBox]]:
+    """Rule name -> bounding box of each of its markers, um, in the top cell's frame (a
+    marker in a child cell once per placement the report records for it); raise DrcError
+    if it cannot decide.
+
+    The report is first read by :func:`read_lyrdb` (same checks), then by klayout.rdb: every
+    item must carry a geometric value and lie in the top cell or in a cell the report places
+    in it, and the items per rule must be the ones read_lyrdb counted.
+    """
+    _, by_rule = read_lyrdb(report, jobs)
+    db = krdb.ReportDatabase("")
+    try:
+        db.load(str(report))
+    except RuntimeError as exc:
+        raise DrcError(f"DRC report not readable by klayout.rdb: {report}: {exc}") from exc
+    top = db.top_cell_name
+    if not top:
+        raise DrcError(f"DRC report names no top cell: {report}")
+    cells = {c.rdb_id(): c for c in db.each_cell()}
+
+    def frames(cell_id: int, depth: int) -> list[kdb.DCplxTrans]:
+        cell = cells.get(cell_id)
+        if cell is None:
+            raise DrcError(f"DRC report item or reference names an unknown cell id {cell_id}: {report}")
+        if cell.name() == top:
+            return [kdb.DCplxTrans()]
+        refs = list(cell.each_reference())
+        if not refs or depth >= _MAX_DEPTH:
+            raise DrcError(f"DRC report cell {cell.qname()!r} is not placed in top cell {top!r}: {report}")
+        return [up * r.trans for r in refs for up in frames(r.parent_cell_id, depth + 1)]
+
+    out: dict[str, list[MarkerBox]] = {}
+    items: collections.Counter[str] = collections.Counter()
+    for item in db.each_item():
+        rule = _item_category(db.category_by_id(item.category_id()).path())
+        boxes = [b for b in (_value_bbox(v) for v in item.each_value()) if b is not None]
+        if not boxes:
+            raise DrcError(f"DRC report item of {rule} carries no shape: {report}")
+        bbox = boxes[0]
+        for b in boxes[1:]:
+            bbox += b
+        items[rule] += 1
+        for f in frames(item.cell_id(), 0):
+            m = f * bbox
+            out.setdefault(rule, []).append((m.left, m.bottom, m.right, m.top))
+    if dict(sorted(items.items())) != by_rule:
+        raise DrcError(f"DRC report read two ways disagrees: {dict(items)} vs {by_rule}: {report}")
+    return dict(sorted(out.items()))
 
 
 def _check_path(p: Path, what: str) -> None:

@@ -4,7 +4,9 @@ run_lvs.py exits 0 even when the netlists do not match, so its exit code only te
 apart; the verdict comes from the cross-reference section of the .lvsdb it writes: every
 circuit pair's status, every net/device/pin/subcircuit pair, and the error log entries that
 the deck's flag_missing_ports step writes into that section. A missing, truncated or
-unreadable .lvsdb, one without a cross-reference section, or a crash raises LvsError.
+unreadable .lvsdb, one without a cross-reference section, or a crash raises LvsError. Each
+entry that is not a match is also given as a :class:`Mismatch` (kind, the names on each
+side, status, and for a device its class, parameters and terminal nets).
 
 Top-level pins are matched by name, so a reordered .subckt port line of a lone top cell still
 matches. wrap_for_lvs puts the cell under a parent '<cell>_lvs' that instantiates it by
@@ -29,17 +31,62 @@ class LvsError(RuntimeError):
 
 
 @dataclasses.dataclass(frozen=True)
+class Mismatch:
+    """One cross-reference entry that is not a match, or one logged error.
+
+    kind: 'circuit', 'net', 'device', 'pin', 'subcircuit', 'port' (an error entry "Port
+    mismatch 'A' vs. 'B'" of the cross-reference section, written by the deck's
+    flag_missing_ports: A is put in ``layout``, B in ``schematic``, in the message's order),
+    'log' (any other error entry of that section) or 'extraction' (an error of the
+    extraction log); circuit: the circuit pair as 'layout/schematic'; layout, schematic:
+    the object's name on each side as KLayout holds it, None where that side has no partner
+    (KLayout's SPICE reader keeps a device's element name without its letter: netlist 'RL'
+    is 'L', 'M1_7' is '1_7', and parallel fingers combined into one device keep one
+    finger's name; a layout device is named '$<id>'; a net joining several labelled nets
+    is named 'A,B'); status: KLayout's pair status ('Mismatch', 'NoMatch',
+    'MatchWithWarning', 'Skipped') or 'error'; text: the log message. For a device:
+    ``device_class`` (the layout side's, else the schematic's), and per side its parameters
+    (``params``, um or um^2 as the deck has them) and its terminal nets (``nets``, terminal
+    -> net name), each a pair (layout, schematic) with None for a missing side.
+    """
+
+    kind: str
+    circuit: str = ""
+    layout: str | None = None
+    schematic: str | None = None
+    status: str = "error"
+    text: str = ""
+    device_class: str | None = None
+    params: tuple[dict[str, float] | None, dict[str, float] | None] = (None, None)
+    nets: tuple[dict[str, str] | None, dict[str, str] | None] = (None, None)
+
+    def line(self) -> str:
+        """The line of LvsResult.details for this entry."""
+        if self.kind == "circuit":
+            return f"circuit {self.circuit}: {self.status}"
+        if self.kind in ("log", "port"):
+            return f"log error: {self.text}"
+        if self.kind == "extraction":
+            return f"extraction error: {self.text}"
+        a = "(none)" if self.layout is None else self.layout
+        b = "(none)" if self.schematic is None else self.schematic
+        return f"{self.circuit} {self.kind} {a} vs {b}: {self.status}"
+
+
+@dataclasses.dataclass(frozen=True)
 class LvsResult:
     """match: every pair in the cross-reference matched and no error was logged.
 
     details: one line per mismatched pair or error entry (empty on a match);
-    lvsdb: the database read; seconds: wall time of the kit run, s.
+    lvsdb: the database read; seconds: wall time of the kit run, s; items: the same entries
+    as :class:`Mismatch` records, in the order of ``details``.
     """
 
     match: bool
     details: list[str]
     lvsdb: Path
     seconds: float
+    items: list[Mismatch] = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -122,8 +169,8 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
     rc, seconds, out = run_logged(cmd, run_dir, "run_lvs.out", timeout_s, LvsError)
     if rc != 0:
         raise LvsError(f"run_lvs.py failed (exit {rc}); see {out}")
-    match, details = read_lvsdb(lvsdb, topcell)
-    return LvsResult(match, details, lvsdb, seconds)
+    items = read_mismatches(lvsdb, topcell)
+    return LvsResult(not items, [m.line() for m in items], lvsdb, seconds, items)
 
 
 # --- reading the database ------------------------------------------------------------------
@@ -131,6 +178,7 @@ def run_lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path,
 _LOG_SHORT = re.compile(r"M\(\s*([EWI])\s+B\('((?:[^'\\]|\\.)*)'\)")
 _LOG_LONG = re.compile(r"entry\(\s*(error|warning|info)\s+description\('((?:[^'\\]|\\.)*)'\)")
 _XREF_START = re.compile(r"^(Z|xref)\($", re.M)
+_PORT_MISMATCH = re.compile(r"Port mismatch '(.*)' vs\. '(.*)'")
 
 
 def _xref_log_errors(text: str) -> list[str]:
@@ -144,9 +192,9 @@ def _xref_log_errors(text: str) -> list[str]:
     return [e.replace("\\'", "'") for e in errs]
 
 
-def _name(obj) -> str:
+def _name(obj) -> str | None:
     if obj is None:
-        return "(none)"
+        return None
     for attr in ("expanded_name", "name"):
         f = getattr(obj, attr, None)
         if f is not None:
@@ -154,8 +202,28 @@ def _name(obj) -> str:
     return str(obj)
 
 
+def _device_side(dev) -> tuple[str | None, dict[str, float] | None, dict[str, str] | None]:
+    """(class name, parameters, terminal nets) of one side of a device pair."""
+    if dev is None:
+        return None, None, None
+    cls = dev.device_class()
+    params = {pd.name: dev.parameter(pd.id()) for pd in cls.parameter_definitions()}
+    nets = {}
+    for td in cls.terminal_definitions():
+        net = dev.net_for_terminal(td.id())
+        nets[td.name] = _name(net) if net is not None else "(floating)"
+    return cls.name, params, nets
+
+
 def read_lvsdb(lvsdb: Path, topcell: str) -> tuple[bool, list[str]]:
     """(match, details) from a .lvsdb's cross-reference; raise LvsError if it cannot decide."""
+    items = read_mismatches(lvsdb, topcell)
+    return (not items), [m.line() for m in items]
+
+
+def read_mismatches(lvsdb: Path, topcell: str) -> list[Mismatch]:
+    """Every entry of a .lvsdb's cross-reference that is not a match, and every logged error,
+    as :class:`Mismatch` (empty on a match); raise LvsError if it cannot decide."""
     lvsdb = Path(lvsdb)
     if not lvsdb.is_file() or lvsdb.stat().st_size == 0:
         raise LvsError(f"LVS database missing or empty: {lvsdb}")
@@ -171,29 +239,38 @@ def read_lvsdb(lvsdb: Path, topcell: str) -> tuple[bool, list[str]]:
     if xref is None or xref.circuit_count() == 0:
         raise LvsError(f"LVS database has an empty cross-reference: {lvsdb}")
     ok = kdb.NetlistCrossReference.Match
-    details: list[str] = []
+    items: list[Mismatch] = []
     seen_top = False
     for cp in xref.each_circuit_pair():
         a, b = cp.first(), cp.second()
-        cname = f"{_name(a)}/{_name(b)}"
+        cname = "/".join("(none)" if n is None else n for n in (_name(a), _name(b)))
         if a is not None and a.name == topcell:
             seen_top = True
         if cp.status() != ok or a is None or b is None:
-            details.append(f"circuit {cname}: {cp.status()}")
+            items.append(Mismatch("circuit", cname, _name(a), _name(b), str(cp.status())))
         for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
                          ("pin", xref.each_pin_pair(cp)),
                          ("subcircuit", xref.each_subcircuit_pair(cp))):
             for pair in it:
                 pa, pb = pair.first(), pair.second()
-                if pair.status() != ok or pa is None or pb is None:
-                    details.append(f"{cname} {kind} {_name(pa)} vs {_name(pb)}: {pair.status()}")
+                if pair.status() == ok and pa is not None and pb is not None:
+                    continue
+                extra = {}
+                if kind == "device":
+                    (ca, qa, na), (cb, qb, nb) = _device_side(pa), _device_side(pb)
+                    extra = {"device_class": ca or cb, "params": (qa, qb), "nets": (na, nb)}
+                items.append(Mismatch(kind, cname, _name(pa), _name(pb), str(pair.status()),
+                                      **extra))
     if not seen_top:
         raise LvsError(f"LVS database has no cross-reference for cell {topcell!r}: {lvsdb}")
-    details += [f"log error: {e}" for e in _xref_log_errors(text)]
+    for e in _xref_log_errors(text):
+        m = _PORT_MISMATCH.fullmatch(e)
+        items.append(Mismatch("port", layout=m.group(1), schematic=m.group(2), text=e) if m
+                     else Mismatch("log", text=e))
     for entry in db.each_log_entry():
         if entry.severity == kdb.LogEntryData.Error:
-            details.append(f"extraction error: {entry.message}")
-    return (not details), details
+            items.append(Mismatch("extraction", text=entry.message))
+    return items
 
 
 # --- wrapping a cell under a positional parent ---------------------------------------------

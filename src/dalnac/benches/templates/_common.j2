@@ -8,6 +8,9 @@
 * 1 Tohm from every node to ground: a node left floating (an open in a damaged layout) then
 * gives a result instead of a singular matrix; it is far above every impedance in the DUT
 .options rshunt=1e12
+* count limits of every analysis (dalnac.benches.runner): Newton iterations per operating-point
+* attempt, per gmin or source step and per transient time point; fixed gmin and source ladders
+.options itl1={{ ITL1 }} itl2={{ ITL2 }} itl4={{ ITL4 }} gminsteps={{ GMIN_STEPS }} srcsteps={{ SRC_STEPS }}
 
 {% if norton %}
 * Norton form of the supply and bias (current source with {{ r_norton | num }} ohm across): no

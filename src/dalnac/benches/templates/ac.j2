@@ -6,7 +6,7 @@ CDC out outl {{ c_block | num }}
 RLOAD outl 0 {{ z0 | num }}
 
 .control
-set num_threads=1
+{% include '_control.j2' %}
 ac lin {{ npoints }} {{ fstart | num }} {{ fstop | num }}
 let vo_re = real(v(outl))
 let vo_im = imag(v(outl))

@@ -6,7 +6,7 @@ CDC out outl {{ c_block | num }}
 RLOAD outl 0 {{ z0 | num }}
 
 .control
-set num_threads=1
+{% include '_control.j2' %}
 * points-per-summary 1: every generator's contribution at every frequency
 noise v(outl) VSRC lin {{ npoints }} {{ fstart | num }} {{ fstop | num }} 1
 setplot noise1

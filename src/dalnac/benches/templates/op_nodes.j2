@@ -6,7 +6,7 @@ CDC out outl {{ c_block | num }}
 RLOAD outl 0 {{ z0 | num }}
 
 .control
-set num_threads=1
+{% include '_control.j2' %}
 op
 set numdgt=12
 set width={{ width }}

@@ -6,7 +6,7 @@ CDC out outl {{ c_block | num }}
 VP2 outl 0 dc 0 ac 0 portnum 2 z0 {{ z0 | num }}
 
 .control
-set num_threads=1
+{% include '_control.j2' %}
 sp lin {{ npoints }} {{ fstart | num }} {{ fstop | num }} 1
 let Rbase = {{ z0 | num }}
 wrs2p sp.s2p

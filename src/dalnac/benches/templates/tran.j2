@@ -11,9 +11,13 @@ CDC out outl {{ c_block | num }}
 RLOAD outl 0 {{ z0 | num }}
 
 .control
-set num_threads=1
+{% include '_control.j2' %}
+* time-point limit: ngspice stops the run after this many kept points (from tstart on)
+stop after {{ tran_point_limit(tstop - tstart, tstep) }}
 * max step = print step; data kept from the settled start on
 tran {{ tstep | num }} {{ tstop | num }} {{ tstart | num }} {{ tstep | num }}
+* every time point of the run, settling included (read back against the same limit)
+rusage tranpoints accept rejected
 * resample onto the uniform grid of the print step
 linearize v(outl)
 set wr_singlescale

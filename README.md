@@ -41,7 +41,7 @@ command and the commit that made them.
 | pex | klayout-pex (`kpex`, 2.5D engine, `--mode RC`, `--blackbox True` so cap_cmim stays a kit device): wire, via, contact and gate-poly resistance and all capacitance. The reader takes every card: a capacitor between two nodes of a net tied to the substrate stays in the netlist and counts as that net's capacitance to substrate; any other same-net capacitor is counted and named | the netlist read in full (an unread line, a device terminal with no resistive path to its net, raise); per net: C to substrate, coupling C, the effective resistance from its pin to its farthest device terminal |
 | drift | post-layout DC drift (`benches/drift.py`): at each simulated corner, the RC netlist's operating point against the schematic's: supply current within `SUPPLY_CURRENT_REL` = 3 %, every transistor's (every finger's) Vgs within `VGS_TOL_V` = 10 mV and Vds within `VDS_TOL_V` = 20 mV | every corner's table; a device the schematic cannot match, or a missing node voltage, raises |
 | sim | ngspice benches on the RC netlist at the typical corner and two extremes: `.sp` 0.1-20 GHz (S21, S11, K, \|Delta\|, Touchstone read with scikit-rf), `.noise` (NF), `.op` (PDC), and the two-tone `.tran` at 4 GHz (IIP3) on the reduced RC netlist (below) | a crash or a run with no data raises; the cross-checks (NF `.noise` against `.sp`, S21 `.sp` against `.ac`, ground current against the sources') and the reduced netlist's S21, S11 and NF against the full one's (0.05 dB) must hold |
-| judge | `python -m dalnac.judge`: worst value, corner, frequency, limit, margin per row, then the list of unmet figures | a row of `reports/met.toml` missed fails |
+| judge | `python -m dalnac.judge`: worst value, corner, frequency, limit, margin per row, then the list of unmet figures. The specification is about the LNA; `lna_core_small`'s table is printed under a STAND-IN heading and none of its rows leaves the list | a row that a record of this cell in `reports/met.toml` holds met, now missed, fails; an earlier run's `judge.txt` is removed as the flow starts |
 
 Other targets: `make drc`, `make lvs`, `make guard`, `make pex`, `make drift` (generation plus
 those steps), `make corners` (all 17 corner combinations of the specification), `make judge`,
@@ -67,6 +67,18 @@ it. Its convergence check (reltol / 10 and step / 2 at all three levels) is unch
 corner: `reports/lna_core_small_shortcuts.md`. `make bench` records the cost of each bench on
 the RC netlist against the CC netlist's, in one run: `reports/lna_core_small_bench.md`.
 
+### Runs bounded by counts
+
+Every ngspice deck sets its count limits from named constants in `benches/runner.py`: Newton
+iterations per operating-point attempt, per ladder step and per transient point (`ITL1`,
+`ITL2`, `ITL4` = 100), a fixed gmin ladder (`GMIN_STEPS` = 10) and source ladder
+(`SRC_STEPS` = 100), no operating point taken from a transient (`optran` off), and at most
+`TRAN_POINTS_PER_STEP` = 2 time points per print step of a transient (ngspice's `stop after`,
+and the run's own point count read back from its log). A run that reaches a limit fails with
+ngspice's message. The wall clock is only a guard against a hang (`HANG_GUARD_S` = 24 h per
+ngspice run, `FLOW_HANG_GUARD_S` = 24 h per flow copy in the tests); the guard firing is a
+failure, and no test's verdict depends on how long a run takes.
+
 ## Layout of the house
 
 - `src/dalnac/pdk.py`: every kit fact (paths, layers, grid, rule values read from the kit's
@@ -83,10 +95,14 @@ the RC netlist against the CC netlist's, in one run: `reports/lna_core_small_ben
   readers; the DC drift gate (`drift.py`) and the transient's netlist reduction (`reduce.py`).
 - `src/dalnac/benchmark.py` (`make bench`), `src/dalnac/shortcuts.py` (`make shortcuts`),
   `src/dalnac/provenance.py` (command and commit of every record).
-- `src/dalnac/judge.py`, `spec.py`, `limits.toml`, `built.toml`: the specification judge.
-- `tests/`: pytest; `tests/faults/` holds the planted faults as patches, `tests/cases/` test
-  inputs the project writes (no file taken from elsewhere is used yet, so there is no
-  `tests/fixtures/`).
+- `src/dalnac/judge.py`, `spec.py`, `limits.toml`, `built.toml`: the specification judge;
+  `records.py`: the met records (`reports/met.toml`) and their freshness against git.
+- `tests/`: pytest; `tests/faults/` holds the planted faults of the specification as patches,
+  `tests/cases/` test inputs the project writes (`tests/cases/patches/` a DRC case applied as a
+  patch, `tests/cases/garbled/` damaged ngspice outputs). No file taken from elsewhere is used
+  yet, so there is no `tests/fixtures/`. `tests/conftest.py` runs one clean copy of the project
+  through gen, DRC, LVS, guard and RC extraction per session, for the fault tests' baseline and
+  the S11 hand-model test.
 
 ## Tools and where they come from
 
@@ -101,24 +117,35 @@ All the named Python packages are served by PyPI here; none was replaced.
 
 ## Status
 
-The spine cell `lna_core_small` has no inductors yet. Its figures, from the run recorded in
-`reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --corners ci`, RC-extracted
-netlist, typical corner and the two CI extremes; the report names its commit), worst over
-band and corners:
+The specification's rows are about the LNA, which does not exist yet: every binding row, AREA
+and Monte Carlo are on the list of unmet figures that CI prints. The spine cell
+`lna_core_small` (no inductors, no auxiliary device, bench sources for VB and VCAS) is a
+stand-in; its figures are printed as the stand-in's and never count as met. From the run
+recorded in `reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --build build
+--corners ci` at commit 80881bb, RC-extracted netlist, typical corner and the two CI extremes),
+worst over band and corners:
 
-| row | worst | limit | verdict |
+| row | stand-in's worst | limit | stand-in's verdict |
 |---|---|---|---|
 | S21 | -3.96 dB (ss/wcs/wcs, 4.8 GHz) | >= 10 dB | missed |
 | S11 | -10.86 dB (ss/wcs/wcs, 4.8 GHz) | <= -10 dB | met |
 | NF | 9.04 dB (ss/wcs/wcs, 4.8 GHz) | <= 4 dB | missed |
 | IIP3 | +1.58 dBm (ff/bcs/bcs) | >= -8 dBm | met |
-| PDC | 9.53 mW (ff/bcs/bcs) | <= 12 mW | met |
+| PDC | 9.53 mW (ff/bcs/bcs), no bias cell | <= 12 mW | met |
 | K, \|Delta\| | 1.50 (tt, 0.16 GHz); 0.32 | > 1, < 1 | met |
 
-The full set of 17 corner combinations (`make corners`, run recorded in
-`reports/lna_core_small_corners.md`) meets the same four rows: its worst S11 is -10.51 dB
-(ss/wcs/bcs, 4.8 GHz), its worst IIP3 +0.67 dBm (ff/wcs/wcs), its least K 1.44 (fs/wcs/wcs);
-the DC drift gate holds at all 17 (worst: supply -1.87 %, Vgs -2.92 mV, Vds -4.11 mV).
+The full set of 17 corner combinations (`make corners`, recorded in
+`reports/lna_core_small_corners.md`) meets the same four rows on the stand-in: its worst S11
+is -10.51 dB (ss/wcs/bcs, 4.8 GHz), its worst IIP3 +0.67 dBm (ff/wcs/wcs), its least K 1.44
+(fs/wcs/wcs); the DC drift gate holds at all 17 (worst: supply -1.87 %, Vgs -2.92 mV, Vds
+-4.11 mV).
+
+`reports/met.toml` holds one record per cell and corner set: the cell, its role (`subject`
+only for the LNA's design, `stand-in` otherwise), the rows met, the command and the full commit
+it ran on, and its report. The stand-in's records gate its own regressions (the flow's judge
+exits 1 if S11, IIP3, PDC or K is missed again); `tests/test_records.py` refuses a record whose
+commit is older than the last change to its cell's source (every dalnac module that importing
+the design loads, and the bench templates) and one whose report names another run.
 
 On the RC netlist S11 first missed its limit (-9.15 dB at ss/wcs/wcs): single cuts in the
 feedback path added about 55 ohm to Rf. The router now sizes signal paths to
@@ -127,14 +154,31 @@ re-placed along its DC path (RL above the cascode, VSS below the main device), w
 took the supply current from -36 % (3.59 mA against 5.65 mA) to within 2 % of the
 schematic's. S21 and NF fall short: a resistively loaded cascode driving 50 ohm has too little
 gain at this current, and the inductively degenerated LNA of later issues is what is meant to
-meet them. Met rows are recorded in `reports/met.toml`; CI fails if one is missed again.
-Every unmet row, and every cell and fault of the specification not built yet, is printed at
-the end of each CI run.
+meet them.
+
+The stand-in's S11 is compared with the hand model of its input network
+(`designs/sizing.py: input_impedance`, with the extraction's net capacitances and wiring
+resistances) at 3.1, 4.0 and 4.8 GHz on the RC netlist at the typical corner, within 2 % of
+|Zin|; each of Cin, Rb, Rf, Cf, RL and the gate capacitance doubled or halved in the hand
+model falls outside (`tests/test_s11_hand.py`, which gives the measured table).
 
 Built so far of the specification's cells: ARRAY_NMOS (three sizes, `tests/test_arrays.py`).
-Planted faults (patches in `tests/faults/`, caught in `tests/test_faults.py` on
-`lna_core_small`): MAIN_FINGER_WIDE, GUARD_RING_DROPPED, CMIM_SPACING, RF_OPEN,
-DEVICE_SIZE_PAST_TOLERANCE, PORTS_SWAPPED.
+Planted faults (patches in `tests/faults/`, applied to copies of the project in
+`tests/test_faults.py`), each with the cause its test asserts:
+
+| fault | caught by | cause asserted |
+|---|---|---|
+| MAIN_FINGER_WIDE | LVS | finger M1_7 drawn one 5 nm grid step wider: the combined M1 device's W differs, on M1's own nets only |
+| GUARD_RING_DROPPED | guard-ring rule | M1's array fails, M2's passes |
+| RF_OPEN | LVS, S11 | Rf's G1 terminal on an unnamed layout net; S11 of the extracted copy misses its limit at the CI corners |
+| DEVICE_SIZE_PAST_TOLERANCE | LVS only | RL's w, 1.5 times past the LVS setup's relative tolerance; the layout and the other gates unchanged |
+| PORTS_SWAPPED | LVS only | the IN and OUT ports, nothing else; the layout unchanged |
+
+CMIM_SPACING ("a spacing cut in one cap_cmim array") is not planted: no cap_cmim array exists
+yet to cut, so it stays on the list. The patch that moves the lone cap CF 0.1 um from a Metal5
+pad is kept as a DRC case under its own name (`tests/cases/patches/cf_metal5_space.patch`,
+`tests/test_drc_patches.py`): M5.b and TM1.b fire, only beside the moved plate.
+LS_TAP_SHORT and AUX_STRONG_INVERSION need the LNA's inductors and auxiliary device.
 
 ### CI time
 
