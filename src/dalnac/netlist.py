@@ -2,8 +2,9 @@
 
 One ``.subckt`` per cell with the pins in the cell's order, then one line per device:
 ``M.. d g s b sg13_lv_nmos w=2u l=0.13u ng=1 m=1``, ``R.. a b sub rppd w= l=``,
-``C.. plus minus cap_cmim w= l=``. Sizes are taken from the same PCell parameters the
-GDS is drawn from. Lengths in um with the 'u' suffix.
+``C.. plus minus cap_cmim w= l=``, ``L.. la lb sub inductor w= s= d= nr_r=`` (the kit's
+inductor2; la is the PCell's left lead LA, lb its right lead LB). Sizes are taken from the
+same PCell parameters the GDS is drawn from. Lengths in um with the 'u' suffix.
 """
 from __future__ import annotations
 
@@ -22,6 +23,8 @@ def device_line(dev: Device) -> str:
     p = dev.params
     if dev.model in (pdk.NMOS, pdk.PMOS):
         size = f"w={p['w']} l={p['l']} ng={p.get('ng', '1')} m={p.get('m', '1')}"
+    elif dev.model == pdk.INDUCTOR:
+        size = f"w={p['w']} s={p['s']} d={p['d']} nr_r={p['nr_r']}"
     else:
         size = f"w={p['w']} l={p['l']}"
     return f"{name} {nodes} {dev.model} {size}"

@@ -178,6 +178,84 @@ VDD_V = 1.2
 """Nominal supply of the low-voltage devices, V."""
 
 
+# ---- inductor2 ---------------------------------------------------------------------------
+# The kit's spiral inductor. Read in the kit's PCell (sg13g2_pycell_lib/ihp/inductors_code.py)
+# and LVS deck (lvs/rule_decks/ind_*.lvs, custom_devices.lvs, custom_reader.lvs), and measured
+# by placing the PCell and reading its shapes back (tests/test_inductor_cells.py).
+# Drawn: the spiral on TopMetal2; for nr_r >= 2 the underpass and both leads on TopMetal1
+# (through TopVia2), for nr_r = 1 the leads on TopMetal2. The two leads end at the PCell's
+# bottom edge, y = -1..1 um around x = -/+ x1 (pin shapes on the lead's metal and on IND pin,
+# texts LA left, LB right on IND text); an IND octagon from y = 0 up, 30 um beyond the spiral
+# on each side, drawn also on PWell block, NoRCX and the no-fill datatype of every layer; a
+# TEXT 'inductor2' the LVS deck needs to recognise the device.
+
+INDUCTOR = "inductor"
+"""Model name of the spiral in the LVS netlist: the device class the kit's LVS deck extracts
+(GeneralNTerminalExtractor 'inductor'); a netlist line naming 'inductor2' does not match."""
+INDUCTOR_PCELL = "inductor2"
+PCELL_OF[INDUCTOR] = INDUCTOR_PCELL
+
+INDUCTOR_LAYERS: dict[str, tuple[int, int]] = {
+    "IND": (27, 0),          # device marker (octagon)
+    "IND.pin": (27, 2),      # terminal boxes
+    "IND.text": (27, 25),    # texts LA, LB naming the terminals
+    "TEXT": (63, 0),         # text 'inductor2'
+    "PWell.block": (46, 21),
+    "NoRCX": (148, 0),
+}
+"""(layer, datatype) of the layers the inductor2 PCell draws besides its metals and cuts."""
+
+INDUCTOR_W_MIN_UM = 2.0
+"""Least spiral width, um (the PCell's declared Wmin '2u'; TopMetal2 rule TM2_a is 2.0)."""
+INDUCTOR_S_MIN_UM = 2.1
+"""Least turn spacing, um (the PCell's declared Smin '2.1u')."""
+INDUCTOR_WD_STEP_UM = 0.01
+"""The PCell truncates w and d down onto this step (GridFix(x/2)*2 on the 5 nm grid), um."""
+INDUCTOR_S_STEP_UM = 0.005
+"""The PCell truncates s down onto this step, um."""
+INDUCTOR_S_DRAWN_EXTRA_UM = 0.01
+"""Neighbouring turns are drawn s + 0.01 um apart on the straight sides (each turn's d grows
+by 2 (s + w + 0.01)), um."""
+INDUCTOR_LVS_REL_TOL = 0.05
+"""The kit's LVS compares w, s and d with a relative tolerance of 5 % (EqualDeviceParameters
+in custom_devices.lvs; 4 % off matches, 6 % does not); nr_r must be equal."""
+
+
+def topvia2_rules() -> dict[str, float]:
+    """Size, space and enclosures (TopMetal1 below, TopMetal2 above) of TopVia2, um: the cut
+    that joins a one-turn spiral's TopMetal2 leads to TopMetal1 (not a router cut)."""
+    return {"size": rule("TV2_a"), "space": rule("TV2_b"), "enc_lo": rule("TV2_c"),
+            "enc_up": rule("TV2_d")}
+
+
+def _ind_gridfix(x: float) -> float:
+    """The PCell library's GridFix: down onto the 5 nm grid, after adding 0.001 grid steps."""
+    return math.floor(x / GRID_UM + 0.001) * GRID_UM
+
+
+def inductor_min_d_um(w_um: float, s_um: float, nr_r: int) -> float:
+    """The least inner diameter d (um) the inductor2 PCell draws for width ``w_um``, spacing
+    ``s_um`` (um) and ``nr_r`` turns. The PCell silently draws any smaller d at this value
+    while its text keeps the asked d (and LVS then fails).
+
+    The rule of the kit's utility_functions.inductor_minD as the PCell calls it (grid 0.01 um):
+    nr_r = 1: 2 GridFix((s + 2 w)(1 + sqrt 2)/2 + 0.02); nr_r = 2: GridFix((GridFix(w/sqrt 2 +
+    s/2) + GridFix(0.4143 s) + 0.02 + w) 2 (1 + sqrt 2) + 0.01); nr_r >= 3 (same for every
+    nr_r): GridFix(((GridFix(w/sqrt 2 + s/2) + GridFix(0.4143 s)) 2 + 2 s + 4 w)(1 + sqrt 2)).
+    Compared with the d the PCell draws in tests/test_inductor_cells.py."""
+    if isinstance(nr_r, bool) or not isinstance(nr_r, int) or nr_r < 1:
+        raise KitError(f"inductor2: nr_r={nr_r!r}: a whole number of turns >= 1")
+    gf, r2, k = _ind_gridfix, math.sqrt(2.0), 1.0 + math.sqrt(2.0)
+    w, s = w_um, s_um
+    if nr_r == 1:
+        d = gf((s + 2 * w) * k / 2 + 0.02) * 2
+    elif nr_r == 2:
+        d = gf((gf(w / r2 + s / 2) + gf(s * 0.4143) + 0.02 + w) * 2 * k + 0.01)
+    else:
+        d = gf(((gf(w / r2 + s / 2) + gf(s * 0.4143)) * 2 + 2 * s + 4 * w) * k)
+    return round(d, 6)
+
+
 class KitError(ValueError):
     """A request names a kit, a file or a fact of the kit that is not there."""
 
@@ -345,3 +423,94 @@ def pcell_library():
     if lib is None:
         raise KitError(f"PCell library {PCELL_LIB} did not register")
     return lib
+
+
+# ---- inductor model: dielectric stack and substrate ---------------------------------------
+# Kit facts the lumped inductor model (dalnac.inductor.model) needs: the dielectric stack of
+# the kit's ITF for typical parasitics and the substrate resistivity of its process spec.
+
+_ITF_LAYER = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}")
+
+
+@functools.cache
+def itf_stack() -> tuple[tuple[str, str, float, float, float], ...]:
+    """The ITF's layers bottom up as (kind, name, z_bottom, thickness, er); um above the
+    bottom of the lowest dielectric (the silicon under field oxide); er 0 for a conductor.
+
+    Read as the ITF format (StarRC's) is commonly read, a reading taken from that format's
+    usual use and not from a document on this machine: dielectrics are stacked in the file's
+    order (top first); a conductor starts at the bottom of the dielectric written just above
+    it and adds no height. The file fits that reading: each conductor fits in the dielectrics
+    above it (Activ 0.398 um in fox 0.4 um, TopMetal1 2.0 um in oxTopMetal1 4.8 um, TopMetal2
+    3.0 um in the two 1.5 um oxTopMetal2 entries), GatPoly (0.16 um, over nitride 0.04 um into
+    dummyOx) excepted. Stacking the conductors' thicknesses as well would put TopMetal2 at
+    16.57 um instead of 11.63 um. KitError on a missing file, a missing or non-positive
+    thickness or permittivity, or a conductor with no dielectric above it."""
+    path = itf_path()
+    if not path.is_file():
+        raise KitError(f"kit ITF file not found: {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        m = _ITF_LAYER.match(line)
+        if m:
+            fields = dict(re.findall(r"(\w+)=([\w.]+)", m.group(3)))
+            t = _positive_field(fields, "THICKNESS", m.group(2))
+            er = _positive_field(fields, "ER", m.group(2)) if m.group(1) == "DIELECTRIC" else 0.0
+            rows.append((m.group(1), m.group(2), t, er))
+    if not rows:
+        raise KitError(f"{path}: no DIELECTRIC or CONDUCTOR entry read")
+    out, z, above = [], 0.0, None
+    pending: list[tuple[str, float]] = []
+    for kind, name, t, er in reversed(rows):       # bottom up
+        if kind == "CONDUCTOR":
+            pending.append((name, t))
+            continue
+        for cname, ct in pending:                  # conductors start at this dielectric's bottom
+            out.append(("CONDUCTOR", cname, z, ct, 0.0))
+        pending = []
+        out.append(("DIELECTRIC", name, z, t, er))
+        z = round(z + t, 6)
+        above = name
+    if pending or above is None:
+        raise KitError(f"{path}: conductor(s) {[n for n, _ in pending]} with no dielectric above")
+    return tuple(sorted(out, key=lambda r: (r[2], r[0])))
+
+
+def _positive_field(fields: dict[str, str], key: str, name: str) -> float:
+    if key not in fields:
+        raise KitError(f"{itf_path()}: {name} has no {key}")
+    return _positive(fields[key], f"{key} of {name}")
+
+
+def conductor_height(name: str) -> tuple[float, float]:
+    """(bottom height, thickness) of a conductor in the ITF stack, um (see itf_stack)."""
+    for kind, lname, z, t, _er in itf_stack():
+        if kind == "CONDUCTOR" and lname == name:
+            return z, t
+    raise KitError(f"pdk: the ITF stack has no conductor {name!r}")
+
+
+def dielectric_t_over_er(z0: float, z1: float) -> float:
+    """Sum of thickness / er of the ITF dielectrics between heights z0 < z1 (um): the
+    insulator of a plate capacitor between those heights is eps0 / this (per um^2, um)."""
+    if not 0.0 <= z0 < z1:
+        raise KitError(f"pdk: heights {z0}, {z1} um are not 0 <= z0 < z1")
+    total, top = 0.0, 0.0
+    for kind, _name, z, t, er in itf_stack():
+        if kind != "DIELECTRIC":
+            continue
+        top = max(top, z + t)
+        lo, hi = max(z, z0), min(z + t, z1)
+        if hi > lo:
+            total += (hi - lo) / er
+    if z1 > top + 1e-9:
+        raise KitError(f"pdk: height {z1} um is above the ITF stack ({top} um)")
+    return total
+
+
+SUBSTRATE_OHM_CM = 50.0
+"""Substrate resistivity, ohm cm: the target of RSBLK ('Substrate Resistivity', min 37.5,
+max 62.5) in the kit's process specification (libs.doc/doc/SG13G2_os_process_spec.pdf, read
+as text extracted from the PDF here; the unit is garbled in that text and taken as ohm cm)."""
+INDUCTOR_TERMINALS = ("LA", "LB")
+"""The inductor2 PCell's terminal texts, left and right lead (its IND texts)."""

@@ -17,8 +17,9 @@ TERMINALS: dict[str, tuple[str, ...]] = {
     pdk.PMOS: ("d", "g", "s", "b"),
     pdk.RPPD: ("a", "b", "sub"),
     pdk.CMIM: ("plus", "minus"),
+    pdk.INDUCTOR: ("la", "lb", "sub"),
 }
-PREFIX = {pdk.NMOS: "M", pdk.PMOS: "M", pdk.RPPD: "R", pdk.CMIM: "C"}
+PREFIX = {pdk.NMOS: "M", pdk.PMOS: "M", pdk.RPPD: "R", pdk.CMIM: "C", pdk.INDUCTOR: "L"}
 
 
 class DescriptionError(ValueError):
@@ -96,14 +97,15 @@ class Box:
 class Device:
     """One kit device placed from its SG13_dev PCell.
 
-    ``params`` are the PCell parameters as the kit declares them (strings such as '2u');
-    the netlist takes w, l (and ng) from the same dict, so both views agree by construction.
+    ``params`` are the PCell parameters as the kit declares them (strings such as '2u'; an
+    inductor's nr_r is an int); the netlist takes its sizes from the same dict, so both views
+    agree by construction.
     ``x``, ``y`` place the PCell origin (um); ``rot`` is 0/90/180/270 degrees.
     """
 
     name: str
     model: str
-    params: dict[str, str]
+    params: dict[str, str | int]
     nets: dict[str, str]
     x: float = 0.0
     y: float = 0.0
@@ -260,6 +262,9 @@ def check_device(dev: Device) -> None:
     for t, n in dev.nets.items():
         if not n or not isinstance(n, str):
             raise DescriptionError(f"{dev.name}.nets.{t}", n, "a terminal needs a net name")
+    if dev.model == pdk.INDUCTOR:
+        check_inductor(dev)
+        return
     w = parse_um(dev.params.get("w", ""), f"{dev.name}.w")
     l_ = parse_um(dev.params.get("l", ""), f"{dev.name}.l")
     wmin, lmin = pdk.min_w_um(dev.model), pdk.min_l_um(dev.model)
@@ -279,3 +284,38 @@ def check_device(dev: Device) -> None:
                                f"under the kit's least length {lmin}u for {dev.model}")
     if dev.rot not in (0, 90, 180, 270):
         raise DescriptionError(f"{dev.name}.rot", dev.rot, "0, 90, 180 or 270")
+
+
+def _on_step(value: float, step: float) -> bool:
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def check_inductor(dev: Device) -> None:
+    """Raise DescriptionError for an inductor2 the PCell would draw otherwise than asked: w, s,
+    d strings in um (w >= the kit's Wmin, s >= Smin, on the steps the PCell keeps), nr_r an
+    int >= 1, d >= the PCell's least d for w, s and nr_r; placed upright (rot 0: the LVS deck
+    tells LA from LB by x)."""
+    p = dev.params
+    extra = sorted(set(p) - {"w", "s", "d", "nr_r"})
+    if extra:
+        raise DescriptionError(f"{dev.name}.params", extra, "an inductor takes w, s, d and nr_r")
+    nr = p.get("nr_r")
+    if isinstance(nr, bool) or not isinstance(nr, int) or nr < 1:
+        raise DescriptionError(f"{dev.name}.nr_r", nr, "a Python int >= 1 (turns)")
+    size = {k: parse_um(p.get(k, ""), f"{dev.name}.{k}") for k in ("w", "s", "d")}
+    for k, least in (("w", pdk.INDUCTOR_W_MIN_UM), ("s", pdk.INDUCTOR_S_MIN_UM)):
+        if size[k] < least - 1e-9:
+            raise DescriptionError(f"{dev.name}.{k}", p[k], f"under the PCell's least {k} {least}u")
+    for k, step in (("w", pdk.INDUCTOR_WD_STEP_UM), ("s", pdk.INDUCTOR_S_STEP_UM),
+                    ("d", pdk.INDUCTOR_WD_STEP_UM)):
+        if not _on_step(size[k], step):
+            raise DescriptionError(f"{dev.name}.{k}", p[k],
+                                   f"not a multiple of {step} um (the PCell truncates it)")
+    d_min = pdk.inductor_min_d_um(size["w"], size["s"], nr)
+    if size["d"] < d_min - 1e-9:
+        raise DescriptionError(f"{dev.name}.d", p["d"],
+                               f"under the PCell's least d {d_min}u for w={p['w']}, s={p['s']}, "
+                               f"nr_r={nr} (the PCell would draw d={d_min}u)")
+    if dev.rot != 0:
+        raise DescriptionError(f"{dev.name}.rot", dev.rot,
+                               "an inductor is placed upright (0): LVS tells LA from LB by x")

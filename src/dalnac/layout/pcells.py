@@ -53,3 +53,48 @@ def cmim_plates(params: dict[str, str]) -> tuple[Box, Box, Box]:
         return sh["MIM"][0], sh["Metal5"][0], sh["TopMetal1"][0]
     except KeyError as exc:
         raise pdk.KitError(f"cmim PCell {params}: no {exc} shape") from None
+
+
+@functools.cache
+def _inductor(params: tuple[tuple[str, object], ...]) -> tuple[Box, Box, str, Box]:
+    lib = pdk.pcell_library()
+    ly = kdb.Layout()
+    ly.dbu = pdk.DBU_UM
+    decl = lib.layout().pcell_declaration(pdk.INDUCTOR_PCELL)
+    cell = ly.cell(ly.add_pcell_variant(lib, decl.id(), dict(params)))
+
+    def boxes(layer: int, dt: int) -> list[Box]:
+        li = ly.find_layer(layer, dt)
+        if li is None:
+            return []
+        return [Box.of(s.bbox().left * ly.dbu, s.bbox().bottom * ly.dbu, s.bbox().right * ly.dbu,
+                       s.bbox().top * ly.dbu) for s in cell.shapes(li).each() if not s.is_text()]
+
+    leads = [(m, b) for m in ("TopMetal1", "TopMetal2")
+             for b in boxes(pdk.LAYERS[m][0], pdk.PIN_DATATYPE)]
+    text_li = ly.find_layer(*pdk.INDUCTOR_LAYERS["IND.text"])
+    texts = {} if text_li is None else {
+        s.text_string: (s.text.x * ly.dbu, s.text.y * ly.dbu)
+        for s in cell.shapes(text_li).each() if s.is_text()}
+    marker = boxes(*pdk.INDUCTOR_LAYERS["IND"])
+    if len(leads) != 2 or len({m for m, _ in leads}) != 1 or set(texts) != {"LA", "LB"} \
+            or len(marker) != 1:
+        raise pdk.KitError(f"{pdk.INDUCTOR_PCELL} PCell {dict(params)}: expected two lead pins "
+                           f"on one top metal, texts LA and LB and one IND marker; got "
+                           f"{[(m, b) for m, b in leads]}, {sorted(texts)}, {len(marker)} markers")
+    by_text = {}
+    for name, (x, y) in texts.items():
+        hit = [b for _, b in leads if b.x0 <= x <= b.x1 and b.y0 <= y <= b.y1]
+        if len(hit) != 1:
+            raise pdk.KitError(f"{pdk.INDUCTOR_PCELL} PCell {dict(params)}: text {name} is on "
+                               f"{len(hit)} lead pins")
+        by_text[name] = hit[0]
+    if not by_text["LA"].x1 < by_text["LB"].x0:
+        raise pdk.KitError(f"{pdk.INDUCTOR_PCELL} PCell {dict(params)}: LA is not left of LB")
+    return by_text["LA"], by_text["LB"], leads[0][0], marker[0]
+
+
+def inductor_leads(params: dict[str, object]) -> tuple[Box, Box, str, Box]:
+    """(LA pin, LB pin, their metal, IND marker bounding box) of an inductor2, um, PCell
+    origin: the two lead pin boxes the PCell draws at its bottom edge (y -1..1 um), LA left."""
+    return _inductor(tuple(sorted(params.items())))

@@ -117,6 +117,9 @@ LVS_TOLERANCE: dict[str, Tolerance] = {
     pdk.PMOS: Tolerance(0.0, KLAYOUT_DEFAULT_RELATIVE, ("W", "L", "rfmode")),
     pdk.RPPD: Tolerance(0.0, KLAYOUT_DEFAULT_RELATIVE, ("w", "l", "ps", "b", "m")),
     pdk.CMIM: Tolerance(0.0, KLAYOUT_DEFAULT_RELATIVE, ("A", "P", "m")),
+    # inductor2: EqualDeviceParameters 5 % on w, s, d (custom_devices.lvs); a netlist with
+    # another nr_r fails (run in tests/test_inductor_cells.py)
+    pdk.INDUCTOR: Tolerance(0.0, pdk.INDUCTOR_LVS_REL_TOL, ("w", "s", "d")),
 }
 
 

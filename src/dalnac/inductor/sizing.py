@@ -1,0 +1,111 @@
+"""Size inductor2 for a target inductance: w, s, d and nr_r, best Q at 4 GHz within an area.
+
+For each turn count and width (s at the PCell's least, 2.1 um; a wider s is not searched),
+the least d the PCell draws is read from the PCell; d for the target
+comes from the model's ring expression (:func:`dalnac.inductor.model.rings_l`) plus the leads'
+inductance, which do not change with d. The spiral is then drawn at that d (on the PCell's
+0.01 um step) and its model gives L and Q at the frequency asked; among the candidates whose
+outer diameter fits, the one with the highest Q wins. Lengths in um, L in H, f in Hz.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from scipy.optimize import brentq
+
+from dalnac.inductor import geometry, model
+
+F_Q_HZ = 4e9
+"""Frequency the sizing maximises Q at, Hz."""
+TURNS = range(1, 7)
+"""Turn counts tried."""
+WIDTHS_UM = tuple(float(w) for w in range(2, 21))
+"""Widths tried, um (2 um is the PCell's least; 20 um stays under the 30 um slit rule)."""
+L_REL_TOL = 0.005
+"""A candidate's drawn model L must be this close to the target (relative)."""
+
+
+class SizingError(ValueError):
+    """No spiral in the search meets the target within the area."""
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """One sized spiral: PCell parameters (um, turns), its model's L (H), Q at f_q_hz, and its
+    outer diameter across flats (um)."""
+
+    w: float
+    s: float
+    d: float
+    nr_r: int
+    l_h: float
+    q: float
+    f_q_hz: float
+    d_out: float
+
+
+def _d_for(target_h: float, w: float, s: float, nr_r: int) -> float | None:
+    """Inner diameter (um, on the PCell's step) for ``target_h``; None when even the least d
+    the PCell draws gives more."""
+    least = geometry.draw(w, s, 1.0, nr_r)             # the PCell raises d to its least
+    m0 = model.build(least)
+    centres = [x0 + x1 for x0, x1 in least.turns]
+    t = m0.t_um["TopMetal2"]
+
+    def excess(d: float) -> float:
+        grow = d - least.d_in
+        return model.rings_l([c + grow for c in centres], w, t) + m0.l_lead_h - target_h
+
+    if excess(least.d_in) > 0:
+        return None
+    hi = least.d_in + 100.0
+    while excess(hi) < 0:
+        hi *= 2
+        if hi > 1e5:
+            raise SizingError(f"no d up to {hi} um reaches {target_h} H")
+    d = brentq(excess, least.d_in, hi, xtol=1e-4)
+    return max(round(d / geometry.GRID_UM) * geometry.GRID_UM, least.d_in)
+
+
+def candidates(target_h: float, f_q_hz: float = F_Q_HZ, max_outer_um: float | None = None,
+               turns=TURNS, widths_um=WIDTHS_UM) -> list[Candidate]:
+    """Every spiral of the search that draws the target L (within L_REL_TOL) and fits."""
+    if not target_h > 0:
+        raise SizingError(f"target inductance {target_h} H")
+    _w_min, s = geometry.least_w_s()
+    out = []
+    for nr_r in turns:
+        for w in widths_um:
+            d = _d_for(target_h, w, s, nr_r)
+            if d is None:
+                continue
+            drawn = geometry.draw(w, s, d, nr_r)
+            if abs(drawn.d_in - d) > geometry.GRID_UM / 2:
+                raise SizingError(f"asked d={d} um, the PCell drew {drawn.d_in} um")
+            if max_outer_um is not None and drawn.d_out > max_outer_um:
+                continue
+            m = model.build(drawn)
+            if abs(m.l_h / target_h - 1) > L_REL_TOL:
+                raise SizingError(f"w={w} nr_r={nr_r} d={d}: drawn L {m.l_h:.4g} H, target "
+                                  f"{target_h:.4g} H")
+            out.append(Candidate(w=w, s=s, d=round(d, 4), nr_r=nr_r, l_h=m.l_h,
+                                 q=float(m.q(f_q_hz)[0]), f_q_hz=f_q_hz, d_out=drawn.d_out))
+    return out
+
+
+def best(found: list[Candidate]) -> Candidate:
+    """The candidate with the highest Q (the smaller outer diameter on a tie)."""
+    if not found:
+        raise SizingError("no candidate spiral")
+    return max(found, key=lambda c: (c.q, -c.d_out))
+
+
+def size(target_h: float, f_q_hz: float = F_Q_HZ, max_outer_um: float | None = None,
+         **kw) -> Candidate:
+    """The spiral of highest Q at ``f_q_hz`` with L = ``target_h`` and an outer diameter of at
+    most ``max_outer_um`` (None: any); SizingError when none fits."""
+    found = candidates(target_h, f_q_hz, max_outer_um, **kw)
+    if not found:
+        raise SizingError(f"no inductor2 of {target_h:.4g} H fits an outer diameter of "
+                          f"{max_outer_um} um")
+    return best(found)
