@@ -4,11 +4,12 @@ export PDK := ihp-sg13g2
 export PDK_ROOT  # from the environment: the folder holding ihp-sg13g2
 CELL ?= lna_core_small
 BUILD ?= build
+INDUCTORS := ind_0n3 ind_1n0 ind_2n5
 VENV := .venv
 PY := $(VENV)/bin/python
 FLOW := $(PY) -m dalnac.flow $(CELL) --build $(BUILD)
 
-.PHONY: setup lna drc lvs guard pex drift corners judge report bench shortcuts test clean
+.PHONY: setup lna drc lvs guard pex drift corners judge report bench shortcuts inductors test clean
 
 setup:
 	bash scripts/setup.sh
@@ -54,3 +55,9 @@ shortcuts:      ## the two-tone shortcuts against the full RC netlist (typical c
 	$(PY) -m dalnac.shortcuts $(CELL) --build $(BUILD) --jobs $(or $(JOBS),5)
 	cp $(BUILD)/$(CELL)/shortcuts.md reports/$(CELL)_shortcuts.md
 	cp $(BUILD)/$(CELL)/shortcuts.json reports/$(CELL)_shortcuts.json
+
+inductors:      ## each inductor cell's model, L/R_dc/Q/self-resonance and cross-checks (reports/<cell>.md)
+	set -e; for c in $(INDUCTORS); do \
+	  $(PY) -m dalnac.inductor.report $$c --build $(BUILD); \
+	  cp $(BUILD)/$$c/inductor.md reports/$$c.md; \
+	done

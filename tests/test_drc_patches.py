@@ -49,9 +49,11 @@ def _inside(marker: tuple[float, float, float, float], window: Box, eps: float =
 
 
 def test_every_case_patch_is_known():
-    """Each patch here has its case in CASES and says in its first lines that it is a test bug."""
+    """Each patch here has its case in CASES or, for the inductor model's cases, in
+    test_inductor_patches.CASES, and says in its first lines that it is a test bug."""
+    from test_inductor_patches import CASES as MODEL_CASES
     found = sorted(p.stem for p in PATCHES.glob("*.patch"))
-    assert found == sorted(CASES), found
+    assert found == sorted([*CASES, *MODEL_CASES]), found
     for p in PATCHES.glob("*.patch"):
         head = p.read_text().splitlines()[:5]
         assert any("deliberate test bug" in ln for ln in head), f"{p.name}: first lines must say so"

@@ -16,8 +16,9 @@ import klayout.db as kdb
 import pytest
 
 from dalnac import pdk
-from dalnac.designs.inductors import (INDUCTOR_SIZES, PINS, TARGET_NH, current_sheet_nh,
-                                      inductor_cell, inductor_cells, outer_diameter_um)
+from dalnac.designs.inductors import (MAX_OUTER_UM, PINS, TARGET_NH, inductor_cell,
+                                      inductor_cells, inductor_sizes, outer_diameter_um, sized)
+from dalnac.inductor import checks, geometry, model, partial, path, sizing
 from dalnac.layout import router
 from dalnac.layout.cell import Cell, DescriptionError, Device
 from dalnac.layout.inductor import STUB_UM, inductor_params, place_inductor
@@ -26,6 +27,7 @@ from dalnac.signoff.drc import run_drc
 from dalnac.signoff.lvs import LvsError, lvs_tolerance, run_lvs_wrapped
 
 CELLS = {c.name: c for c in inductor_cells()}
+INDUCTOR_SIZES = inductor_sizes()
 NM = 0.0011
 """Read-back tolerance, um: the PCell draws d/2 and w on 1 nm, so a d on the 5 nm grid comes
 back within 1 nm."""
@@ -173,19 +175,24 @@ def test_netlist_line_is_the_lvs_form():
     assert device_line(_ind()) == "L1 LA LB SUB inductor w=3u s=2.1u d=36u nr_r=2"
 
 
-def test_sizes_are_the_targets_by_the_current_sheet_estimate():
-    """Each size gives its target within 2 % by the current-sheet estimate, and the modified
-    Wheeler estimate (Mohan et al. 1999, octagon K1 = 2.25, K2 = 3.55; written here) agrees
-    with it within 12 %: a factor 2 or a wrong diameter would show."""
+def test_sizes_are_the_sizings_best_q_within_the_area():
+    """Each cell's size is the candidate of highest model Q at sizing.F_Q_HZ among all that
+    draw its target within MAX_OUTER_UM; its model L is the target within sizing.L_REL_TOL and
+    the partial-inductance sum over the drawn centre line (an independent method) is within
+    checks.L_REL_TOL of it; d is on the PCell's step and at least the kit's least d."""
     assert sorted(TARGET_NH.values()) == [0.3, 1.0, 2.5]
     for name, (w, s, d, nr) in INDUCTOR_SIZES.items():
-        cs = current_sheet_nh(w, s, d, nr)
-        assert cs == pytest.approx(TARGET_NH[name], rel=0.02), name
-        d_out = d + 2 * nr * w + 2 * (nr - 1) * s
-        rho = (d_out - d) / (d_out + d)
-        wheeler = 2.25 * 4e-7 * math.pi * nr ** 2 * (d + d_out) / 2 * 1e-6 / (1 + 3.55 * rho) * 1e9
-        assert wheeler == pytest.approx(cs, rel=0.12), name
+        target = TARGET_NH[name] * 1e-9
+        found = sizing.candidates(target, max_outer_um=MAX_OUTER_UM)
+        assert sized(name) == max(found, key=lambda c: c.q), name
+        assert len(found) > 1, name
+        drawn = geometry.draw(w, s, d, nr)
+        assert drawn.d_out <= MAX_OUTER_UM
+        assert model.build(drawn).l_h == pytest.approx(target, rel=sizing.L_REL_TOL), name
+        assert partial.partial_l(path.centre_path(drawn)) == pytest.approx(
+            target, rel=checks.L_REL_TOL), name
         assert d >= pdk.inductor_min_d_um(w, s, nr)
+        assert round(d / pdk.INDUCTOR_WD_STEP_UM, 6) == round(d / pdk.INDUCTOR_WD_STEP_UM)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -250,7 +257,9 @@ def test_one_turn_leads_end_in_topvia2_on_topmetal1(w, n_cuts):
                 assert max(b.x0 - a.x1, a.x0 - b.x1, b.y0 - a.y1, a.y0 - b.y1) >= r["space"] - 1e-9
         assert any(s.layer == "TopMetal1" and s.box == end for s in c.shapes)
         assert any(s.layer == "TopMetal2" and s.net == net and s.box.y0 == end.y0 for s in c.shapes)
-        assert end.y0 == pytest.approx(-STUB_UM)
+        pin_bottom = -1.0                              # the PCell's pins: y -1..1 um
+        assert end.y0 == pytest.approx(min(-STUB_UM, pin_bottom - w))
+        assert end.y1 <= pin_bottom + 1e-9
 
 
 def test_lead_ends_are_routable():
@@ -310,7 +319,8 @@ NETLIST_FAULTS = {
     "d_minus_6pct": (lambda t: _sized(t, "d", 2 - PAST), False),
     "w_plus_6pct": (lambda t: _sized(t, "w", PAST), False),
     "s_minus_6pct": (lambda t: _sized(t, "s", 2 - PAST), False),
-    "nr_r_plus_1": (lambda t: t.replace("nr_r=2", "nr_r=3"), False),
+    "nr_r_plus_1": (lambda t: re.sub(r"\bnr_r=(\d+)", lambda m: f"nr_r={int(m.group(1)) + 1}",
+                                     t), False),
     "la_lb_swapped": (lambda t: t.replace("L1 LA LB SUB", "L1 LB LA SUB"), False),
     "d_plus_4pct": (lambda t: _sized(t, "d", WITHIN), True),
     "d_minus_4pct": (lambda t: _sized(t, "d", 2 - WITHIN), True),

@@ -104,6 +104,42 @@ def test_least_d_read_from_the_pcell(nr_r, least):
     assert geometry.least_d(2.0, 2.1, nr_r) == pytest.approx(least, abs=0.005)
 
 
+LEAST_D_CASES = [(w, s, nr) for w in (2.0, 7.0, 20.0) for s in (2.1, 3.5) for nr in (1, 2, 3, 6)]
+
+
+@pytest.mark.parametrize("w,s,nr_r", LEAST_D_CASES)
+def test_sizing_least_d_is_the_kit_rule_and_the_pcell_agrees(w, s, nr_r):
+    """The PCell's least d read back agrees with pdk.inductor_min_d_um (within 1 nm); the
+    sizing asks that rule rounded up onto the 0.01 um step, and the PCell draws it as asked."""
+    rule = pdk.inductor_min_d_um(w, s, nr_r)
+    assert geometry.least_d(w, s, nr_r) == pytest.approx(rule, abs=0.0011)
+    asked = sizing.least_d(w, s, nr_r)
+    assert rule - 1e-9 <= asked < rule + geometry.GRID_UM
+    assert geometry.draw(w, s, asked, nr_r).d_in == pytest.approx(asked, abs=0.0011)
+
+
+def test_sizing_takes_its_least_d_from_the_kit_rule(monkeypatch):
+    """With the rule raised by 7 um no candidate (0.3 nH, two turns) is drawn under it; with the
+    kit's rule some are."""
+    def below(found, shift):
+        return [c for c in found if c.d < pdk.inductor_min_d_um(c.w, c.s, c.nr_r) + shift - 1e-9]
+    found = sizing.candidates(0.3e-9, turns=(2,))
+    assert below(found, 7.0)
+    real = pdk.inductor_min_d_um
+    monkeypatch.setattr(pdk, "inductor_min_d_um", lambda w, s, n: real(w, s, n) + 7.0)
+    raised = sizing.candidates(0.3e-9, turns=(2,))
+    assert raised and not below(raised, 0.0)
+
+
+def test_sizing_fails_when_the_rule_is_below_the_pcells_least(monkeypatch):
+    """A least d 1 um under the PCell's is drawn larger than asked: a SizingError, never a
+    spiral sized on a d the PCell does not draw."""
+    real = pdk.inductor_min_d_um
+    monkeypatch.setattr(pdk, "inductor_min_d_um", lambda w, s, n: real(w, s, n) - 1.0)
+    with pytest.raises(sizing.SizingError, match="the PCell drew"):
+        sizing.size(1e-9, turns=(2,), widths_um=(5.0,))
+
+
 def test_drawn_diameters():
     drawn = geometry.draw(5.0, 2.1, 60.0, 2)
     assert drawn.d_in == pytest.approx(60.0)
@@ -315,6 +351,23 @@ def test_twoport_check_fails_on_a_factor_of_2(sized, tmp_path, prefixes, factor,
     assert {c.name for c in found if not c.ok} == failing
     with pytest.raises(checks.CheckError):
         checks.require(found)
+
+
+@pytest.mark.parametrize("f_hz,start", [(1e9, 1e8), (4e9, 4e7), (5e8, 5e7), (1e8, 1e8)])
+def test_twoport_sweep_puts_the_check_frequency_on_its_grid(f_hz, start):
+    got = twoport.sweep_start(f_hz)
+    assert got == pytest.approx(start, rel=1e-12) and got <= twoport.F_START_HZ * (1 + 1e-12)
+    steps = math.log10(f_hz / got) * twoport.POINTS_PER_DECADE
+    assert steps == pytest.approx(round(steps), abs=1e-9)
+
+
+@pytest.mark.flow
+def test_twoport_at_4ghz_against_closed_form(sized, tmp_path):
+    """The two-port rows the cell report runs: at the sizing's 4 GHz."""
+    _cand, _drawn, m = sized[2.5e-9]
+    found = checks.require(checks.vs_twoport(m, tmp_path, f_hz=4e9))
+    assert [c.name for c in found] == ["L(4 GHz)", "Q(4 GHz)", "f_SR"]
+    assert found[1].value == pytest.approx(m.q(4e9)[0], rel=1e-12)
 
 
 @pytest.mark.flow

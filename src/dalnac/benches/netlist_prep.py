@@ -4,7 +4,10 @@ In the kit's ngspice libraries sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim are
 so the LVS device lines (``M.. d g s b sg13_lv_nmos w=.. l=..``, ``R.. a b sub rppd w=.. l=..``,
 ``C.. p m cap_cmim w=.. l=..``) become ``X`` instances of those subcircuits. Lines kpex already
 writes as ``X`` instances of kit devices are checked the same way. Plain parasitic ``R``/``C``
-lines with a numeric value stay as they are. Every other line raises :class:`NetlistError`:
+lines with a numeric value stay as they are, and so do plain ``L`` lines inside a subcircuit
+other than the DUT's own (the lumped model of a spiral that dalnac.signoff.stitch writes); a
+plain ``L`` in the DUT's subcircuit and an LVS inductor line ``L.. la lb sub inductor ..``
+(no simulation model) are refused. Every other line raises :class:`NetlistError`:
 nothing is skipped. Parameters are written back in SI units (metres, square metres, ohms,
 farads), lower case.
 """
@@ -87,6 +90,7 @@ class PreparedNetlist:
     devices: dict[str, int] = field(default_factory=dict)  # kit device name -> count
     parasitic_r: int = 0
     parasitic_c: int = 0
+    plain_l: int = 0          # plain L lines (in a spiral's lumped model)
     renamed: dict[str, str] = field(default_factory=dict)  # original node/name -> new
     merged: int = 0           # instances folded into a parallel twin's m
     instances: list["KitInstance"] = field(default_factory=list)  # kit devices as written
@@ -146,7 +150,8 @@ def _split_params(tokens: list[str], num: int) -> tuple[list[str], dict[str, str
 class _Scope:
     """Names of one subcircuit: nodes renamed where ngspice would misread them."""
 
-    def __init__(self, ports: list[str], renamed: dict[str, str]):
+    def __init__(self, ports: list[str], renamed: dict[str, str], top: bool = False):
+        self.top = top                    # the DUT's own subcircuit
         self.nodes: dict[str, str] = {}   # lower-case name -> name as first seen
         self.ports = {p.lower(): p for p in ports}  # ports match in any case
         self.instances: set[str] = set()
@@ -267,19 +272,25 @@ def _convert_line(num: int, line: str, scope: _Scope, out: PreparedNetlist,
     kind = name[0].upper()
     pos, params = _split_params(tokens[1:], num)
 
-    if kind in ("R", "C") and len(pos) == 3 and not params:
-        # plain parasitic element: R/C name n1 n2 value
+    if kind == "L" and scope.top:
+        raise NetlistError(f"line {num}: cannot convert {line!r}: a plain L is taken only "
+                           "inside a model subcircuit, not in the DUT itself")
+    if kind in ("R", "C", "L") and len(pos) == 3 and not params:
+        # plain element: R/C/L name n1 n2 value
         value = parse_number(pos[2])
-        if kind == "R" and not value > 0:
-            raise NetlistError(f"line {num}: resistor {name} value {value} is not positive")
+        if kind in ("R", "L") and not value > 0:
+            raise NetlistError(f"line {num}: {'resistor' if kind == 'R' else 'inductor'} "
+                               f"{name} value {value} is not positive")
         if kind == "C" and value < 0:
             raise NetlistError(f"line {num}: capacitor {name} value {value} is negative")
         n1, n2 = scope.node(pos[0], num), scope.node(pos[1], num)
         inst = scope.instance(name, num)
         if kind == "R":
             out.parasitic_r += 1
-        else:
+        elif kind == "C":
             out.parasitic_c += 1
+        else:
+            out.plain_l += 1
         return f"{inst} {n1} {n2} {_fmt(value)}"
 
     if kind in _LVS_PREFIX or kind == "X":
@@ -312,8 +323,12 @@ def _convert_line(num: int, line: str, scope: _Scope, out: PreparedNetlist,
 
 
 def prepare_text(text: str, cell: str, merge_parallel: bool = True,
-                 internal_ports: tuple[str, ...] = ()) -> PreparedNetlist:
+                 internal_ports: tuple[str, ...] = (),
+                 ports: tuple[str, ...] = DUT_PORTS) -> PreparedNetlist:
     """Convert netlist ``text`` whose top subcircuit is ``cell``; raise on any unparsed line.
+
+    ``ports``: the ports ``cell`` must have (any order, compared upper case; default the LNA
+    core's DUT_PORTS).
 
     ``internal_ports``: internal nets the layout labels (a text without a pin shape); kpex
     makes each a port of the extracted subcircuit, and here each such port becomes an internal
@@ -325,6 +340,7 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True,
     m, as LVS combines them. The circuit is the same; the simulation is faster (the LNA core
     has one unit device per finger). ``PreparedNetlist.merged`` counts the folded instances.
     """
+    required = [p.upper() for p in ports]
     lines = _logical_lines(text)
     # first pass: subcircuit names and port counts
     subckt_ports: dict[str, int] = {}
@@ -359,19 +375,20 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True,
             ports = tok[2:]
             if tok[1].lower() == cell.lower():
                 inner = {p.upper() for p in internal_ports}
-                if inner & set(DUT_PORTS):
-                    raise NetlistError(f"internal ports {sorted(inner & set(DUT_PORTS))} are "
+                want = required
+                if inner & set(want):
+                    raise NetlistError(f"internal ports {sorted(inner & set(want))} are "
                                        "ports of the DUT")
                 out.demoted = [p for p in ports if p.upper() in inner]
                 ports = [p for p in ports if p.upper() not in inner]
                 upper = [p.upper() for p in ports]
-                if sorted(upper) != sorted(DUT_PORTS) or len(set(upper)) != len(upper):
+                if sorted(upper) != sorted(want) or len(set(upper)) != len(upper):
                     raise NetlistError(f"line {num}: {cell} ports {ports} are not "
-                                       f"{list(DUT_PORTS)}")
+                                       f"{list(want)}")
                 out.ports = upper
                 ports = upper
             in_top = tok[1].lower() == cell.lower()
-            scope = _Scope(ports, out.renamed)
+            scope = _Scope(ports, out.renamed, top=in_top)
             for p in out.demoted if in_top else ():
                 scope.node(p, num)
             body.append(f".subckt {tok[1]} {' '.join(scope.node(p, num) for p in ports)}")
@@ -400,18 +417,19 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True,
                 raise NetlistError(f"line {num}: {exc}") from exc
     if scope is not None:
         raise NetlistError("netlist ends inside a .subckt (no .ends)")
-    if not out.devices:
-        raise NetlistError(f"{cell}: no kit device found")
+    if not out.devices and not out.plain_l:
+        raise NetlistError(f"{cell}: no kit device and no plain L found")
     out.text = "\n".join(body) + "\n"
     return out
 
 
 def prepare_file(src: Path, cell: str, dest: Path, merge_parallel: bool = True,
-                 internal_ports: tuple[str, ...] = ()) -> PreparedNetlist:
+                 internal_ports: tuple[str, ...] = (),
+                 ports: tuple[str, ...] = DUT_PORTS) -> PreparedNetlist:
     """Convert the netlist file ``src`` and write the simulation netlist to ``dest``."""
     src = Path(src)
     if not src.is_file():
         raise NetlistError(f"DUT netlist not found: {src}")
-    prepared = prepare_text(src.read_text(), cell, merge_parallel, internal_ports)
+    prepared = prepare_text(src.read_text(), cell, merge_parallel, internal_ports, ports)
     Path(dest).write_text(prepared.text)
     return prepared

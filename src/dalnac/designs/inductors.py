@@ -3,18 +3,21 @@ with its leads brought out on TopMetal1 and a substrate tie. Pins LA, LB (TopMet
 stub ends below the spiral, LA left) and SUB (Metal1, the tie: the spiral's substrate
 terminal). Sizes in um, inductances in nH.
 
-The sizes were picked with the current-sheet estimate of an octagonal spiral
-(:func:`current_sheet_nh`; the straight leads below the spiral are not counted).
+Each size comes from dalnac.inductor.sizing: the spiral of highest Q at sizing.F_Q_HZ (4 GHz)
+by the model (dalnac.inductor.model) whose DC inductance is the target (within
+sizing.L_REL_TOL) and whose outer diameter across flats is at most MAX_OUTER_UM. The model's
+L runs between the PCell's pins; the cell's lead stubs below them are not in it.
 
     python -m dalnac.designs.inductors [build_dir]   # writes each cell's GDS and netlist
 """
 from __future__ import annotations
 
-import math
+import functools
 import sys
 from pathlib import Path
 
 from dalnac import pdk
+from dalnac.inductor import sizing
 from dalnac.layout import router
 from dalnac.layout.cell import Cell
 from dalnac.layout.inductor import inductor_params, place_inductor, substrate_tie
@@ -22,36 +25,37 @@ from dalnac.netlist import emit
 
 PINS = ("LA", "LB", "SUB")
 
-INDUCTOR_SIZES: dict[str, tuple[float, float, float, int]] = {
-    "ind_0n3": (3.0, 2.1, 36.0, 2),     # w, s, d (um), nr_r
-    "ind_1n0": (3.0, 2.1, 100.5, 2),
-    "ind_2n5": (3.0, 2.1, 75.7, 4),
-}
 TARGET_NH = {"ind_0n3": 0.3, "ind_1n0": 1.0, "ind_2n5": 2.5}
-"""The inductance each size was picked for, nH (current-sheet estimate)."""
+"""The DC inductance each cell is sized for, nH."""
+MAX_OUTER_UM = 200.0
+"""The stated area: each spiral's drawn outer diameter across flats at most this, um (the
+octagon within a 200 um square, 0.04 mm2; the PCell's IND marker reaches 30 um beyond)."""
 
 TIE_GAP_UM = 3.5
 """From the LB stub's right edge to the substrate tie's centre, um."""
 
-MU0_H_PER_M = 4e-7 * math.pi
+
+@functools.cache
+def sized(name: str) -> sizing.Candidate:
+    """The sizing of cell ``name`` (its target and MAX_OUTER_UM); SizingError when none fits."""
+    return sizing.size(TARGET_NH[name] * 1e-9, max_outer_um=MAX_OUTER_UM)
+
+
+def inductor_sizes() -> dict[str, tuple[float, float, float, int]]:
+    """Cell name -> (w, s, d in um, nr_r) of each cell, from :func:`sized`."""
+    return {name: (c.w, c.s, c.d, c.nr_r) for name in TARGET_NH for c in (sized(name),)}
+
+
+def __getattr__(name: str):
+    if name == "INDUCTOR_SIZES":              # sized on first use, not on import
+        return inductor_sizes()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 def outer_diameter_um(w: float, s: float, d: float, nr_r: int) -> float:
-    """Outer diameter (flat to flat) of an inductor2 spiral of inner diameter ``d``, um."""
+    """Outer diameter (flat to flat) of an inductor2 spiral of inner diameter ``d`` with turns
+    w + s apart, um (the PCell draws them INDUCTOR_S_DRAWN_EXTRA_UM further apart)."""
     return d + 2 * nr_r * w + 2 * (nr_r - 1) * s
-
-
-def current_sheet_nh(w: float, s: float, d: float, nr_r: int) -> float:
-    """Current-sheet estimate of an octagonal spiral's inductance, nH (Mohan et al., IEEE
-    JSSC 34(10), 1999: L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2), octagon
-    c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19; d_avg and rho from the inner and outer
-    diameters). ``w``, ``s``, ``d`` in um. Leads not counted."""
-    d_out = outer_diameter_um(w, s, d, nr_r)
-    d_avg = (d + d_out) / 2
-    rho = (d_out - d) / (d_out + d)
-    c1, c2, c3, c4 = 1.07, 2.29, 0.0, 0.19
-    return MU0_H_PER_M * nr_r ** 2 * d_avg * 1e-6 * c1 / 2 * (
-        math.log(c2 / rho) + c3 * rho + c4 * rho ** 2) * 1e9
 
 
 def inductor_cell(name: str, w: float, s: float, d: float, nr_r: int) -> Cell:
@@ -70,8 +74,8 @@ def inductor_cell(name: str, w: float, s: float, d: float, nr_r: int) -> Cell:
 
 
 def inductor_cells() -> list[Cell]:
-    """The three inductor cells of INDUCTOR_SIZES, pins in PINS order."""
-    return [inductor_cell(name, *size) for name, size in INDUCTOR_SIZES.items()]
+    """The three inductor cells, sized by :func:`sized`, pins in PINS order."""
+    return [inductor_cell(name, *size) for name, size in inductor_sizes().items()]
 
 
 def main(argv: list[str] | None = None) -> int:

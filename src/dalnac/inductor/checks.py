@@ -4,8 +4,9 @@
   (:mod:`dalnac.inductor.partial`), within L_REL_TOL;
 * DC R (model, centre line) against the square count of the drawn polygons
   (:mod:`dalnac.inductor.squares`), within R_REL_TOL;
-* closed-form Q, L at 1 GHz and self-resonance (model) against an ngspice two-port of the
-  model's subcircuit text (:mod:`dalnac.inductor.twoport`), within TWOPORT_REL_TOL.
+* closed-form Q and L at a frequency (1 GHz unless asked) and self-resonance (model) against
+  an ngspice two-port of the model's subcircuit text (:mod:`dalnac.inductor.twoport`), within
+  TWOPORT_REL_TOL.
 
 A check that cannot run raises (GeometryError, BenchError, CheckError); it never passes.
 """
@@ -22,7 +23,8 @@ from dalnac.inductor.path import centre_path
 
 L_REL_TOL = 0.10
 R_REL_TOL = 0.05
-TWOPORT_REL_TOL = {"L(1 GHz)": 0.03, "Q(1 GHz)": 0.05, "f_SR": 0.05}
+TWOPORT_REL_TOL = {"L": 0.03, "Q": 0.05, "f_SR": 0.05}
+"""Limits of the two-port comparisons: L and Q at the check frequency, self-resonance."""
 
 
 class CheckError(ValueError):
@@ -81,17 +83,20 @@ def r_vs_squares(model: Model, drawn: Drawn) -> Comparison:
     return compare("R_dc", model.r_dc, squares.r_dc_squares(drawn), R_REL_TOL)
 
 
-def vs_twoport(model: Model, run_dir: Path, subckt: str | None = None) -> list[Comparison]:
-    """Closed-form L and Q at 1 GHz and self-resonance against ngspice's two-port of
-    ``subckt`` (default: the model's own subcircuit text)."""
+def vs_twoport(model: Model, run_dir: Path, subckt: str | None = None,
+               f_hz: float = twoport.F_CHECK_HZ) -> list[Comparison]:
+    """Closed-form L and Q at ``f_hz`` (named 'L(1 GHz)', 'Q(1 GHz)' at 1 GHz) and
+    self-resonance against ngspice's two-port of ``subckt`` (default: the model's own
+    subcircuit text)."""
     text = model.subckt(twoport.CELL) if subckt is None else subckt
-    sim = twoport.simulate(text, run_dir)
+    sim = twoport.simulate(text, run_dir, f_hz)
     f = sim.f_hz
+    at = f"({f_hz / 1e9:g} GHz)"
     tol = TWOPORT_REL_TOL
     try:
         f_sr = model.f_sr(twoport.F_STOP_HZ)
     except ValueError as exc:
         raise CheckError(f"closed-form self-resonance: {exc}") from None
-    return [compare("L(1 GHz)", float(model.l_eff(f)[0]), sim.l_h, tol["L(1 GHz)"]),
-            compare("Q(1 GHz)", float(model.q(f)[0]), sim.q, tol["Q(1 GHz)"]),
+    return [compare(f"L{at}", float(model.l_eff(f)[0]), sim.l_h, tol["L"]),
+            compare(f"Q{at}", float(model.q(f)[0]), sim.q, tol["Q"]),
             compare("f_SR", f_sr, sim.f_sr_hz, tol["f_SR"])]

@@ -28,29 +28,6 @@ def params(w_um: float, s_um: float, d_um: float, nr_r: int) -> dict:
     return {"w": f"{w_um:.6g}u", "s": f"{s_um:.6g}u", "d": f"{d_um:.6g}u", "nr_r": int(nr_r)}
 
 
-@functools.cache
-def pcell_defaults() -> dict[str, object]:
-    """The PCell's declared parameter defaults (Wmin '2u', Smin '2.1u', ...)."""
-    lib = pdk.pcell_library()
-    decl = lib.layout().pcell_declaration(PCELL)
-    if decl is None:
-        raise GeometryError(f"the kit's {pdk.PCELL_LIB} library has no PCell {PCELL}")
-    return {p.name: p.default for p in decl.get_parameters()}
-
-
-def least_w_s() -> tuple[float, float]:
-    """(least w, least s) the PCell declares (its Wmin and Smin), um."""
-    d = pcell_defaults()
-    return _um(d["Wmin"]), _um(d["Smin"])
-
-
-def _um(text: object) -> float:
-    s = str(text).strip()
-    if not s.endswith("u"):
-        raise GeometryError(f"{PCELL}: parameter value {s!r} is not in um")
-    return float(s[:-1])
-
-
 @dataclass(frozen=True)
 class Drawn:
     """One drawn inductor2. Regions in database units (1 nm); figures in um.
@@ -87,6 +64,8 @@ def _draw(w_um: float, s_um: float, d_um: float, nr_r: int) -> Drawn:
     ly = kdb.Layout()
     ly.dbu = pdk.DBU_UM
     decl = lib.layout().pcell_declaration(PCELL)
+    if decl is None:
+        raise GeometryError(f"the kit's {pdk.PCELL_LIB} library has no PCell {PCELL}")
     cell = ly.cell(ly.add_pcell_variant(lib, decl.id(), params(w_um, s_um, d_um, nr_r)))
 
     def region(name: str, datatype: int | None = None) -> kdb.Region:
@@ -146,6 +125,7 @@ def via_arrays(drawn: Drawn) -> list[tuple[tuple[float, float], int]]:
 
 
 def least_d(w_um: float, s_um: float, nr_r: int) -> float:
-    """Least inner diameter the PCell draws for w, s and nr_r, um (read from a spiral asked
-    with d = 1 um, which the PCell raises to its least)."""
+    """Least inner diameter the PCell draws for w, s and nr_r, um, read back from a spiral
+    asked with d = 1 um, which the PCell raises to its least (the read-back that
+    pdk.inductor_min_d_um, the rule the sizing uses, is compared with in the tests)."""
     return draw(w_um, s_um, 1.0, nr_r).d_in

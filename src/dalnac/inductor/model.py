@@ -341,3 +341,21 @@ def build(drawn: geometry.Drawn, rho_sub_ohm_cm: float | None = None) -> Model:
 def model(w_um: float, s_um: float, d_um: float, nr_r: int, **kw) -> Model:
     """The model of inductor2 with these parameters (um), drawn by the kit's PCell."""
     return build(geometry.draw(w_um, s_um, d_um, nr_r), **kw)
+
+
+def from_params(params: dict) -> Model:
+    """The model of an inductor2 device as the compiler places it: PCell parameters w, s, d
+    (strings in um with the 'u' suffix, as dalnac.layout.inductor.inductor_params writes them)
+    and nr_r (turns)."""
+    def um(key: str) -> float:
+        text = str(params[key])
+        if not text.endswith("u"):
+            raise geometry.GeometryError(f"inductor2 parameter {key}={text!r} is not in um")
+        return float(text[:-1])
+    return build(geometry.draw(um("w"), um("s"), um("d"), int(params["nr_r"])))
+
+
+def subckt_name(cell: str, device: str) -> str:
+    """Name of the model subcircuit of inductor ``device`` of ``cell`` in a simulation netlist
+    (the stitched netlist and the schematic's simulation netlist use the same one)."""
+    return f"{cell}_{device}_model"

@@ -1,7 +1,9 @@
 """Size inductor2 for a target inductance: w, s, d and nr_r, best Q at 4 GHz within an area.
 
 For each turn count and width (s at the PCell's least, 2.1 um; a wider s is not searched),
-the least d the PCell draws is read from the PCell; d for the target
+the least d is the kit's rule (:func:`dalnac.pdk.inductor_min_d_um`, the one place it is
+written) rounded up onto the PCell's 0.01 um step; a spiral drawn there that the PCell draws
+larger fails the sizing (the rule and the PCell disagree). d for the target
 comes from the model's ring expression (:func:`dalnac.inductor.model.rings_l`) plus the leads'
 inductance, which do not change with d. The spiral is then drawn at that d (on the PCell's
 0.01 um step) and its model gives L and Q at the frequency asked; among the candidates whose
@@ -9,18 +11,20 @@ outer diameter fits, the one with the highest Q wins. Lengths in um, L in H, f i
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
+from dalnac import pdk
 from dalnac.inductor import geometry, model
 
 F_Q_HZ = 4e9
 """Frequency the sizing maximises Q at, Hz."""
 TURNS = range(1, 7)
 """Turn counts tried."""
-WIDTHS_UM = tuple(float(w) for w in range(2, 21))
-"""Widths tried, um (2 um is the PCell's least; 20 um stays under the 30 um slit rule)."""
+WIDTHS_UM = tuple(float(w) for w in range(int(pdk.INDUCTOR_W_MIN_UM), 21))
+"""Widths tried, um (from the PCell's least, 2 um; 20 um stays under the 30 um slit rule)."""
 L_REL_TOL = 0.005
 """A candidate's drawn model L must be this close to the target (relative)."""
 
@@ -44,10 +48,22 @@ class Candidate:
     d_out: float
 
 
+def least_d(w_um: float, s_um: float, nr_r: int) -> float:
+    """Least d the sizing asks for, um: pdk.inductor_min_d_um rounded up onto the PCell's
+    step (a d off the step is refused by the compiler)."""
+    step = geometry.GRID_UM
+    least = pdk.inductor_min_d_um(w_um, s_um, nr_r)
+    return round(math.ceil(least / step - 1e-6) * step, 6)
+
+
 def _d_for(target_h: float, w: float, s: float, nr_r: int) -> float | None:
     """Inner diameter (um, on the PCell's step) for ``target_h``; None when even the least d
-    the PCell draws gives more."""
-    least = geometry.draw(w, s, 1.0, nr_r)             # the PCell raises d to its least
+    gives more. SizingError when the PCell draws the least d larger than asked."""
+    d0 = least_d(w, s, nr_r)
+    least = geometry.draw(w, s, d0, nr_r)
+    if abs(least.d_in - d0) > geometry.GRID_UM / 2:
+        raise SizingError(f"w={w} s={s} nr_r={nr_r}: asked the least d {d0} um "
+                          f"(pdk.inductor_min_d_um), the PCell drew {least.d_in} um")
     m0 = model.build(least)
     centres = [x0 + x1 for x0, x1 in least.turns]
     t = m0.t_um["TopMetal2"]
@@ -64,7 +80,7 @@ def _d_for(target_h: float, w: float, s: float, nr_r: int) -> float | None:
         if hi > 1e5:
             raise SizingError(f"no d up to {hi} um reaches {target_h} H")
     d = brentq(excess, least.d_in, hi, xtol=1e-4)
-    return max(round(d / geometry.GRID_UM) * geometry.GRID_UM, least.d_in)
+    return max(round(round(d / geometry.GRID_UM) * geometry.GRID_UM, 6), d0)
 
 
 def candidates(target_h: float, f_q_hz: float = F_Q_HZ, max_outer_um: float | None = None,
@@ -72,7 +88,7 @@ def candidates(target_h: float, f_q_hz: float = F_Q_HZ, max_outer_um: float | No
     """Every spiral of the search that draws the target L (within L_REL_TOL) and fits."""
     if not target_h > 0:
         raise SizingError(f"target inductance {target_h} H")
-    _w_min, s = geometry.least_w_s()
+    s = pdk.INDUCTOR_S_MIN_UM
     out = []
     for nr_r in turns:
         for w in widths_um:

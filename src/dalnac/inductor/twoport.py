@@ -1,7 +1,8 @@
 """The inductor model's two-port in ngspice (.sp), read back with scikit-rf. f in Hz.
 
-The subcircuit text (:meth:`dalnac.inductor.model.Model.subckt`) is simulated from 0.1 GHz
-to 1 THz, 40 points a decade, with 50 ohm ports at LA and LB and the substrate port grounded
+The subcircuit text (:meth:`dalnac.inductor.model.Model.subckt`) is simulated up to 1 THz,
+40 points a decade, from 0.1 GHz or, for a check frequency that is not on that grid, from the
+largest f / 10^k at or below 0.1 GHz (so the check frequency is a point of the sweep), with 50 ohm ports at LA and LB and the substrate port grounded
 (bench template inductor_sp.j2, one ngspice thread, run folder of the caller's). From the
 Touchstone file: Z11 with LB grounded is 1 / Y11; Q = Im Z11 / Re Z11, L = Im Z11 / omega,
 and the self-resonance is the lowest frequency where Im Z11 falls through zero, found where
@@ -37,10 +38,19 @@ class TwoPort:
     f_sr_hz: float
 
 
-def deck() -> str:
+def sweep_start(f_hz: float) -> float:
+    """Start of the sweep, Hz: F_START_HZ when ``f_hz`` is on its grid, else f_hz / 10^k for
+    the least k that puts it at or below F_START_HZ."""
+    steps = math.log10(f_hz / F_START_HZ) * POINTS_PER_DECADE
+    if abs(steps - round(steps)) < 1e-6:
+        return F_START_HZ
+    return f_hz / 10 ** math.ceil(math.log10(f_hz / F_START_HZ))
+
+
+def deck(f_start_hz: float = F_START_HZ) -> str:
     """The bench deck (the DUT subcircuit goes to dut.spice)."""
     return render("inductor_sp.j2", cell=CELL, z0=50.0, points_per_decade=POINTS_PER_DECADE,
-                  fstart=F_START_HZ, fstop=F_STOP_HZ, touchstone=TOUCHSTONE)
+                  fstart=f_start_hz, fstop=F_STOP_HZ, touchstone=TOUCHSTONE)
 
 
 def figures(path: Path, f_hz: float = F_CHECK_HZ) -> TwoPort:
@@ -64,7 +74,9 @@ def figures(path: Path, f_hz: float = F_CHECK_HZ) -> TwoPort:
                    l_h=float(im[k] / (2 * math.pi * f[k])), f_sr_hz=f_sr)
 
 
-def simulate(subckt_text: str, run_dir: Path) -> TwoPort:
-    """Simulate the subcircuit text (named CELL, ports LA LB SUB) in ``run_dir``."""
-    run_deck(deck(), Path(run_dir), [TOUCHSTONE], dut_text=subckt_text, name="inductor_sp")
-    return figures(Path(run_dir) / TOUCHSTONE)
+def simulate(subckt_text: str, run_dir: Path, f_hz: float = F_CHECK_HZ) -> TwoPort:
+    """Simulate the subcircuit text (named CELL, ports LA LB SUB) in ``run_dir``; Q and L at
+    ``f_hz``."""
+    run_deck(deck(sweep_start(f_hz)), Path(run_dir), [TOUCHSTONE], dut_text=subckt_text,
+             name="inductor_sp")
+    return figures(Path(run_dir) / TOUCHSTONE, f_hz)

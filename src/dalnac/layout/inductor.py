@@ -4,7 +4,8 @@ and a substrate tie for its substrate terminal. Lengths in um.
 The PCell's leads end at its bottom edge (y -1..1 um from its origin), just below the IND
 marker, which starts at y = 0 (the kit's LVS deck drops TopMetal1 and TopMetal2 inside the
 marker from connectivity, so every connection to a lead is made below y = 0). Each lead gets a
-stub of its own metal and width straight down to STUB_UM below the origin. A TopMetal1 lead
+stub of its own metal and width straight down to STUB_UM below the origin, or further for a
+lead wider than STUB_UM - 1 um, so that the stub's w x w end lies under the PCell's pins. A TopMetal1 lead
 (nr_r >= 2) ends there as it is; a TopMetal2 lead (nr_r = 1) ends in a TopMetal1 pad under the
 stub's end joined by TopVia2 cuts. Either way the stub's end is a TopMetal1 box that a router
 wire or via stack can land on.
@@ -19,7 +20,8 @@ from dalnac.layout import pcells
 from dalnac.layout.cell import Box, Cell, DescriptionError, Device, um_str
 
 STUB_UM = 4.0
-"""How far below the PCell origin each lead's stub ends, um."""
+"""How far below the PCell origin each lead's stub ends at least, um; a lead of width w ends
+w below its pin's bottom (1 um below the origin) when that is further."""
 
 
 @dataclass(frozen=True)
@@ -27,7 +29,7 @@ class PlacedInductor:
     """Where a placed inductor's terminals and marker lie, um, in the cell's frame.
 
     la, lb: the TopMetal1 ends of the LA (left) and LB (right) stubs, each as wide as the
-    spiral and as tall as wide; marker: the bounding box of the IND octagon."""
+    spiral and as tall as wide, under the PCell's pins; marker: the bounding box of the IND octagon."""
 
     device: Device
     la: Box
@@ -61,7 +63,7 @@ def place_inductor(cell: Cell, name: str, params: dict, la: str, lb: str, sub: s
     ends = []
     for pin, net in ((pin_a, la), (pin_b, lb)):
         p = pin.moved(dev.x, dev.y)
-        bottom = pdk.snap(dev.y - STUB_UM)
+        bottom = pdk.snap(min(dev.y - STUB_UM, p.y0 - p.w))
         cell.add_shape(metal, Box.of(p.x0, bottom, p.x1, p.y1), net)
         end = Box.of(p.x0, bottom, p.x1, bottom + p.w)
         if metal == "TopMetal2":
