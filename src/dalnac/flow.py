@@ -9,6 +9,14 @@ Every step is a gate: a step that fails or cannot run makes the flow exit non-ze
 the steps after it that need its output are recorded as not run, with that reason. The
 record of each step (verdict, seconds, summary) goes to <build>/<cell>/flow.json and a
 report to <build>/<cell>/report.md. Times in s.
+
+A cell that holds inductor2 spirals (ind_nmos) is extracted with each spiral cut out and its
+lumped model stitched back (dalnac.signoff.stitch); cells without one are extracted as a
+whole. A design may name steps that do not apply to it (``NOT_APPLICABLE``: step -> reason):
+such a step asked for is recorded as not applicable with the reason (no verdict, never a
+pass), and the flow's verdict is that of the other steps asked for. A design whose ``SIM`` is
+'two_port' (a stage with pins IN, OUT, VDD, VSS) gets the two-port sim step
+(:meth:`Flow.sim_two_port`) instead of the LNA core's benches.
 """
 from __future__ import annotations
 
@@ -26,7 +34,8 @@ from pathlib import Path
 from dalnac import figures as figures_io
 from dalnac import pdk
 
-DESIGNS = {"lna_core_small": "dalnac.designs.lna_core_small"}
+DESIGNS = {"lna_core_small": "dalnac.designs.lna_core_small",
+           "ind_nmos": "dalnac.designs.ind_nmos"}
 STEPS = ("gen", "drc", "lvs", "guard", "pex", "drift", "sim", "judge")
 NEEDS = {"drc": "gen", "lvs": "gen", "guard": "gen", "pex": "gen", "drift": "pex", "sim": "pex",
          "judge": "sim"}
@@ -85,15 +94,21 @@ class Flow:
         self.provenance = provenance(self.command)   # the sources as the run starts
         self.gds = self.dir / f"{cell}.gds"
         self.spice = self.dir / f"{cell}.spice"
+        from dalnac.netlist import sim_path
+        self.sim_spice = sim_path(self.dir, cell)     # cells with an inductor2 only
+        self.not_applicable: dict[str, str] = dict(getattr(self.design, "NOT_APPLICABLE", {}))
+        self._cell = None                               # the Cell gen built, when it ran
 
     # -- steps ----------------------------------------------------------------------------
     def gen(self, st: Step) -> None:
-        from dalnac.netlist import emit
+        from dalnac.netlist import emit, has_inductor
 
         import klayout.db as kdb
 
+        self.sim_spice.unlink(missing_ok=True)      # an earlier run's never stands in
         cell = self.design.build()
         emit(cell, self.dir)
+        self._cell = cell
         ly = kdb.Layout()
         ly.read(str(self.gds))
         bb = ly.top_cell().dbbox()      # devices included, um
@@ -104,6 +119,12 @@ class Flow:
         st.ok = True
         st.summary = (f"{len(cell.devices)} devices, {bb.width():.1f} x {bb.height():.1f} um "
                       f"({st.data['area_mm2']:.4f} mm2), pins {' '.join(st.data['pins'])}")
+        if has_inductor(cell):
+            if not self.sim_spice.is_file():
+                raise RuntimeError(f"emit wrote no simulation netlist {self.sim_spice}")
+            n = sum(d.model == pdk.INDUCTOR for d in cell.devices)
+            st.data["sim_spice"] = str(self.sim_spice)
+            st.summary += f"; simulation netlist with {n} inductor model(s)"
 
     def drc(self, st: Step) -> None:
         from dalnac.signoff.drc import run_drc
@@ -134,6 +155,16 @@ class Flow:
         st.summary = f"{len(r.arrays)} array(s) checked, " + ("all in closed rings" if r.ok
                                                                else "FAIL")
 
+    def _holds_inductor(self) -> bool:
+        """Whether the cell holds an inductor2: the Cell gen built, else the LVS netlist."""
+        from dalnac.netlist import has_inductor
+
+        if self._cell is not None:
+            return has_inductor(self._cell)
+        from dalnac.signoff.stitch import read_schematic
+
+        return any(d.model == pdk.INDUCTOR for d in read_schematic(self.spice, self.cell).devices)
+
     def pex(self, st: Step) -> None:
         from dalnac.signoff.pex import net_capacitance, run_pex
 
@@ -141,6 +172,9 @@ class Flow:
         if run_dir.exists():
             import shutil
             shutil.rmtree(run_dir)
+        if self._holds_inductor():
+            self.pex_stitched(st, run_dir)
+            return
         run_dir.mkdir(parents=True)
         r = run_pex(self.gds, self.cell, run_dir, mode="RC", threads=PEX_THREADS)
         caps = {n: net_capacitance(r, n) for n in ("IN", "OUT")}
@@ -154,6 +188,45 @@ class Flow:
                    "same_net_caps_off_substrate": list(parsed.same_net_caps_off_substrate),
                    "nets": [asdict(n) for n in r.nets]}
         st.summary = (f"RC: {len(parsed.resistors)} R, {len(parsed.capacitors)} C; "
+                      + ", ".join(f"C({n}) = {c * 1e15:.2f} fF" for n, c in caps.items()))
+
+    def pex_stitched(self, st: Step, run_dir: Path) -> None:
+        """RC extraction of a cell with inductor2 spirals: each cut out, the rest extracted by
+        kpex, each spiral's model stitched back (dalnac.signoff.stitch.extract_stitched)."""
+        from dalnac.signoff.pex import net_capacitance, net_report
+        from dalnac.signoff.stitch import extract_stitched
+
+        cell = self._cell if self._cell is not None else self.design.build()
+        r = extract_stitched(cell, self.gds, self.spice, run_dir,
+                             threads=min(PEX_THREADS, self.cores))
+        parsed = r.extracted
+        ports = [p for p in self.design.PINS if p in ("IN", "OUT")]
+        caps = {n: net_capacitance(parsed, n) for n in ports}
+        leads = [ld for sp in r.spirals for ld in sp.leads]
+        st.ok = True
+        st.data = {"netlist": str(r.path), "mode": "RC, inductors stitched",
+                   "what": "klayout-pex 2.5D RC extraction of the cut view (each inductor2 cut "
+                           "out), each spiral's lumped model stitched back between its leads",
+                   "kpex_netlist": str(parsed.path), "cap_f": caps,
+                   "counts": {"R": len(parsed.resistors), "C": len(parsed.capacitors),
+                              "devices": len(parsed.devices), "leads": len(leads),
+                              "models": len(r.spirals)},
+                   "devices": r.devices, "stitched_nets": sorted(r.nets),
+                   "substrate_nets": sorted(parsed.substrate_nets),
+                   "same_net_caps_off_substrate": list(parsed.same_net_caps_off_substrate),
+                   "nets": [asdict(n) for n in net_report(parsed)],
+                   "spirals": [{"name": sp.name, "nets": list(sp.nets), "subckt": sp.subckt,
+                                "l_h": sp.model.l_h, "r_dc_ohm": sp.model.r_dc,
+                                "sub_node": sp.sub_node,
+                                "leads": [{"terminal": ld.terminal, "net": ld.net,
+                                           "node": ld.node, "metal": ld.metal,
+                                           "length_um": ld.length_um, "ohm": ld.ohm}
+                                          for ld in sp.leads]} for sp in r.spirals]}
+        st.summary = (f"RC of the cut view: {len(parsed.resistors)} R, {len(parsed.capacitors)} "
+                      f"C, {len(parsed.devices)} devices; {len(r.spirals)} spiral model(s) "
+                      f"stitched with {len(leads)} lead resistor(s) ("
+                      + ", ".join(f"{ld.spiral}.{ld.terminal} {ld.ohm * 1e3:.1f} mohm"
+                                  for ld in leads) + "); "
                       + ", ".join(f"C({n}) = {c * 1e15:.2f} fF" for n, c in caps.items()))
 
     def _corners(self) -> list[figures_io.Corner]:
@@ -187,6 +260,9 @@ class Flow:
                       f"{worst_d.worst_vds.d_vds * 1e3:+.2f} mV ({worst_d.corner})")
 
     def sim(self, st: Step) -> None:
+        if getattr(self.design, "SIM", None) == "two_port":
+            self.sim_two_port(st)
+            return
         from dalnac.benches import run_corners
 
         corners = self._corners()
@@ -209,6 +285,63 @@ class Flow:
         st.data = {"figures": str(out), "corners": [c.name for c in corners],
                    "per_corner": per_corner}
         st.summary = f"{len(figs)} corners simulated on the extracted (RC) netlist"
+
+    def sim_two_port(self, st: Step) -> None:
+        """The stage's two-port bench (dalnac.benches.stage_sp) at the typical corner on the
+        schematic's simulation netlist (gen) and on the stitched netlist (pex): both
+        Touchstone files, the side-by-side table of |S21|, |S11|, |S22| and the gate on |S21|
+        at the design's S21_CHECK_HZ within its S21_TOL_DB."""
+        import shutil
+
+        from dalnac.benches.stage_sp import TABLE_HZ, compare, judge_s21, run_stage_sp, table_md
+        from dalnac.spec import load_limits
+
+        corner = load_limits().corners.typical
+        run_dir = self.dir / "sp"
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        for stale in (f"{self.cell}_schematic.s2p", f"{self.cell}_stitched.s2p", "sparams.md"):
+            (self.dir / stale).unlink(missing_ok=True)
+        bias = self.design.bias()
+        stitched = Path(self.steps["pex"].data["netlist"])
+        sch = run_stage_sp(self.sim_spice, self.cell, corner, bias, run_dir / "schematic",
+                           label="schematic")
+        ext = run_stage_sp(stitched, self.cell, corner, bias, run_dir / "stitched",
+                           label="stitched")
+        files = {}
+        for res in (sch, ext):
+            dest = self.dir / f"{self.cell}_{res.label}.s2p"
+            shutil.copyfile(res.touchstone, dest)
+            files[res.label] = str(dest)
+        rows = compare(sch.network, ext.network, TABLE_HZ)
+        check = judge_s21(sch.network, ext.network, self.design.S21_CHECK_HZ,
+                          self.design.S21_TOL_DB)
+        table = table_md(rows, "schematic", "stitched")
+        md = self.dir / "sparams.md"
+        md.write_text(f"# {self.cell}: S-parameters, schematic against stitched netlist\n\n"
+                      f"Bench dalnac.benches.stage_sp (templates/stage_sp.j2) at {corner.name}; "
+                      f"schematic: {self.sim_spice.name} (the spiral as its lumped model); "
+                      f"stitched: {stitched.name} (kpex RC of the cut view, the same model "
+                      f"stitched back). diff = stitched - schematic.\n\n{table}")
+        st.ok = check.ok
+        st.data = {"what": "two-port .sp bench (dalnac.benches.stage_sp) at the typical corner "
+                           "on the schematic's simulation netlist and on the stitched netlist",
+                   "two_port": True, "corner": corner.name, "touchstone": files,
+                   "table_md": table, "md": str(md),
+                   "rows": [{"f_hz": r.f_hz, "schematic_db": r.first_db,
+                             "stitched_db": r.second_db, "diff_db": r.diff_db} for r in rows],
+                   "s21_check": {"f_hz": check.f_hz, "diff_db": check.diff_db,
+                                 "tol_db": check.tol_db, "ok": check.ok},
+                   "op": {res.label: {"i_supply_a": res.i_supply_a, "v_in": res.v_in,
+                                      "v_out": res.v_out, "seconds": res.run.seconds}
+                          for res in (sch, ext)}}
+        (at,) = compare(sch.network, ext.network, (check.f_hz,))
+        st.summary = (f"{corner.name} only: |S21| at {check.f_hz / 1e9:g} GHz: schematic "
+                      f"{at.first_db['S21']:.3f} dB, stitched {at.second_db['S21']:.3f} dB, "
+                      f"difference {check.diff_db:+.3f} dB, "
+                      f"{'within' if check.ok else 'BEYOND'} the tolerance of "
+                      f"{check.tol_db:g} dB; supply current schematic "
+                      f"{sch.i_supply_a * 1e3:.3f} mA, stitched {ext.i_supply_a * 1e3:.3f} mA")
 
     def judge(self, st: Step) -> None:
         import subprocess
@@ -237,6 +370,12 @@ class Flow:
             if name not in wanted:
                 st.summary = "not asked for"
                 continue
+            if name in self.not_applicable:
+                st.summary = f"not applicable to {self.cell}: {self.not_applicable[name]}"
+                st.data = {"applicable": False, "reason": self.not_applicable[name]}
+                print(f"== {self.cell}: {name}\n   NOT APPLICABLE: {st.summary}", flush=True)
+                self._save()
+                continue
             need = NEEDS.get(name)
             if need and self.steps[need].ok is not True and not self._have(need):
                 st.summary = f"not run: step {need} did not pass"
@@ -253,7 +392,8 @@ class Flow:
             print(f"   {'PASS' if st.ok else 'FAIL'} ({st.seconds} s): {st.summary}", flush=True)
             self._save()
         self._save()
-        return all(self.steps[s].ok for s in wanted)
+        judged = [s for s in wanted if s not in self.not_applicable]
+        return bool(judged) and all(self.steps[s].ok for s in judged)
 
     def _have(self, need: str) -> bool:
         """An earlier run's output may stand in for a step not asked for this time."""
@@ -286,7 +426,10 @@ def main(argv: list[str] | None = None) -> int:
     command = "python -m dalnac.flow " + " ".join(sys.argv[1:] if argv is None else argv)
     flow = Flow(args.cell, args.build, args.corners, args.cores, command=command)
     ok = flow.run(wanted)
-    print(f"flow {args.cell}: {'PASS' if ok else 'FAIL'}; record in {flow.dir / 'flow.json'}")
+    na = [s for s in wanted if s in flow.not_applicable]
+    print(f"flow {args.cell}: {'PASS' if ok else 'FAIL'}"
+          + (f" (not applicable: {', '.join(na)})" if na else "")
+          + f"; record in {flow.dir / 'flow.json'}")
     return 0 if ok else 1
 
 

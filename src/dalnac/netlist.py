@@ -5,6 +5,13 @@ One ``.subckt`` per cell with the pins in the cell's order, then one line per de
 ``C.. plus minus cap_cmim w= l=``, ``L.. la lb sub inductor w= s= d= nr_r=`` (the kit's
 inductor2; la is the PCell's left lead LA, lb its right lead LB). Sizes are taken from the
 same PCell parameters the GDS is drawn from. Lengths in um with the 'u' suffix.
+
+The kit has no simulation model for inductor2, so a cell that holds one also gets a
+*simulation netlist* beside its LVS netlist (``<cell>.sim.spice``, :func:`sim_text`): each
+spiral's lumped model (:mod:`dalnac.inductor.model`) as a subcircuit, then the cell's subckt
+with each ``L..`` line replaced by an instance ``X<name> la lb sub <model>`` of it; every other
+line is the LVS netlist's. The stitched netlist (dalnac.signoff.stitch) uses the same model
+subcircuits under the same names.
 """
 from __future__ import annotations
 
@@ -52,12 +59,61 @@ def write_spice(cell: Cell, path: Path) -> Path:
     return path
 
 
+def has_inductor(cell: Cell) -> bool:
+    """Whether ``cell`` holds an inductor2."""
+    return any(d.model == pdk.INDUCTOR for d in cell.devices)
+
+
+def sim_path(build_dir: Path, cell_name: str) -> Path:
+    """Where :func:`emit` writes the simulation netlist of a cell that holds an inductor."""
+    return Path(build_dir) / f"{cell_name}.sim.spice"
+
+
+def sim_text(cell: Cell) -> str:
+    """The simulation netlist of ``cell``: each inductor2's model subcircuit, then the cell's
+    subckt with each inductor line an instance of its model (see the module's docstring)."""
+    from dalnac.inductor import model as ind_model
+
+    cell.check()
+    lines = [f"* {cell.name}: simulation netlist written by dalnac from the same Cell object as "
+             "its GDS; each inductor2 is its lumped model (dalnac.inductor.model)"]
+    for dev in cell.devices:
+        if dev.model == pdk.INDUCTOR:
+            lines += ind_model.from_params(dev.params).subckt(
+                ind_model.subckt_name(cell.name, dev.name)).rstrip("\n").splitlines()
+    lines.append(f".subckt {cell.name} " + " ".join(p.name for p in cell.pins))
+    for dev in cell.devices:
+        if dev.model == pdk.INDUCTOR:
+            nodes = " ".join(dev.nets[t] for t in TERMINALS[dev.model])
+            lines.append(f"X{dev.name} {nodes} {ind_model.subckt_name(cell.name, dev.name)}")
+        else:
+            lines.append(device_line(dev))
+    lines += [f".ends {cell.name}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _write_whole(text: str, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(suffix=".spice", dir=path.parent)
+    with os.fdopen(fd, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, path)
+    return path
+
+
 def emit(cell: Cell, build_dir: Path) -> tuple[Path, Path]:
-    """Write ``<cell>.gds`` and ``<cell>.spice`` into ``build_dir``; nothing if the cell is bad."""
+    """Write ``<cell>.gds`` and ``<cell>.spice`` into ``build_dir``, and ``<cell>.sim.spice``
+    (:func:`sim_text`) when the cell holds an inductor2; nothing if the cell is bad. Returns the
+    GDS and the LVS netlist."""
     from dalnac.layout.gds import to_layout, write_gds
 
     cell.check()
     to_layout(cell)  # a bad PCell parameter raises here, before either file is written
     subckt_text(cell)
+    sim = sim_text(cell) if has_inductor(cell) else None
     build_dir = Path(build_dir)
-    return write_gds(cell, build_dir / f"{cell.name}.gds"), write_spice(cell, build_dir / f"{cell.name}.spice")
+    out = write_gds(cell, build_dir / f"{cell.name}.gds"), write_spice(cell, build_dir / f"{cell.name}.spice")
+    if sim is not None:
+        _write_whole(sim, sim_path(build_dir, cell.name))
+    return out

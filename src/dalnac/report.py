@@ -23,6 +23,8 @@ WHAT = {
 
 
 def _verdict(step: dict) -> str:
+    if step["ok"] is None and step.get("data", {}).get("applicable") is False:
+        return "not applicable"
     return {True: "PASS", False: "FAIL", None: "not run"}[step["ok"]]
 
 
@@ -73,7 +75,8 @@ def render(rec: dict, judge_md: str | None, bench_md: str | None = None) -> str:
              "| step | what ran | verdict | time (s) | result |", "|---|---|---|---|---|"]
     for name, st in rec["steps"].items():
         summary = str(st["summary"]).replace("|", "/").replace("\n", " ")
-        lines.append(f"| {name} | {WHAT.get(name, '')} | {_verdict(st)} | {st['seconds']} | {summary} |")
+        what = st.get("data", {}).get("what") or WHAT.get(name, '')
+        lines.append(f"| {name} | {what} | {_verdict(st)} | {st['seconds']} | {summary} |")
     steps = rec["steps"]
     lines += ["", "## Sign-off", ""]
     drc = steps.get("drc", {})
@@ -111,7 +114,10 @@ def render(rec: dict, judge_md: str | None, bench_md: str | None = None) -> str:
                   "", "```", *drift["data"]["reports"], "```"]
     else:
         lines.append(f"- Post-layout DC drift: {_verdict(drift)}; {drift.get('summary', '')}")
-    per_corner = steps.get("sim", {}).get("data", {}).get("per_corner")
+    sim_data = steps.get("sim", {}).get("data", {})
+    if sim_data.get("two_port"):
+        return _two_port_tail(rec, lines, sim_data)
+    per_corner = sim_data.get("per_corner")
     if per_corner:
         lines += ["", "Two-tone transient: run on the reduced RC netlist (parallel fingers "
                   "merged where their terminals sit at the same voltages, then kpex's TICER); "
@@ -135,6 +141,32 @@ def render(rec: dict, judge_md: str | None, bench_md: str | None = None) -> str:
         lines.append(judge_md.strip())
     else:
         lines.append("No judged figures: " + steps.get("judge", {}).get("summary", "judge not run"))
+    return "\n".join(lines) + "\n"
+
+
+def _two_port_tail(rec: dict, lines: list[str], sim: dict) -> str:
+    """The rest of the report of a cell whose sim step is the two-port bench (a stage with an
+    inductor: dalnac.flow.Flow.sim_two_port)."""
+    chk = sim["s21_check"]
+    op = sim["op"]
+    lines += ["", "## S-parameters, schematic against stitched netlist", "",
+              f"Two-port bench (dalnac.benches.stage_sp) at {sim['corner']}: the schematic's "
+              "simulation netlist (each spiral as its lumped model) and the stitched netlist "
+              "(kpex RC of the cut view, the same model stitched back); diff = stitched - "
+              "schematic. Touchstone: "
+              + ", ".join(f"{k} {Path(v).name}" for k, v in sim["touchstone"].items()) + ".", "",
+              sim["table_md"].strip(), "",
+              f"- |S21| at {chk['f_hz'] / 1e9:g} GHz: difference {chk['diff_db']:+.3f} dB, "
+              f"tolerance {chk['tol_db']:g} dB: {'within' if chk['ok'] else 'BEYOND'}.",
+              "- Operating point (.op of the same decks): supply current "
+              + ", ".join(f"{k} {v['i_supply_a'] * 1e3:.3f} mA" for k, v in op.items())
+              + "; V(OUT) " + ", ".join(f"{k} {v['v_out']:.4f} V" for k, v in op.items()) + ".",
+              "", "## Not run here", "",
+              "- DRC density and fill rules: judged only on a finished tile (the issue's rule); "
+              "a lone cell always fails them.",
+              f"- Corners: the typical combination only ({sim['corner']})."]
+    lines += ["", "## Figures", "",
+              "No judged figures: " + rec["steps"].get("judge", {}).get("summary", "judge not run")]
     return "\n".join(lines) + "\n"
 
 
