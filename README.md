@@ -122,7 +122,7 @@ and Monte Carlo are on the list of unmet figures that CI prints. The spine cell
 `lna_core_small` (no inductors, no auxiliary device, bench sources for VB and VCAS) is a
 stand-in; its figures are printed as the stand-in's and never count as met. From the run
 recorded in `reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --build build
---corners ci` at commit 80881bb, RC-extracted netlist, typical corner and the two CI extremes),
+--corners ci` at commit 8ef6a24, RC-extracted netlist, typical corner and the two CI extremes),
 worst over band and corners:
 
 | row | stand-in's worst | limit | stand-in's verdict |
@@ -182,4 +182,17 @@ LS_TAP_SHORT and AUX_STRONG_INVERSION need the LNA's inductors and auxiliary dev
 
 ### CI time
 
-`bash .ci/run` on a clean clone with an empty HOME (RUN_TIMES_PLACEHOLDER).
+`bash .ci/run` on a clean clone with an empty HOME (`env -i PATH=$PATH PDK_ROOT=$PDK_ROOT
+HOME=<empty dir>`), each run pinned with `taskset`:
+
+| commit | cores | whole run | flow (of it the benches) | tests | beside |
+|---|---|---|---|---|---|
+| 7530dea | 2 | 2436 s | about 23 min (1230 s) | 1015 s | another job on other cores |
+| 80881bb | 4 | 2062 s | about 17 min (803 s) | 1024 s | a 4-core `make corners` and other test runs |
+
+The commit after 80881bb added tests (each fault test's cause, the S11 hand model on the RC
+netlist, count-bounded ngspice cases, garbled inputs): the whole suite took 1222 s on 4 cores
+beside other jobs, and the CI-corner flow 29 min on 2 cores beside a 6-core `make corners`.
+On 2 cores a whole run therefore takes about 45-50 minutes, inside CI's 60; the flow's benches
+(three corners, one worker each) and the fault tests' flow copies (two cores each) are what
+the time goes to.

@@ -1,17 +1,17 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit 80881bb84696098d110e6ad2e218004bfc93039d, finished 2026-12-17T20:47:00+00:00 (UTC) on 4 cores. Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit 8ef6a242573b7e69eca6156772ae3fc5db12ab5f, finished 2026-12-17T22:05:36+00:00 (UTC) on 2 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 3.3 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 21.8 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 6.0 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 7.8 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 24.1 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 6.9 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 131.6 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
-| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 2.6 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
-| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 802.5 | 3 corners simulated on the extracted (RC) netlist |
-| judge | judge against the specification; met-record regression check | PASS | 0.1 | judged; no regression of a met row |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 126.5 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 2.9 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 1596.6 | 3 corners simulated on the extracted (RC) netlist |
+| judge | judge against the specification; met-record regression check | PASS | 0.2 | judged; no regression of a met row |
 
 ## Sign-off
 
@@ -103,7 +103,7 @@ Benchmark: `python -m dalnac.benchmark lna_core_small --build build` at commit d
 
 # dalnac judge
 
-Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, mos_ff/res_bcs/cap_bcs
+STAND-IN lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, mos_ff/res_bcs/cap_bcs. The specification is about the LNA (lna), which does not exist yet: this table is the stand-in's, judged against the specification's limits, and none of its rows counts as met.
 
 | row | worst | unit | corner | f/GHz | limit | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -120,14 +120,19 @@ Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, 
 | IIP3_HIGH | 2.767 | dBm | mos_tt/res_typ/cap_typ | 4 | >= 5 | -2.233 | missed |
 | AREA | 0.01735 | mm2 | layout | - | <= 0.4 | +0.3827 | met |
 
-## Unmet figures (22)
+## Unmet figures (28)
 
-- binding **S21**: worst S21 -3.962 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; S21 margin -14 dB
-- binding **NF**: worst NF 9.037 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF margin -5.04 dB
-- stretch **S21_UWB**: worst S21_UWB -5.032 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S21_UWB margin -15 dB
-- stretch **S11_UWB**: worst S11_UWB -7.37 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; S11_UWB margin -2.63 dB
-- stretch **NF_LOW**: worst NF_LOW 9.037 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; NF_LOW margin -6.54 dB
-- stretch **IIP3_HIGH**: worst IIP3_HIGH 2.767 dBm at mos_tt/res_typ/cap_typ, 4 GHz; IIP3_HIGH margin -2.23 dBm
+- binding **S21**: stand-in lna_core_small: worst S21 -3.962 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is missed (S21 margin -14 dB), which never counts
+- binding **S11**: stand-in lna_core_small: worst S11 -10.86 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is met, which never counts
+- binding **NF**: stand-in lna_core_small: worst NF 9.037 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is missed (NF margin -5.04 dB), which never counts
+- binding **IIP3**: stand-in lna_core_small: worst IIP3 1.579 dBm at mos_ff/res_bcs/cap_bcs, 4 GHz; the LNA does not exist yet; the stand-in's row is met, which never counts
+- binding **PDC**: stand-in lna_core_small: worst PDC 9.525 mW at mos_ff/res_bcs/cap_bcs; the LNA does not exist yet; the stand-in's row is met, which never counts
+- binding **K**: stand-in lna_core_small: worst K 1.499 at mos_tt/res_typ/cap_typ, 0.16 GHz; worst \|Delta\| 0.3217 at mos_ss/res_wcs/cap_wcs, 20 GHz; the LNA does not exist yet; the stand-in's row is met, which never counts
+- stretch **S21_UWB**: stand-in lna_core_small: worst S21_UWB -5.032 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; the LNA does not exist yet; the stand-in's row is missed (S21_UWB margin -15 dB), which never counts
+- stretch **S11_UWB**: stand-in lna_core_small: worst S11_UWB -7.37 dB at mos_ss/res_wcs/cap_wcs, 10.6 GHz; the LNA does not exist yet; the stand-in's row is missed (S11_UWB margin -2.63 dB), which never counts
+- stretch **NF_LOW**: stand-in lna_core_small: worst NF_LOW 9.037 dB at mos_ss/res_wcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is missed (NF_LOW margin -6.54 dB), which never counts
+- stretch **IIP3_HIGH**: stand-in lna_core_small: worst IIP3_HIGH 2.767 dBm at mos_tt/res_typ/cap_typ, 4 GHz; the LNA does not exist yet; the stand-in's row is missed (IIP3_HIGH margin -2.23 dBm), which never counts
+- stretch **AREA**: stand-in lna_core_small: worst AREA 0.01735 mm2 at layout; the LNA does not exist yet; the stand-in's row is met, which never counts
 - cell **ARRAY_PMOS**: not built
 - cell **ARRAY_CMIM**: not built
 - cell **ARRAY_RPPD**: not built
@@ -143,4 +148,5 @@ Cell lna_core_small, 3 corners: mos_tt/res_typ/cap_typ, mos_ss/res_wcs/cap_wcs, 
 - cell **LNA_6G**: not built (phase 2)
 - fault **AUX_STRONG_INVERSION**: not planted (to be caught by IIP3)
 - fault **LS_TAP_SHORT**: not planted (to be caught by LVS)
+- fault **CMIM_SPACING**: not planted (to be caught by DRC)
 - monte_carlo **MONTE_CARLO**: not built (30 CI / 300 full samples of S21, IIP3 against the binding limits)

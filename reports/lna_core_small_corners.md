@@ -1,17 +1,17 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --build build/corners --corners full` at commit 80881bb84696098d110e6ad2e218004bfc93039d, finished 2026-12-17T21:26:18+00:00 (UTC) on 4 cores. Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build/corners --corners full` at commit 8ef6a242573b7e69eca6156772ae3fc5db12ab5f, finished 2026-12-17T22:15:41+00:00 (UTC) on 6 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 3.7 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 21.6 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 7.6 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 3.3 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 27.2 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 6.4 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 134.6 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
-| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 12.3 | 17 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.92 mV (mos_ff/res_wcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
-| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 3147.2 | 17 corners simulated on the extracted (RC) netlist |
-| judge | judge against the specification; met-record regression check | PASS | 0.5 | judged; no regression of a met row |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 128.5 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 10.2 | 17 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.92 mV (mos_ff/res_wcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 2190.9 | 17 corners simulated on the extracted (RC) netlist |
+| judge | judge against the specification; met-record regression check | PASS | 0.3 | judged; no regression of a met row |
 
 ## Sign-off
 
@@ -215,7 +215,7 @@ Benchmark: `python -m dalnac.benchmark lna_core_small --build build` at commit d
 
 # dalnac judge
 
-Cell lna_core_small, 17 corners: mos_tt/res_typ/cap_typ, mos_ss/res_bcs/cap_bcs, mos_ss/res_bcs/cap_wcs, mos_ss/res_wcs/cap_bcs, mos_ss/res_wcs/cap_wcs, mos_ff/res_bcs/cap_bcs, mos_ff/res_bcs/cap_wcs, mos_ff/res_wcs/cap_bcs, mos_ff/res_wcs/cap_wcs, mos_sf/res_bcs/cap_bcs, mos_sf/res_bcs/cap_wcs, mos_sf/res_wcs/cap_bcs, mos_sf/res_wcs/cap_wcs, mos_fs/res_bcs/cap_bcs, mos_fs/res_bcs/cap_wcs, mos_fs/res_wcs/cap_bcs, mos_fs/res_wcs/cap_wcs
+STAND-IN lna_core_small, 17 corners: mos_tt/res_typ/cap_typ, mos_ss/res_bcs/cap_bcs, mos_ss/res_bcs/cap_wcs, mos_ss/res_wcs/cap_bcs, mos_ss/res_wcs/cap_wcs, mos_ff/res_bcs/cap_bcs, mos_ff/res_bcs/cap_wcs, mos_ff/res_wcs/cap_bcs, mos_ff/res_wcs/cap_wcs, mos_sf/res_bcs/cap_bcs, mos_sf/res_bcs/cap_wcs, mos_sf/res_wcs/cap_bcs, mos_sf/res_wcs/cap_wcs, mos_fs/res_bcs/cap_bcs, mos_fs/res_bcs/cap_wcs, mos_fs/res_wcs/cap_bcs, mos_fs/res_wcs/cap_wcs. The specification is about the LNA (lna), which does not exist yet: this table is the stand-in's, judged against the specification's limits, and none of its rows counts as met.
 
 | row | worst | unit | corner | f/GHz | limit | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -232,14 +232,19 @@ Cell lna_core_small, 17 corners: mos_tt/res_typ/cap_typ, mos_ss/res_bcs/cap_bcs,
 | IIP3_HIGH | 2.767 | dBm | mos_tt/res_typ/cap_typ | 4 | >= 5 | -2.233 | missed |
 | AREA | 0.01735 | mm2 | layout | - | <= 0.4 | +0.3827 | met |
 
-## Unmet figures (22)
+## Unmet figures (28)
 
-- binding **S21**: worst S21 -5.439 dB at mos_ss/res_bcs/cap_wcs, 4.8 GHz; S21 margin -15.4 dB
-- binding **NF**: worst NF 9.995 dB at mos_ss/res_bcs/cap_wcs, 4.8 GHz; NF margin -6 dB
-- stretch **S21_UWB**: worst S21_UWB -6.178 dB at mos_ss/res_bcs/cap_wcs, 10.6 GHz; S21_UWB margin -16.2 dB
-- stretch **S11_UWB**: worst S11_UWB -7.247 dB at mos_ff/res_wcs/cap_bcs, 10.6 GHz; S11_UWB margin -2.75 dB
-- stretch **NF_LOW**: worst NF_LOW 9.995 dB at mos_ss/res_bcs/cap_wcs, 4.8 GHz; NF_LOW margin -7.5 dB
-- stretch **IIP3_HIGH**: worst IIP3_HIGH 2.767 dBm at mos_tt/res_typ/cap_typ, 4 GHz; IIP3_HIGH margin -2.23 dBm
+- binding **S21**: stand-in lna_core_small: worst S21 -5.439 dB at mos_ss/res_bcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is missed (S21 margin -15.4 dB), which never counts
+- binding **S11**: stand-in lna_core_small: worst S11 -10.51 dB at mos_ss/res_wcs/cap_bcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is met, which never counts
+- binding **NF**: stand-in lna_core_small: worst NF 9.995 dB at mos_ss/res_bcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is missed (NF margin -6 dB), which never counts
+- binding **IIP3**: stand-in lna_core_small: worst IIP3 0.6701 dBm at mos_ff/res_wcs/cap_wcs, 4 GHz; the LNA does not exist yet; the stand-in's row is met, which never counts
+- binding **PDC**: stand-in lna_core_small: worst PDC 9.525 mW at mos_ff/res_bcs/cap_bcs; the LNA does not exist yet; the stand-in's row is met, which never counts
+- binding **K**: stand-in lna_core_small: worst K 1.441 at mos_fs/res_wcs/cap_wcs, 0.13 GHz; worst \|Delta\| 0.3226 at mos_ss/res_wcs/cap_bcs, 20 GHz; the LNA does not exist yet; the stand-in's row is met, which never counts
+- stretch **S21_UWB**: stand-in lna_core_small: worst S21_UWB -6.178 dB at mos_ss/res_bcs/cap_wcs, 10.6 GHz; the LNA does not exist yet; the stand-in's row is missed (S21_UWB margin -16.2 dB), which never counts
+- stretch **S11_UWB**: stand-in lna_core_small: worst S11_UWB -7.247 dB at mos_ff/res_wcs/cap_bcs, 10.6 GHz; the LNA does not exist yet; the stand-in's row is missed (S11_UWB margin -2.75 dB), which never counts
+- stretch **NF_LOW**: stand-in lna_core_small: worst NF_LOW 9.995 dB at mos_ss/res_bcs/cap_wcs, 4.8 GHz; the LNA does not exist yet; the stand-in's row is missed (NF_LOW margin -7.5 dB), which never counts
+- stretch **IIP3_HIGH**: stand-in lna_core_small: worst IIP3_HIGH 2.767 dBm at mos_tt/res_typ/cap_typ, 4 GHz; the LNA does not exist yet; the stand-in's row is missed (IIP3_HIGH margin -2.23 dBm), which never counts
+- stretch **AREA**: stand-in lna_core_small: worst AREA 0.01735 mm2 at layout; the LNA does not exist yet; the stand-in's row is met, which never counts
 - cell **ARRAY_PMOS**: not built
 - cell **ARRAY_CMIM**: not built
 - cell **ARRAY_RPPD**: not built
@@ -255,4 +260,5 @@ Cell lna_core_small, 17 corners: mos_tt/res_typ/cap_typ, mos_ss/res_bcs/cap_bcs,
 - cell **LNA_6G**: not built (phase 2)
 - fault **AUX_STRONG_INVERSION**: not planted (to be caught by IIP3)
 - fault **LS_TAP_SHORT**: not planted (to be caught by LVS)
+- fault **CMIM_SPACING**: not planted (to be caught by DRC)
 - monte_carlo **MONTE_CARLO**: not built (30 CI / 300 full samples of S21, IIP3 against the binding limits)
