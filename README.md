@@ -45,7 +45,7 @@ command and the commit that made them.
 
 Other targets: `make drc`, `make lvs`, `make guard`, `make pex`, `make drift` (generation plus
 those steps), `make corners` (all 17 corner combinations of the specification), `make judge`,
-`make bench` and `make shortcuts` (below).
+`make bench` and `make shortcuts` (below), `make inductors` (the spiral cells' reports).
 
 ### The two-tone bench on the RC netlist
 
@@ -79,18 +79,66 @@ ngspice's message. The wall clock is only a guard against a hang (`HANG_GUARD_S`
 ngspice run, `FLOW_HANG_GUARD_S` = 24 h per flow copy in the tests); the guard firing is a
 failure, and no test's verdict depends on how long a run takes.
 
+## Spiral inductors
+
+The kit's `inductor2` (SG13_dev) is a device of the compiler (`layout/inductor.py`): placed as
+the kit's PCell, written in the kit's LVS form `L<name> la lb sub inductor w= s= d= nr_r=`, its
+two leads brought out below the IND marker to TopMetal1 for the router, a p+ tie for its
+substrate terminal. A size the PCell would draw otherwise (a d under its least d for w, s and
+nr_r, which the PCell raises silently while its text keeps the asked d; w, s or d off the
+PCell's steps) is refused naming the field; `pdk.inductor_min_d_um` holds the PCell's rule and
+a test reads the drawn geometry back.
+
+`dalnac.inductor` is the project's own model of a drawn spiral, from closed forms and the kit's
+interconnect technology file for typical parasitics; **it is a model, not a measurement**, and
+its limits are written in `inductor/model.py` (no fringe or turn-to-turn capacitance, no
+proximity effect, no substrate return path or coupling to neighbours): L from rings of the
+drawn turns' areas (Grover's ring and coaxial-circle expressions; the project's references hold
+no spiral-inductance expression), series R from the TopMetal2/TopMetal1 sheet and TopVia2 cut
+resistances with a skin-effect ladder, the underpass-to-spiral capacitance, oxide capacitance
+of each half to the silicon, and a substrate R and C at each end (50 ohm cm, the process
+specification's substrate resistivity target; the kit gives no substrate network). `sizing.py`
+picks w, s, d, nr_r for a target L with the best model Q at 4 GHz within a 200 um outer
+diameter. Each model is checked against methods that share none of its formulas
+(`tests/test_inductor_model.py`): L against a partial-inductance sum over the drawn centre line
+(10 %), R_dc against a square count of the drawn polygons (5 %), and L, Q and self-resonance of
+an ngspice two-port of the model's subcircuit against the closed forms at 1 GHz. The patches
+`tests/cases/patches/inductor_l_halved.patch` and `inductor_r_doubled.patch` fail the
+partial-inductance and the square-count check respectively (`tests/test_inductor_patches.py`).
+
+Cells: `ind_0n3`, `ind_1n0`, `ind_2n5` (about 0.3, 1 and 2.5 nH, `designs/inductors.py`), DRC
+and LVS clean (`tests/test_inductor_cells.py`); `make inductors` writes each one's report
+(`reports/ind_*.md`: L, R_dc, Q, self-resonance, the cross-checks, the run that made them).
+
+Extraction of a cell with spirals (`signoff/stitch.py`): kpex cannot extract a spiral, so the
+flow extracts a cut view (each spiral and its markers removed, its leads kept to the cut), then
+stitches the model's subcircuit between the two terminal nets, with the lead from the last
+extracted node to the cut as a resistor of its own (kpex gives that stub none). It fails when a
+spiral's terminals come out shorted or floating, or when a net or device that the schematic
+holds is missing from the extraction. `ind_nmos` (`designs/ind_nmos.py`, an nmos stage with a
+1 nH spiral from its drain to VDD) runs through the whole flow (`python -m dalnac.flow ind_nmos
+--steps gen,drc,lvs,guard,pex,sim`): its stitched netlist's S-parameters are set beside the
+schematic's with the same model (|S21| at 4 GHz within `S21_TOL_DB` = 0.3 dB; the drift and
+judge steps are recorded as not applicable to it).
+
 ## Layout of the house
 
 - `src/dalnac/pdk.py`: every kit fact (paths, layers, grid, rule values read from the kit's
   DRC table, device names).
 - `src/dalnac/layout/`: `cell.py` (the Cell), `gds.py` (GDS writer), `tiler.py` (nmos unit-finger
   arrays with dummies and guard ring, bars and straps sized for the array's current),
-  `router.py` (wires, via stacks sized to the DC and signal budgets, short check), `pcells.py`.
-- `src/dalnac/netlist.py`: the netlister (kit LVS form).
+  `router.py` (wires, via stacks sized to the DC and signal budgets, short check), `pcells.py`,
+  `inductor.py` (inductor2 placed, its leads brought out).
+- `src/dalnac/netlist.py`: the netlister (kit LVS form; for a cell with spirals also a
+  simulation netlist with the spiral's model in place of each inductor line).
 - `src/dalnac/designs/`: hand models, sizing, branch currents from the schematic's operating
-  point (`op_currents.py`), and the designs (`lna_core_small.py`).
-- `src/dalnac/signoff/`: DRC, LVS, guard-ring rule and extraction wrappers; each parses the
-  tool's own report and raises when it cannot.
+  point (`op_currents.py`), and the designs (`lna_core_small.py`, the spiral cells
+  `inductors.py`, `ind_nmos.py`).
+- `src/dalnac/signoff/`: DRC, LVS, guard-ring rule and extraction wrappers (`stitch.py`: the
+  cut view of a cell with spirals and the model stitched back); each parses the tool's own
+  report and raises when it cannot.
+- `src/dalnac/inductor/`: the spiral's drawn geometry and centre line, its lumped model,
+  sizing, the partial-inductance, square-count and two-port checks, and its report.
 - `src/dalnac/benches/`: ngspice control scripts rendered from jinja2 templates, runners and
   readers; the DC drift gate (`drift.py`) and the transient's netlist reduction (`reduce.py`).
 - `src/dalnac/benchmark.py` (`make bench`), `src/dalnac/shortcuts.py` (`make shortcuts`),

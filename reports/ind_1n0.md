@@ -1,6 +1,6 @@
 # Inductor cell ind_1n0
 
-Run: `python -m dalnac.inductor.report ind_1n0 --build /tmp/wt7h/build` at commit c9443462f39c573528b2dc63cb9b77611f8d8720+changes, 2026-12-17T23:03:59+00:00 (UTC), 2 cores.
+Run: `python -m dalnac.inductor.report ind_1n0 --build build` at commit 049e23ed74d3f39f2dae9001c79af1aac4e787d7, 2026-12-17T23:22:40+00:00 (UTC), 8 cores.
 
 ## Size
 
@@ -32,6 +32,6 @@ Not in the model: the cell's two TopMetal1 lead stubs from the PCell's pins to t
 | Q(4 GHz) | 20.43 | 20.43 |  | -0.01% | 5% | +4.99% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
 | f_SR | 43.91 | 43.91 | GHz | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
 
-error = model / reference - 1; margin = limit - |error| (negative: past the limit). L is compared with a partial-inductance sum over straight segments (it shares the straight-bar self-inductance the model uses for the leads, not the ring expression of the turns); R_dc with a square count of the drawn polygons (it shares the ITF's sheet and cut resistances, not the centre line). The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics). The run folder of the ngspice rows: /tmp/wt7h/build/ind_1n0/inductor_twoport.
+error = model / reference - 1; margin = limit - |error| (negative: past the limit). L is compared with a partial-inductance sum over straight segments (it shares the straight-bar self-inductance the model uses for the leads, not the ring expression of the turns); R_dc with a square count of the drawn polygons (it shares the ITF's sheet and cut resistances, not the centre line). The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics). The run folder of the ngspice rows: build/ind_1n0/inductor_twoport.
 
 Verdict: every cross-check within its limit.
