@@ -170,7 +170,7 @@ and Monte Carlo are on the list of unmet figures that CI prints. The spine cell
 `lna_core_small` (no inductors, no auxiliary device, bench sources for VB and VCAS) is a
 stand-in; its figures are printed as the stand-in's and never count as met. From the run
 recorded in `reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --build build
---corners ci` at commit 8ef6a24, RC-extracted netlist, typical corner and the two CI extremes),
+--corners ci` at commit 049e23e, RC-extracted netlist, typical corner and the two CI extremes),
 worst over band and corners:
 
 | row | stand-in's worst | limit | stand-in's verdict |
@@ -241,6 +241,8 @@ HOME=<empty dir>`), each run pinned with `taskset`:
 The commit after 80881bb added tests (each fault test's cause, the S11 hand model on the RC
 netlist, count-bounded ngspice cases, garbled inputs): the whole suite took 1222 s on 4 cores
 beside other jobs, and the CI-corner flow 29 min on 2 cores beside a 6-core `make corners`.
+With the spiral inductors' tests (at 049e23e) the whole suite took 1128 s on 2 cores, and the
+CI-corner flow 29 min on one core beside a 5-core `make corners`.
 On 2 cores a whole run therefore takes about 45-50 minutes, inside CI's 60; the flow's benches
 (three corners, one worker each) and the fault tests' flow copies (two cores each) are what
 the time goes to.
