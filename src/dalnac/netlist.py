@@ -49,14 +49,7 @@ def subckt_text(cell: Cell) -> str:
 def write_spice(cell: Cell, path: Path) -> Path:
     """Write the netlist of ``cell`` to ``path`` (whole, through a temporary file)."""
     text = f"* {cell.name}: written by dalnac from the same Cell object as its GDS\n"
-    text += subckt_text(cell) + ".end\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(suffix=".spice", dir=path.parent)
-    with os.fdopen(fd, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, path)
-    return path
+    return _write_whole(text + subckt_text(cell) + ".end\n", path)
 
 
 def has_inductor(cell: Cell) -> bool:
@@ -69,14 +62,18 @@ def sim_path(build_dir: Path, cell_name: str) -> Path:
     return Path(build_dir) / f"{cell_name}.sim.spice"
 
 
-def sim_text(cell: Cell) -> str:
+def sim_text(cell: Cell, mos_params: dict[str, str] | None = None) -> str:
     """The simulation netlist of ``cell``: each inductor2's model subcircuit, then the cell's
-    subckt with each inductor line an instance of its model (see the module's docstring)."""
+    subckt with each inductor line an instance of its model (see the module's docstring).
+    ``mos_params``: model parameters added to every MOS line (e.g. {'rfmode': '1'}, the kit
+    model's RF form), which the LVS netlist does not carry."""
     from dalnac.inductor import model as ind_model
 
     cell.check()
+    extra = "".join(f" {k}={v}" for k, v in (mos_params or {}).items())
     lines = [f"* {cell.name}: simulation netlist written by dalnac from the same Cell object as "
-             "its GDS; each inductor2 is its lumped model (dalnac.inductor.model)"]
+             "its GDS or its schematic; each inductor2 is its lumped model "
+             "(dalnac.inductor.model)" + (f"; MOS lines carry{extra}" if extra else "")]
     for dev in cell.devices:
         if dev.model == pdk.INDUCTOR:
             lines += ind_model.from_params(dev.params).subckt(
@@ -86,6 +83,8 @@ def sim_text(cell: Cell) -> str:
         if dev.model == pdk.INDUCTOR:
             nodes = " ".join(dev.nets[t] for t in TERMINALS[dev.model])
             lines.append(f"X{dev.name} {nodes} {ind_model.subckt_name(cell.name, dev.name)}")
+        elif dev.model in (pdk.NMOS, pdk.PMOS):
+            lines.append(device_line(dev) + extra)
         else:
             lines.append(device_line(dev))
     lines += [f".ends {cell.name}", ".end"]
@@ -100,6 +99,20 @@ def _write_whole(text: str, path: Path) -> Path:
         fh.write(text)
     os.replace(tmp, path)
     return path
+
+
+def emit_schematic(cell: Cell, build_dir: Path,
+                   mos_params: dict[str, str] | None = None) -> tuple[Path, Path]:
+    """Write a schematic cell's (no layout) LVS-form netlist ``<cell>.spice`` and its
+    simulation netlist ``<cell>.sim.spice`` (:func:`sim_text` with ``mos_params``) into
+    ``build_dir``; nothing if the cell is bad. Returns (LVS netlist, simulation netlist)."""
+    cell.check()
+    text = (f"* {cell.name}: schematic netlist written by dalnac from its description "
+            "(no layout yet)\n" + subckt_text(cell) + ".end\n")
+    sim = sim_text(cell, mos_params)
+    build_dir = Path(build_dir)
+    return (_write_whole(text, build_dir / f"{cell.name}.spice"),
+            _write_whole(sim, sim_path(build_dir, cell.name)))
 
 
 def emit(cell: Cell, build_dir: Path) -> tuple[Path, Path]:

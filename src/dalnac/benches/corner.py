@@ -27,6 +27,7 @@ from ..spec import load_limits
 from .crosscheck import (ground_current_mismatch, nf_mismatch_db, run_ac, s21_mismatch_db,
                          s21_phase_mismatch_deg)
 from .dc import run_op
+from .netlist_prep import DUT_PORTS
 from .noise import run_noise
 from .reduce import REDUCED_AGREE_DB, transient_netlist
 from .runner import BenchError
@@ -87,10 +88,12 @@ def _ghz(freq_hz: np.ndarray) -> list[float]:
 def run_corner(dut_netlist: Path, cell: str, corner: Corner, bias: dict, run_dir: Path, *,
                spec: TwoToneSpec | None = None, config: TwoToneConfig = TwoToneConfig(),
                settings: TranSettings = TranSettings(), jobs: int = 1,
-               internal_ports: tuple[str, ...] = (), reduce: bool = True) -> CornerFigures:
-    """Run every bench of ``cell`` (netlist ``dut_netlist``) at ``corner`` with ``bias``
-    ({'VB': V, 'VCAS': V}, optionally 'VDD': 1.2) in ``run_dir``; ``jobs`` ngspice runs at
-    once. ``spec`` None: the [two_tone] table of the project's limits copy.
+               internal_ports: tuple[str, ...] = (), reduce: bool = True,
+               ports: tuple[str, ...] = DUT_PORTS) -> CornerFigures:
+    """Run every bench of ``cell`` (netlist ``dut_netlist``, ports ``ports``: default the
+    stand-in's DUT_PORTS) at ``corner`` with ``bias`` ({pin: V} for each bias pin of the DUT,
+    optionally 'VDD': 1.2) in ``run_dir``; ``jobs`` ngspice runs at once. ``spec`` None: the
+    [two_tone] table of the project's limits copy.
     ``internal_ports``: labelled internal nets kpex made ports. ``reduce``: the two-tone
     transient runs on the reduced netlist (checked against the full one); False runs it on
     the netlist as given (a schematic netlist has nothing to reduce). Raises BenchError on any
@@ -100,7 +103,8 @@ def run_corner(dut_netlist: Path, cell: str, corner: Corner, bias: dict, run_dir
     if spec is None:
         spec = TwoToneSpec.from_limits(load_limits().two_tone)
     bench = Bench.from_files(dut_netlist, cell, corner, bias, run_dir,
-                             merge_parallel=not reduce, internal_ports=internal_ports)
+                             merge_parallel=not reduce, internal_ports=internal_ports,
+                             ports=tuple(ports))
     dc = run_op(bench, run_dir / "op")
     sp = run_sp(bench, run_dir / "sp")
     noise = run_noise(bench, run_dir / "noise")
@@ -145,8 +149,8 @@ def run_corner(dut_netlist: Path, cell: str, corner: Corner, bias: dict, run_dir
                 "merged_parallel": bench.prepared.merged},
         "reduction": reduction.to_json() if reduction else None,
         "pdc": {"supply_mw": dc.pdc_supply_mw, "total_mw": dc.pdc_mw, "i_vdd_a": dc.i_vdd,
-                "i_vb_a": dc.i_vb, "i_vcas_a": dc.i_vcas, "i_gnd_a": dc.i_gnd,
-                "v_out_v": dc.v_out},
+                **{f"i_{pin.lower()}_a": i for pin, i in dc.i_bias.items()},
+                "i_gnd_a": dc.i_gnd, "v_out_v": dc.v_out},
         "sp_full": {"freq_ghz": _ghz(net.f),
                     **{f"s{i + 1}{j + 1}_db": db20(net.s[:, i, j]).tolist()
                        for i in range(2) for j in range(2)}},
@@ -173,10 +177,12 @@ def _json_default(obj):
 
 
 def run_corners(dut_netlist: Path, cell: str, corners: list[Corner], bias: dict, run_dir: Path,
-                workers: int, **kwargs) -> list[CornerFigures]:
+                workers: int, ports: tuple[str, ...] = DUT_PORTS,
+                **kwargs) -> list[CornerFigures]:
     """Run :func:`run_corner` for every corner in ``run_dir/<corner tag>``, on ``workers``
     processes in all (each corner's process runs workers // len(corners) ngspice jobs at once,
-    at least one). Results in the order of ``corners``; the first failure raises."""
+    at least one), for a DUT with ``ports``. Results in the order of ``corners``; the first
+    failure raises."""
     if workers < 1:
         raise BenchError("run_corners: workers must be at least 1")
     if not corners:
@@ -188,5 +194,6 @@ def run_corners(dut_netlist: Path, cell: str, corners: list[Corner], bias: dict,
     jobs = max(1, workers // procs)
     with cf.ProcessPoolExecutor(max_workers=procs) as pool:
         futs = [pool.submit(run_corner, Path(dut_netlist), cell, c, bias,
-                            run_dir / corner_tag(c), jobs=jobs, **kwargs) for c in corners]
+                            run_dir / corner_tag(c), jobs=jobs, ports=tuple(ports), **kwargs)
+                for c in corners]
         return [f.result() for f in futs]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .dc import DcResult
+from .dc import DcResult, supply_sum
 from .grid import BAND_GRID, LinGrid, check_on_grid
 from .noise import NoiseResult
 from .runner import BenchError, RunResult, read_wrdata, render, run_deck
@@ -67,8 +67,9 @@ def nf_mismatch_db(noise: NoiseResult, sp: SpResult) -> float:
 
 
 def ground_current_mismatch(dc: DcResult) -> float:
-    """|I_gnd - (I_VDD + I_VB + I_VCAS)| relative to I_VDD (Kirchhoff at the DUT)."""
-    return abs(dc.i_gnd - (dc.i_vdd + dc.i_vb + dc.i_vcas)) / dc.i_vdd
+    """|I_gnd - (I_VDD + every bias source's current)| relative to I_VDD (Kirchhoff at the
+    DUT)."""
+    return abs(dc.i_gnd - supply_sum(dc.i_vdd, dc.i_bias)) / dc.i_vdd
 
 
 def _match(have_hz: np.ndarray, want_hz: np.ndarray) -> np.ndarray:

@@ -34,9 +34,10 @@ from .. import pdk
 from ..figures import Corner
 from ..signoff.pex import net_of_node
 from .corner import KCL_REL
-from .dc import MIN_SUPPLY_A
-from .netlist_prep import PreparedNetlist, prepare_file
-from .runner import BENCH_NODES, BenchError, read_print, read_print_all, render, run_deck
+from .dc import MIN_SUPPLY_A, supply_sum
+from .netlist_prep import DUT_PORTS, PreparedNetlist, prepare_file
+from .runner import (BENCH_NODES, BenchError, bias_pins, read_print, read_print_all, render,
+                     run_deck)
 from .setup import Bench, check_bias
 
 SUPPLY_CURRENT_REL = 0.03
@@ -51,7 +52,6 @@ PRINT_WIDTH = 4096
 MOS_MODELS = (pdk.NMOS, pdk.PMOS)
 CURRENTS_FILE = "currents.txt"
 NODES_FILE = "nodes.txt"
-_SOURCES = ("i(vdd)", "i(vb)", "i(vcas)", "i(vgnd)")
 
 
 class DriftError(BenchError):
@@ -368,23 +368,25 @@ def op_point(prepared: PreparedNetlist, i_supply: float, voltages: dict[str, flo
     return OpPoint(i_supply=i_supply, devices=devices, label=label)
 
 
-def read_currents(path: Path) -> dict[str, float]:
-    """Source currents of the node bench as delivered (A): vdd, vb, vcas, and gnd (into
-    ground through VSS). A missing or non-finite value, a supply below dc.MIN_SUPPLY_A, or
-    a ground current off the sources' sum by more than KCL_REL raises DriftError."""
+def read_currents(path: Path, ports: tuple[str, ...] = DUT_PORTS) -> dict[str, float]:
+    """Source currents of the node bench of a DUT with ``ports``, as delivered (A): vdd, one
+    per bias pin by its bench node (vb, vcas, vaux), and gnd (into ground through VSS). A
+    missing or non-finite value, a supply below dc.MIN_SUPPLY_A, or a ground current off the
+    sources' sum by more than KCL_REL raises DriftError."""
     try:
-        raw = read_print(Path(path), list(_SOURCES))
+        nodes = [BENCH_NODES[p] for p in bias_pins(ports)]
+        raw = read_print(Path(path), ["i(vdd)", *(f"i({n})" for n in nodes), "i(vgnd)"])
     except BenchError as exc:
         raise DriftError(str(exc)) from exc
     for name, value in raw.items():
         if not math.isfinite(value):
             raise DriftError(f"{path}: {name} = {value}")
-    cur = {"vdd": -raw["i(vdd)"], "vb": -raw["i(vb)"], "vcas": -raw["i(vcas)"],
-           "gnd": raw["i(vgnd)"]}
+    bias = {n: -raw[f"i({n})"] for n in nodes}
+    cur = {"vdd": -raw["i(vdd)"], **bias, "gnd": raw["i(vgnd)"]}
     if not cur["vdd"] >= MIN_SUPPLY_A:
         raise DriftError(f"{path}: the supply delivers {cur['vdd']} A, below {MIN_SUPPLY_A} A: "
                          f"the DUT draws no current")
-    kcl = abs(cur["gnd"] - (cur["vdd"] + cur["vb"] + cur["vcas"])) / cur["vdd"]
+    kcl = abs(cur["gnd"] - supply_sum(cur["vdd"], bias)) / cur["vdd"]
     if kcl > KCL_REL:
         raise DriftError(f"{path}: ground current off the sources' sum by {kcl:.3g} (relative)")
     return cur
@@ -399,7 +401,7 @@ def run_op_nodes(bench: Bench, run_dir: Path, *, fold: bool, label: str = "",
                                                  nodes_file=NODES_FILE))
     run = run_deck(deck, run_dir, [CURRENTS_FILE, NODES_FILE], dut_text=bench.prepared.text,
                    timeout_s=timeout_s, name="op_nodes")
-    cur = read_currents(run_dir / CURRENTS_FILE)
+    cur = read_currents(run_dir / CURRENTS_FILE, tuple(bench.prepared.ports))
     voltages = read_nodes(run_dir / NODES_FILE)
     # the two prints of one run must agree on the supply branch
     branch = voltages.get("vdd#branch")
@@ -413,20 +415,24 @@ def run_op_nodes(bench: Bench, run_dir: Path, *, fold: bool, label: str = "",
 
 def run_drift(schematic_netlist: Path, extracted_netlist: Path, cell: str, corner: Corner,
               bias: dict, run_dir: Path, internal_ports: tuple[str, ...] = (),
-              limits: DriftLimits = DriftLimits(), timeout_s: float | None = None) -> DriftResult:
+              limits: DriftLimits = DriftLimits(), timeout_s: float | None = None,
+              ports: tuple[str, ...] = DUT_PORTS) -> DriftResult:
     """The gate at one corner: both netlists through the node bench, in ``run_dir/schematic``
     and ``run_dir/extracted``; the result also goes to ``run_dir/drift.json``.
 
-    ``internal_ports``: labelled internal nets kpex made ports of the extracted subcircuit.
-    The schematic's parallel fingers are merged; the extracted netlist's are not."""
+    ``ports``: the DUT's ports (default the stand-in's DUT_PORTS); ``bias`` names its bias
+    pins. ``internal_ports``: labelled internal nets kpex made ports of the extracted
+    subcircuit. The schematic's parallel fingers are merged; the extracted netlist's are not."""
     run_dir = Path(run_dir)
-    checked = check_bias(bias)
+    ports = tuple(ports)
+    checked = check_bias(bias, ports)
     sch_dir, ext_dir = run_dir / "schematic", run_dir / "extracted"
     sch_dir.mkdir(parents=True, exist_ok=True)
     ext_dir.mkdir(parents=True, exist_ok=True)
-    sch_prep = prepare_file(Path(schematic_netlist), cell, sch_dir / "dut.spice")
+    sch_prep = prepare_file(Path(schematic_netlist), cell, sch_dir / "dut.spice", ports=ports)
     ext_prep = prepare_file(Path(extracted_netlist), cell, ext_dir / "dut.spice",
-                            merge_parallel=False, internal_ports=tuple(internal_ports))
+                            merge_parallel=False, internal_ports=tuple(internal_ports),
+                            ports=ports)
     sch = run_op_nodes(Bench(prepared=sch_prep, corner=corner, bias=checked), sch_dir,
                        fold=False, label="schematic", timeout_s=timeout_s)
     ext = run_op_nodes(Bench(prepared=ext_prep, corner=corner, bias=checked), ext_dir,

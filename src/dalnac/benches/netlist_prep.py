@@ -21,7 +21,8 @@ from pathlib import Path
 from .. import pdk
 
 DUT_PORTS = ("IN", "OUT", "VDD", "VSS", "VB", "VCAS")
-"""Ports of the LNA core, as the benches connect them (names compared case-insensitively)."""
+"""Ports of the LNA core stand-in (lna_core_small): the default DUT of the benches (names
+compared case-insensitively)."""
 
 
 class NetlistError(ValueError):
@@ -328,11 +329,11 @@ def prepare_text(text: str, cell: str, merge_parallel: bool = True,
     """Convert netlist ``text`` whose top subcircuit is ``cell``; raise on any unparsed line.
 
     ``ports``: the ports ``cell`` must have (any order, compared upper case; default the LNA
-    core's DUT_PORTS).
+    core stand-in's DUT_PORTS).
 
     ``internal_ports``: internal nets the layout labels (a text without a pin shape); kpex
     makes each a port of the extracted subcircuit, and here each such port becomes an internal
-    node again (listed in ``PreparedNetlist.demoted``). A port named neither in DUT_PORTS nor
+    node again (listed in ``PreparedNetlist.demoted``). A port named neither in ``ports`` nor
     here raises.
 
     ``merge_parallel``: kit devices in parallel with equal parameters (same model, same nodes

@@ -77,7 +77,7 @@ class NodeVoltages:
 def run_node_voltages(bench: Bench, run_dir: Path, f_hz: float,
                       timeout_s: float | None = None) -> NodeVoltages:
     """One ngspice run: the operating point and the .ac solution at ``f_hz`` of every node of
-    the DUT (ports by their bench nodes; VSS is ground)."""
+    the DUT (ports by their bench nodes, runner.BENCH_NODES; VSS is ground)."""
     run_dir = Path(run_dir)
     deck = render("nodes_dc_ac.j2", **bench.context(f_hz=f_hz, width=PRINT_WIDTH,
                                                     dc_file=DC_FILE, ac_file=AC_FILE))
@@ -372,7 +372,8 @@ def merge_fingers(prepared: PreparedNetlist, volts: NodeVoltages,
     for k, ((a, b), c) in enumerate(sorted(caps.items()), start=1):
         lines.append(f"Cred{k} {a} {b} {c:.12g}")
     lines += [".ends", ".end"]
-    reduced = prepare_text("\n".join(lines) + "\n", prepared.cell, merge_parallel=False)
+    reduced = prepare_text("\n".join(lines) + "\n", prepared.cell, merge_parallel=False,
+                           ports=tuple(prepared.ports))
     reduced.renamed = {orig: new for orig, new in prepared.renamed.items()}
 
     spread_dc = max(c.dc[1] - c.dc[0] for c in cl.data.values())
@@ -427,7 +428,8 @@ def ticer(prepared: PreparedNetlist, run_dir: Path, tau_s: float = TICER_TAU_S,
         raise ReduceError(f"{dst}: no single '* netlist reduce (...)' summary line")
     counts = {k: int(m.group(k)) for k in ("r0", "c0", "n0", "r1", "c1", "n1")}
     try:
-        reduced = prepare_text(text, prepared.cell, merge_parallel=False)
+        reduced = prepare_text(text, prepared.cell, merge_parallel=False,
+                               ports=tuple(prepared.ports))
     except NetlistError as exc:
         raise ReduceError(f"{dst}: the reduced netlist cannot be read: {exc}") from exc
     reduced.renamed = dict(prepared.renamed)

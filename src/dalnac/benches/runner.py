@@ -40,8 +40,29 @@ class BenchError(RuntimeError):
     """A bench could not produce its figure (failed run, missing data, undecided result)."""
 
 
-BENCH_NODES = {"IN": "in", "OUT": "out", "VDD": "vdd", "VSS": "vss", "VB": "vb", "VCAS": "vcas"}
-"""Bench node each DUT port connects to."""
+BIAS_PINS = ("VB", "VCAS", "VAUX")
+"""Bias pins a DUT may have, in the order the benches write their sources: VB (input device's
+gate bias), VCAS (cascode gate), VAUX (auxiliary device's gate bias)."""
+BENCH_NODES = {"IN": "in", "OUT": "out", "VDD": "vdd", "VSS": "vss", "VB": "vb", "VCAS": "vcas",
+               "VAUX": "vaux"}
+"""Bench node each DUT port connects to (a DUT has IN, OUT, VDD, VSS and some of BIAS_PINS)."""
+
+
+def bias_pins(ports) -> tuple[str, ...]:
+    """The bias pins among a DUT's ``ports`` (any case), in BIAS_PINS order. A port named
+    twice, a port the benches do not know (not in BENCH_NODES) or one of IN, OUT, VDD, VSS
+    missing raises BenchError."""
+    upper = [str(p).upper() for p in ports]
+    if len(set(upper)) != len(upper):
+        raise BenchError(f"DUT ports {upper} name a port twice")
+    unknown = [p for p in upper if p not in BENCH_NODES]
+    if unknown:
+        raise BenchError(f"DUT ports {unknown} are not ports the benches connect "
+                         f"({list(BENCH_NODES)})")
+    missing = [p for p in ("IN", "OUT", "VDD", "VSS") if p not in upper]
+    if missing:
+        raise BenchError(f"DUT ports {upper} lack {missing}")
+    return tuple(p for p in BIAS_PINS if p in upper)
 
 Z0_OHM = 50.0
 DC_BLOCK_F = 10e-9

@@ -122,9 +122,12 @@ class Shape:
 
 @dataclass
 class Pin:
+    """A port of the cell. A schematic cell's ports (:meth:`Cell.add_port`) have no layer and
+    no box: such a cell has a netlist and no layout yet."""
+
     name: str
-    layer: str
-    box: Box
+    layer: str | None
+    box: Box | None
 
 
 @dataclass
@@ -189,6 +192,22 @@ class Cell:
         self.pins.append(pin)
         self.add_shape(layer, box, name)
         return pin
+
+    def add_port(self, name: str) -> Pin:
+        """A port of a schematic cell: a netlist pin with no shape (the cell is not laid out;
+        :func:`dalnac.layout.gds.to_layout` refuses it)."""
+        if any(p.name == name for p in self.pins):
+            raise DescriptionError("pin.name", name, "used twice in one cell")
+        if not name or not name.replace("_", "").isalnum():
+            raise DescriptionError("pin.name", name, "a port name is letters, digits and '_'")
+        pin = Pin(name, None, None)
+        self.pins.append(pin)
+        return pin
+
+    @property
+    def schematic_only(self) -> bool:
+        """Whether the cell has a port with no shape (a netlist, no layout)."""
+        return any(p.box is None for p in self.pins)
 
     def add_label(self, net: str, layer: str | None = None) -> Label:
         """Name internal net ``net`` in the layout: a text on the first shape of ``net`` on

@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from dalnac import pdk
-from dalnac.layout.cell import Box, Cell
+from dalnac.layout.cell import Box, Cell, DescriptionError
 
 ROT = {0: 0, 90: 1, 180: 2, 270: 3}  # klayout rotation codes
 
@@ -25,8 +25,12 @@ def _box(b: Box) -> kdb.Box:
 
 
 def to_layout(cell: Cell) -> tuple[kdb.Layout, kdb.Cell]:
-    """Build the klayout Layout of ``cell`` (flat, one top cell named cell.name)."""
+    """Build the klayout Layout of ``cell`` (flat, one top cell named cell.name). A schematic
+    cell (ports without shapes) has no layout: DescriptionError."""
     cell.check()
+    if cell.schematic_only:
+        raise DescriptionError("pins", [p.name for p in cell.pins if p.box is None],
+                               "ports with no shape: a schematic cell has no layout")
     lib = pdk.pcell_library()
     ly = kdb.Layout()
     ly.dbu = pdk.DBU_UM

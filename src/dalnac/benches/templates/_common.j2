@@ -1,5 +1,6 @@
 {#- Shared part of every bench: kit corner libraries, the DUT, supply and bias sources.
-    The bench's own sources are ideal; they stand in for the 1.2 V supply and the bias cell. #}
+    The bench's own sources are ideal; they stand in for the 1.2 V supply and the bias cell.
+    One bias source per bias pin of the DUT (bias_sources: name, node, V; VB, VCAS, VAUX). #}
 .lib cornerMOSlv.lib {{ corner.mos }}
 .lib cornerRES.lib {{ corner.res }}
 .lib cornerCAP.lib {{ corner.cap }}
@@ -18,14 +19,15 @@
 * when parasitic capacitance hangs on an ideal voltage source
 IVDD 0 vdd dc {{ (vdd / r_norton) | num }}
 RVDD vdd 0 {{ r_norton | num }} noisy=0
-IVB 0 vb dc {{ (bias.VB / r_norton) | num }}
-RVB vb 0 {{ r_norton | num }} noisy=0
-IVCAS 0 vcas dc {{ (bias.VCAS / r_norton) | num }}
-RVCAS vcas 0 {{ r_norton | num }} noisy=0
+{% for pin, node, v in bias_sources %}
+I{{ pin }} 0 {{ node }} dc {{ (v / r_norton) | num }}
+R{{ pin }} {{ node }} 0 {{ r_norton | num }} noisy=0
+{% endfor %}
 {% else %}
 VDD vdd 0 dc {{ vdd | num }}
-VB vb 0 dc {{ bias.VB | num }}
-VCAS vcas 0 dc {{ bias.VCAS | num }}
+{% for pin, node, v in bias_sources %}
+{{ pin }} {{ node }} 0 dc {{ v | num }}
+{% endfor %}
 {% endif %}
 {% if ground_probe %}
 * VSS through a 0 V source so the ground current can be read (DC bench only: in the

@@ -12,6 +12,6 @@ op
 let {{ name }} = {{ expr }}
 {% endfor %}
 set numdgt=12
-print i(vdd) i(vb) i(vcas) i(vgnd) v(out) v(in){% for name, expr in probes %} {{ name }}{% endfor %} > op.txt
+print i(vdd){% for pin, node, v in bias_sources %} i({{ pin | lower }}){% endfor %} i(vgnd) v(out) v(in){% for name, expr in probes %} {{ name }}{% endfor %} > op.txt
 .endc
 .end

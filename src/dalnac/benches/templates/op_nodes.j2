@@ -10,7 +10,7 @@ RLOAD outl 0 {{ z0 | num }}
 op
 set numdgt=12
 set width={{ width }}
-print i(vdd) i(vb) i(vcas) i(vgnd) > {{ currents_file }}
+print i(vdd){% for pin, node, v in bias_sources %} i({{ pin | lower }}){% endfor %} i(vgnd) > {{ currents_file }}
 * every vector of the operating point, one 'name = value' line each: node voltages (the
 * DUT's internal nodes as xdut.<name>), branch currents and device-internal nodes
 print all > {{ nodes_file }}

@@ -1,0 +1,261 @@
+"""The LNA before layout: sizing, schematic netlists, device and circuit cross-checks, and the
+benches at a corner set. Pre-layout figures only: the judge's rows are about the extracted LNA
+and stay in the list of unmet figures.
+
+    python -m dalnac.lna_schematic [--build build] [--corners ci|full] [--cores N]
+
+Into ``<build>/lna_schematic``: sizing/ (the device runs), lna.spice (LVS form) and
+lna.sim.spice (spiral models, rfmode=1), devices/ (two-tone runs of the main and auxiliary
+devices at the typical corner), <corner tag>/ (every bench of dalnac.benches.corner at that
+corner, with the corner's bias from the sizing), aux_study/ (two-tone runs at the typical
+corner with VAUX moved from the cancellation point into strong inversion), schematic.json
+(every number) and lna_schematic.md (the report). Exit 1 when a cross-check fails or a run
+cannot be made; the figures' margins against the specification's rows are reported, not gated.
+
+Cross-checks (each with its limit, tests/test_lna_schematic.py):
+- per device, at the typical corner: the two-tone run of the main and of the auxiliary device
+  at its bias against sqrt(4/3 |g1/g3|) of the DC sweep (dalnac.benches.device, 0.25 dB, g1 2 %,
+  g3 5 %, sign of g3);
+- S11: the .sp input impedance at 3.1, 4.0 and 4.8 GHz at the typical corner against the hand
+  model (lna_hand.z_in), |Z_hand - Z_sim| / |Z_sim| <= S11_HAND_TOL;
+- IIP3: the two-tone bench against the hand model of the pair under feedback at every corner
+  run; the difference is reported however large; at the typical corner it must be within
+  IIP3_HAND_TOL_DB.
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import json
+import math
+import os
+import sys
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from dalnac import pdk
+from dalnac.benches import device as dev
+from dalnac.benches.corner import corner_tag, run_corner
+from dalnac.benches.runner import BenchError
+from dalnac.benches.setup import Bench
+from dalnac.benches.two_tone import TwoToneConfig, TwoToneSpec, measure_iip3
+from dalnac.designs import lna, lna_hand as lh, lna_sizing
+from dalnac.figures import Corner, CornerFigures
+from dalnac.flow import ci_corners, full_corners
+from dalnac.provenance import cores as available_cores, provenance
+from dalnac.spec import load_limits
+
+NAME = "lna_schematic"
+S11_HAND_TOL = 0.15
+"""Largest |Z_hand - Z_sim| / |Z_sim| of the input impedance at the three check frequencies."""
+IIP3_HAND_TOL_DB = 6.0
+"""Largest |hand - two-tone| IIP3 at the typical corner, dB."""
+S11_CHECK_HZ = (3.1e9, 4.0e9, 4.8e9)
+DEVICE_AMP_V = 0.005
+"""Tone amplitude of the device two-tone runs, V per tone."""
+AUX_STUDY_VGS_V = (0.0, 0.6, 0.7, 0.8, 0.9)
+"""VAUX of the strong-inversion study besides the cancellation point, V (0: the auxiliary
+device off)."""
+
+
+def _zin(network: skrf.Network, f_hz: float) -> complex:
+    k = int(np.argmin(np.abs(network.f - f_hz)))
+    if abs(network.f[k] - f_hz) > 1.0:
+        raise BenchError(f"S11 check: {f_hz:g} Hz is not on the .sp grid")
+    s11 = network.s[k, 0, 0]
+    return complex(lh.Z0 * (1 + s11) / (1 - s11))
+
+
+def s11_check(z_hand: dict[float, complex], z_sim: dict[float, complex],
+              tol: float = S11_HAND_TOL) -> dict:
+    """Hand against simulated input impedance at each frequency: relative distance, the worst
+    and the verdict. A frequency missing on either side raises."""
+    if set(z_hand) != set(z_sim) or not z_hand:
+        raise BenchError(f"S11 check: frequencies differ ({sorted(z_hand)} / {sorted(z_sim)})")
+    rel = {f: abs(z_hand[f] - z_sim[f]) / abs(z_sim[f]) for f in sorted(z_sim)}
+    worst = max(rel.values())
+    if not math.isfinite(worst):
+        raise BenchError("S11 check: a non-finite impedance")
+    return {"rel": rel, "worst": worst, "tol": tol, "ok": worst <= tol}
+
+
+def iip3_check(hand_dbm: float, sim_dbm: float, tol_db: float = IIP3_HAND_TOL_DB) -> dict:
+    """Hand against two-tone IIP3 (dBm): difference hand - sim and the verdict."""
+    if not (math.isfinite(hand_dbm) and math.isfinite(sim_dbm)):
+        raise BenchError(f"IIP3 check: non-finite value (hand {hand_dbm}, sim {sim_dbm})")
+    diff = hand_dbm - sim_dbm
+    return {"hand_dbm": hand_dbm, "sim_dbm": sim_dbm, "diff_db": diff, "tol_db": tol_db,
+            "ok": abs(diff) <= tol_db}
+
+
+def device_checks(sizes: lna_sizing.LnaSizes, run_dir: Path) -> dict:
+    """Two-tone runs of the main and auxiliary devices (all cells) at their typical-corner bias
+    against the DC sweep (dalnac.benches.device.check_device_iip3)."""
+    cd = sizes.corners[lna_sizing.TYPICAL]
+    v_x = sizes.targets.v_x
+    out = {}
+    for key, cells, vgs in (("main", sizes.m1, cd.vb), ("aux", sizes.ma, cd.vaux)):
+        spec = cells.spec()
+        dc = dev.scale_to_width(cd.sweeps[key].at(vgs), spec.width_um)
+        tt = dev.run_two_tone(spec, lna_sizing.TYPICAL, vgs, v_x, DEVICE_AMP_V, run_dir / key)
+        res = dev.check_device_iip3(dc, tt)
+        out[key] = {"vgs": vgs, "vds": v_x, **asdict(res)}
+    return out
+
+
+def _corner_job(sim_netlist: Path, corner: Corner, bias: dict, run_dir: Path, jobs: int):
+    return run_corner(sim_netlist, lna.NAME, corner, bias, run_dir, reduce=False,
+                      ports=lna.PINS, jobs=jobs)
+
+
+def aux_study(sim_netlist: Path, sizes: lna_sizing.LnaSizes, run_dir: Path, workers: int) -> list:
+    """IIP3 (two-tone bench) at the typical corner with VAUX at the cancellation point and at
+    each of AUX_STUDY_VGS_V; the auxiliary device's drain current at each from its sweep."""
+    corner = load_limits().corners.typical
+    cd = sizes.corners[lna_sizing.TYPICAL]
+    spec = TwoToneSpec.from_limits(load_limits().two_tone)
+    points = [cd.vaux, *AUX_STUDY_VGS_V]
+
+    def one(v: float) -> dict:
+        bias = dict(sizes.bias(lna_sizing.TYPICAL), VAUX=round(v, 4))
+        bench = Bench.from_files(sim_netlist, lna.NAME, corner, bias,
+                                 run_dir / f"vaux_{v:.4f}", merge_parallel=True,
+                                 ports=lna.PINS)
+        res = measure_iip3(bench, run_dir / f"vaux_{v:.4f}" / "tran", spec, TwoToneConfig())
+        j = cd.sweeps["aux"].at(v)["id"] if v > 0 else 0.0
+        return {"vaux": v, "iip3_dbm": res.iip3_dbm, "i_aux_a": j * sizes.ma.total_um,
+                "g3_aux": (cd.sweeps["aux"].at(v)["g3"] * sizes.ma.total_um if v > 0 else 0.0)}
+
+    with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        return list(pool.map(one, points))
+
+
+def run(build: Path, corner_set: str, workers: int, command: str) -> int:
+    """Everything of the module docstring; returns the exit code."""
+    out = (Path(build) / NAME).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in ("schematic.json", "lna_schematic.md"):
+        (out / stale).unlink(missing_ok=True)
+    prov = provenance(command)
+    t0 = time.monotonic()
+    sizes = lna_sizing.size_lna(work_dir=out / "sizing")
+    spice, sim = lna.write(out, sizes)
+    limits = load_limits()
+    corners = ci_corners(limits) if corner_set == "ci" else full_corners(limits)
+    failures: list[str] = []
+    record: dict = {"cell": lna.NAME, "corner_set": corner_set, "provenance": prov,
+                    "netlists": {"lvs": str(spice), "sim": str(sim)}}
+    # devices
+    devices = device_checks(sizes, out / "devices")
+    for key, res in devices.items():
+        if not res["passed"]:
+            failures.append(f"device {key}: {', '.join(res['causes'])}")
+    # benches at every corner, each with its MOS corner's bias
+    procs = min(workers, len(corners))
+    jobs = max(1, workers // procs)
+    with cf.ProcessPoolExecutor(max_workers=procs) as pool:
+        futs = [pool.submit(_corner_job, sim, c, sizes.bias(c.mos), out / corner_tag(c), jobs)
+                for c in corners]
+        figs: list[CornerFigures] = [f.result() for f in futs]
+    # hand against simulation
+    per_corner = []
+    for c, fig in zip(corners, figs):
+        cd = sizes.corners[c.mos]
+        net = skrf.Network(str(out / corner_tag(c) / "sp" / "sp.s2p"))
+        hand = cd.iip3
+        entry = {"corner": c.name, "bias": sizes.bias(c.mos), "figures": fig.to_json(),
+                 "iip3": iip3_check(hand.pair_feedback_dbm, fig.iip3_dbm),
+                 "iip3_hand": {"main_dbm": hand.main_dbm, "pair_dbm": hand.pair_dbm,
+                               "pair_feedback_dbm": hand.pair_feedback_dbm},
+                 "s11_hand_db": {str(f): v for f, v in cd.s11_db.items()}}
+        if c == limits.corners.typical:
+            n = lna_sizing.network(sizes, cd)
+            z_hand = {f: lh.z_in(n, f) for f in S11_CHECK_HZ}
+            z_sim = {f: _zin(net, f) for f in S11_CHECK_HZ}
+            s11 = s11_check(z_hand, z_sim)
+            entry["s11_check"] = {"rel": {str(f): v for f, v in s11["rel"].items()},
+                                  "worst": s11["worst"], "tol": s11["tol"], "ok": s11["ok"],
+                                  "z_hand": {str(f): [z.real, z.imag] for f, z in z_hand.items()},
+                                  "z_sim": {str(f): [z.real, z.imag] for f, z in z_sim.items()}}
+            if not s11["ok"]:
+                failures.append(f"S11 hand model: worst {s11['worst']:.3f} > {s11['tol']}")
+            if not entry["iip3"]["ok"]:
+                failures.append(f"IIP3 hand model at the typical corner: "
+                                f"{entry['iip3']['diff_db']:+.2f} dB")
+        per_corner.append(entry)
+    study = aux_study(sim, sizes, out / "aux_study", workers)
+    record.update({"sizing": sizing_record(sizes), "devices": devices, "corners": per_corner,
+                   "aux_study": study, "failures": failures,
+                   "seconds": round(time.monotonic() - t0, 1)})
+    (out / "schematic.json").write_text(json.dumps(record, indent=1, default=_json))
+    from dalnac.lna_report import write_report
+    write_report(out / "schematic.json", out / "lna_schematic.md")
+    print((out / "lna_schematic.md").read_text())
+    for f in failures:
+        print(f"CROSS-CHECK FAILED: {f}")
+    return 1 if failures else 0
+
+
+def sizing_record(s: lna_sizing.LnaSizes) -> dict:
+    """The sizing's values as plain numbers (SI; widths um)."""
+    return {
+        "targets": asdict(s.targets),
+        "cells": {k: asdict(v) for k, v in (("M1", s.m1), ("M2", s.m2), ("MA", s.ma))},
+        "elements": {"RF": s.rf, "CF": s.cf, "CIN": s.cin, "CA": s.ca, "COUT": s.cout,
+                     "RB": s.rb, "RBA": s.rba, "CCAS": s.c_cas},
+        "geometry": s.geometry,
+        "spirals": {k: asdict(v) for k, v in s.spirals.items()},
+        "notes": s.notes,
+        "corners": {m: {"vb": c.vb, "vaux": c.vaux,
+                        "main": _point(c.main), "aux": _point(c.aux), "cas": _point(c.cas),
+                        "s11_hand_db": {str(f): v for f, v in c.s11_db.items()},
+                        "iip3_hand": {"main_dbm": c.iip3.main_dbm, "pair_dbm": c.iip3.pair_dbm,
+                                      "pair_feedback_dbm": c.iip3.pair_feedback_dbm,
+                                      "a_main_v": c.iip3.a_main_v, "a_pair_v": c.iip3.a_pair_v,
+                                      "a_pair_feedback_v": c.iip3.a_pair_feedback_v,
+                                      "gate_gain_abs": abs(c.iip3.gate_gain)}}
+                    for m, c in s.corners.items()},
+    }
+
+
+def _point(p: lna_sizing.DevicePoint) -> dict:
+    return {"vgs": p.vgs, "vds": p.vds, "g1": p.poly.g1, "g2": p.poly.g2, "g3": p.poly.g3,
+            "gm": p.gm, "cgs": p.cgs, "cgd": p.cgd, "c_dd": p.c_dd, "r_gate": p.r_gate,
+            "i_d": p.i_d}
+
+
+def _json(obj):
+    if isinstance(obj, np.generic):
+        return obj.item()
+    if isinstance(obj, complex):
+        return [obj.real, obj.imag]
+    if hasattr(obj, "__dataclass_fields__"):
+        return asdict(obj)
+    if isinstance(obj, Path):
+        return str(obj)
+    raise TypeError(f"not JSON: {type(obj)}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--corners", choices=("ci", "full"), default="ci")
+    ap.add_argument("--cores", type=int, default=None)
+    args = ap.parse_args(argv)
+    os.environ["PDK"] = pdk.PDK_NAME
+    command = "python -m dalnac.lna_schematic " + " ".join(sys.argv[1:] if argv is None else argv)
+    try:
+        return run(args.build, args.corners, args.cores or available_cores(), command)
+    except Exception as exc:      # a run that cannot be made is a failure, never a pass
+        import traceback
+        traceback.print_exc()
+        print(f"lna_schematic: could not run: {type(exc).__name__}: {exc}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* dalnac bench: small-signal noise (.noise), 50 ohm source and load, at mos_tt/res_typ/cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include dut.spice
+.options temp=27
+* 1 Tohm from every node to ground: a node left floating (an open in a damaged layout) then
+* gives a result instead of a singular matrix; it is far above every impedance in the DUT
+.options rshunt=1e12
+* count limits of every analysis (dalnac.benches.runner): Newton iterations per operating-point
+* attempt, per gmin or source step and per transient time point; fixed gmin and source ladders
+.options itl1=100 itl2=100 itl4=100 gminsteps=10 srcsteps=100
+
+VDD vdd 0 dc 1.2
+VB vb 0 dc 0.7
+VCAS vcas 0 dc 1.2
+XDUT in out vdd 0 vb vcas bench_dut
+VSRC src 0 dc 0 ac 1
+RSRC src in 50
+CDC out outl 1e-08
+RLOAD outl 0 50
+
+.control
+set num_threads=1
+optran 1 10 100 0 0 0
+* points-per-summary 1: every generator's contribution at every frequency
+noise v(outl) VSRC lin 171 3100000000 4800000000 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum onoise_rsrc onoise_rload inoise_spectrum
+.endc
+.end
