@@ -9,13 +9,22 @@ VENV := .venv
 PY := $(VENV)/bin/python
 FLOW := $(PY) -m dalnac.flow $(CELL) --build $(BUILD)
 
-.PHONY: setup lna drc lvs guard pex drift corners judge report bench shortcuts inductors test clean
+.PHONY: setup lna schematic schematic-corners drc lvs guard pex drift corners judge report bench shortcuts inductors test clean
 
 setup:
 	bash scripts/setup.sh
 
-lna:            ## generate, sign off, extract, simulate at the CI corners, judge
+lna:            ## generate, sign off, extract, simulate at the CI corners, judge; the LNA schematic
 	$(FLOW) --corners ci
+	$(MAKE) schematic
+
+schematic:      ## the LNA before layout: sizing, cross-checks, benches at the CI corners
+	$(PY) -m dalnac.lna_schematic --build $(BUILD) --corners ci
+
+schematic-corners:  ## the same at all 17 corner combinations; report into reports/
+	$(PY) -m dalnac.lna_schematic --build $(BUILD) --corners full
+	cp $(BUILD)/lna_schematic/lna_schematic.md reports/lna_schematic.md
+	cp $(BUILD)/lna_schematic/summary.json reports/lna_schematic.json
 
 drc:
 	$(FLOW) --steps gen,drc
@@ -32,8 +41,9 @@ pex:
 drift:
 	$(FLOW) --steps gen,pex,drift
 
-corners:        ## all 17 corner combinations of the specification
+corners:        ## all 17 corner combinations of the specification (stand-in flow, LNA schematic)
 	$(FLOW) --corners full
+	$(MAKE) schematic-corners
 
 judge:
 	$(PY) -m dalnac.judge --figures $(BUILD)/$(CELL)/figures.json --record reports/met.toml

@@ -38,3 +38,53 @@ def test_built_cells_have_signoff_tests():
     cells, _ = built_items(ROOT)
     for c in cells:
         assert c in CELL_TESTS and (ROOT / CELL_TESTS[c]).is_file(), c
+
+
+def _root_with(tmp_path, text: str) -> Path:
+    p = tmp_path / "src" / "dalnac" / "built.toml"
+    p.parent.mkdir(parents=True)
+    p.write_text(text)
+    return tmp_path
+
+
+def test_listed_notes_and_misses_are_read_strictly(tmp_path):
+    """fault_notes map ids to text; each [[miss]] has exactly id, figure and reason as text;
+    anything else raises (a garbled list is never an empty one)."""
+    import pytest
+
+    from dalnac.judge import listed_notes
+    from dalnac.spec import SpecError
+
+    base = 'cells = []\nfaults = []\n'
+    notes, misses = listed_notes(_root_with(tmp_path / "ok", base + '[fault_notes]\nX = "why"\n'
+                                            '[[miss]]\nid = "M"\nfigure = "f"\nreason = "r"\n'))
+    assert notes == {"X": "why"} and [(m.kind, m.id, m.figure, m.reason) for m in misses] == \
+        [("miss", "M", "f", "r")]
+    for i, bad in enumerate(('[fault_notes]\nX = 3\n', '[fault_notes]\nX = ""\n',
+                             '[[miss]]\nid = "M"\nfigure = "f"\n',
+                             '[[miss]]\nid = "M"\nfigure = "f"\nreason = "r"\nextra = "e"\n',
+                             '[[miss]]\nid = "M"\nfigure = 1.0\nreason = "r"\n')):
+        with pytest.raises(SpecError):
+            listed_notes(_root_with(tmp_path / f"bad{i}", base + bad))
+
+
+def test_misses_and_notes_reach_the_unmet_list():
+    """Every listed miss is in the list the judge prints, and each fault note on its fault's
+    line; a note on a fault that is built (not in the list) raises."""
+    import pytest
+
+    from dalnac.judge import _rest, listed_notes
+    from dalnac.spec import SpecError, load_spec
+
+    spec = load_spec()
+    cells, faults = built_items(ROOT)
+    notes, misses = listed_notes(ROOT)
+    items = _rest(spec, cells, faults, notes, misses)
+    for m in misses:
+        assert m in items
+    for fid, text in notes.items():
+        line = next(u for u in items if u.kind == "fault" and u.id == fid)
+        assert line.reason.endswith(text)
+    built = sorted(faults)[0]
+    with pytest.raises(SpecError, match="fault notes"):
+        _rest(spec, cells, faults, {built: "x"}, ())

@@ -295,6 +295,26 @@ def built_items(root: Path | str) -> tuple[set[str], set[str]]:
     return out[0], out[1]
 
 
+def listed_notes(root: Path | str) -> tuple[dict[str, str], tuple[Unmet, ...]]:
+    """From <root>/src/dalnac/built.toml: notes on faults not planted ({id: text}, table
+    'fault_notes', optional) and listed misses (array 'miss' of tables with id, figure and
+    reason: test cases and cross-checks that fail and stay in the list). Garbled raises."""
+    path = Path(root) / "src" / "dalnac" / "built.toml"
+    data = _toml(path)
+    notes = data.get("fault_notes", {})
+    if not isinstance(notes, dict) or not all(isinstance(k, str) and isinstance(v, str) and v
+                                              for k, v in notes.items()):
+        raise SpecError(f"{path}: fault_notes must map fault ids to text, got {notes!r}")
+    misses = []
+    for m in data.get("miss", []):
+        if not isinstance(m, dict) or set(m) != {"id", "figure", "reason"} \
+                or not all(isinstance(v, str) and v for v in m.values()):
+            raise SpecError(f"{path}: a [[miss]] has exactly id, figure and reason (text), "
+                            f"got {m!r}")
+        misses.append(Unmet("miss", m["id"], m["figure"], m["reason"]))
+    return dict(notes), tuple(misses)
+
+
 def load_met_record(path: Path | str, cell: str) -> set[str]:
     """Binding row ids that the met records (reports/met.toml) of ``cell`` hold met."""
     ids = {r.id for r in load_limits().binding}
@@ -327,12 +347,19 @@ def _check_built(spec: Spec, cells: set[str], faults: set[str]) -> None:
         raise SpecError(f"built items not in the specification: {sorted(unknown)}")
 
 
-def _rest(spec: Spec, cells: set[str], faults: set[str]) -> list[Unmet]:
+def _rest(spec: Spec, cells: set[str], faults: set[str], notes: dict | None = None,
+          misses: tuple = ()) -> list[Unmet]:
     _check_built(spec, cells, faults)
+    notes = notes or {}
+    unknown = set(notes) - {f.id for f in spec.faults if f.id not in faults}
+    if unknown:
+        raise SpecError(f"fault notes for faults not in the list: {sorted(unknown)}")
     out = [Unmet("cell", c.id, "", "not built" + (f" (phase {c.phase})" if c.phase != 1 else ""))
            for c in spec.cells if c.id not in cells]
-    out += [Unmet("fault", f.id, "", f"not planted (to be caught by {', '.join(f.caught_by)})")
+    out += [Unmet("fault", f.id, "", f"not planted (to be caught by {', '.join(f.caught_by)})"
+                  + (f"; {notes[f.id]}" if f.id in notes else ""))
             for f in spec.faults if f.id not in faults]
+    out += list(misses)
     mc = spec.limits.monte_carlo
     out.append(Unmet("monte_carlo", "MONTE_CARLO", "",
                      f"not built ({mc.ci_samples} CI / {mc.full_samples} full samples of "
@@ -350,7 +377,8 @@ def _describe(r: RowResult) -> str:
 
 
 def unmet_items(table: Table, spec: Spec, built_cells=(), built_faults=(), *,
-                cell: str = SUBJECT_CELL) -> list[Unmet]:
+                cell: str = SUBJECT_CELL, notes: dict | None = None,
+                misses: tuple = ()) -> list[Unmet]:
     """Every binding row not met, every stretch row not met or not measured, every cell and
     fault of the specification not yet built. When ``cell`` is not the LNA, its table is a
     stand-in's: every binding and stretch row is listed, with the stand-in's worst figure."""
@@ -362,23 +390,26 @@ def unmet_items(table: Table, spec: Spec, built_cells=(), built_faults=(), *,
                       f"the LNA does not exist yet; the stand-in's row is {r.status}"
                       + (f" ({r.reason})" if r.reason else "") + ", which never counts")
                 for r in table.binding + table.stretch]
-    return rows + _rest(spec, set(built_cells), set(built_faults))
+    return rows + _rest(spec, set(built_cells), set(built_faults), notes, misses)
 
 
-def unmet_without_figures(reason: str, spec: Spec, built_cells=(), built_faults=()) -> list[Unmet]:
-    """The unmet list when no figures exist: every row, with ``reason``, then cells and faults."""
+def unmet_without_figures(reason: str, spec: Spec, built_cells=(), built_faults=(),
+                          notes: dict | None = None, misses: tuple = ()) -> list[Unmet]:
+    """The unmet list when no figures exist: every row, with ``reason``, then cells, faults and
+    listed misses."""
     rows = [Unmet(kind, r.id, "", f"no figures: {reason}")
             for kind, rs in (("binding", spec.limits.binding), ("stretch", spec.limits.stretch))
             for r in rs]
-    return rows + _rest(spec, set(built_cells), set(built_faults))
+    return rows + _rest(spec, set(built_cells), set(built_faults), notes, misses)
 
 
 def print_unmet_without_figures(reason: str, *, spec: Spec | None = None,
                                 root: Path | None = None, md: Path | None = None) -> list[Unmet]:
     """Print (and optionally write as markdown) the unmet list when no figures exist at all."""
     spec = spec if spec is not None else load_spec()
-    cells, faults = built_items(root if root is not None else repo_root())
-    items = unmet_without_figures(reason, spec, cells, faults)
+    root = root if root is not None else repo_root()
+    cells, faults = built_items(root)
+    items = unmet_without_figures(reason, spec, cells, faults, *listed_notes(root))
     print(format_unmet(items))
     if md is not None:
         Path(md).write_text(to_markdown(None, items, f"No figures: {reason}"))
@@ -455,6 +486,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         spec, limits = load_spec(args.spec), load_limits()
         cells, faults = built_items(repo_root())
+        notes, misses = listed_notes(repo_root())
         _check_built(spec, cells, faults)
     except (SpecError, OSError) as exc:
         print(f"JUDGE COULD NOT RUN: {exc}", file=sys.stderr)
@@ -482,7 +514,7 @@ def main(argv: list[str] | None = None) -> int:
                   f"({SUBJECT_CELL}), which does not exist yet: this table is the stand-in's, "
                   f"judged against the specification's limits, and none of its rows counts "
                   f"as met.")
-    items = unmet_items(table, spec, cells, faults, cell=cell)
+    items = unmet_items(table, spec, cells, faults, cell=cell, notes=notes, misses=misses)
     print(header, format_table(table), "", format_unmet(items), sep="\n")
     if record is None:
         print("\nNo met record given: regressions not checked.")

@@ -18,11 +18,18 @@ from dalnac.figures import CornerFigures
 from dalnac.judge import judge
 from dalnac.spec import load_limits
 
-SECTIONS = ("provenance", "sizing", "devices", "corners", "aux_study", "failures")
+SECTIONS = ("provenance", "sizing", "devices", "corners", "aux_study", "failures", "misses")
 
 
 def _f(v: float, nd: int = 3) -> str:
     return f"{v:.{nd}f}"
+
+
+def least_iip3(study: list[dict]) -> dict:
+    """The point of the auxiliary-bias study with the least IIP3."""
+    if not study:
+        raise ValueError("auxiliary-bias study: no points")
+    return min(study, key=lambda a: a["iip3_dbm"])
 
 
 def prelayout_table(figs: list[CornerFigures]) -> list[list[str]]:
@@ -121,7 +128,13 @@ def render(rec: dict) -> str:
                 zh, zs = sc["z_hand"][f], sc["z_sim"][f]
                 lines.append(f"| {float(f) / 1e9:g} | {zh[0]:.2f}{zh[1]:+.2f}j | "
                              f"{zs[0]:.2f}{zs[1]:+.2f}j | {sc['rel'][f]:.4f} |")
-            lines += ["", f"worst {sc['worst']:.4f}: {'pass' if sc['ok'] else 'FAIL'}", ""]
+            lines += ["", f"worst {sc['worst']:.4f}: {'pass' if sc['ok'] else 'FAIL (a listed miss)'}", ""]
+        if "ds_check" in c:
+            d = c["ds_check"]
+            lines += [f"Derivative superposition at {c['corner']}: the auxiliary device adds "
+                      f"{d['hand_db']:+.2f} dB to IIP3 by hand and {d['sim_db']:+.2f} dB in the "
+                      "two-tone bench (VAUX at the cancellation point against VAUX = 0): "
+                      f"{'same sign: pass' if d['ok'] else 'FAIL'}.", ""]
     lines += ["IIP3 at 4 GHz, hand (pair under feedback, eq. (40)) against the two-tone bench, "
               "every corner (the typical corner's difference is checked against "
               f"{rec['corners'][0]['iip3']['tol_db']:g} dB):", "",
@@ -153,11 +166,13 @@ def render(rec: dict) -> str:
     for a in rec["aux_study"]:
         lines.append(f"| {a['vaux']:.4f} | {a['i_aux_a'] * 1e3:.3f} | {a['g3_aux']:+.4g} | "
                      f"{a['iip3_dbm']:.2f} |")
-    least = min(rec["aux_study"], key=lambda a: a["iip3_dbm"])
+    least = least_iip3(rec["aux_study"])
     lines += ["", f"Least IIP3 of the study: {least['iip3_dbm']:.2f} dBm at VAUX "
               f"{least['vaux']:.2f} V, against the IIP3 row's -8 dBm."]
     lines += ["", "## Cross-check failures", ""]
     lines += [f"- {f}" for f in rec["failures"]] or ["none"]
+    lines += ["", "## Listed misses (in the list of unmet figures)", ""]
+    lines += [f"- {f}" for f in rec["misses"]] or ["none"]
     return "\n".join(lines) + "\n"
 
 

@@ -25,12 +25,13 @@ Steps (:func:`size_lna`):
    Targets.f_match_grid_hz the split inductance Ls = Ls1 + Ls2 and Lg solve Z_in(f_m) = 50 ohm
    (real part: the degeneration's gm Ls / Cgs with the Rf term, eqs. (1), (4); imaginary
    part: the resonance, eq. (6)); per Rf the f_m with the least worst hand |S11| at the band
-   edges and centre; the largest Rf (least noise) whose worst stays at or below
-   Targets.s11_target_db wins. Ls2 is the
-   least spiral the inductor sizing draws (Targets.ls2_h); Ls1 = Ls - Ls2.
-4. Output: an L-match from the 50 ohm port up to Targets.r_drain_ohm at the drain: the series
-   block Cout sets Q_out = sqrt(R_p / 50 - 1), and Ld resonates the drain's capacitance with
-   the match's reactance at f0.
+   edges and centre. Ls2 is the least spiral the inductor sizing draws (Targets.ls2_h);
+   Ls1 = Ls - Ls2.
+4. Output: an L-match from the 50 ohm port up to R_p at the drain (each of
+   Targets.r_drain_grid_ohm): the series block Cout sets Q_out = sqrt(R_p / 50 - 1), and Ld
+   resonates the drain's capacitance with the match's reactance at f0. Among the (R_p, Rf)
+   whose worst hand |S11| is at or below Targets.s11_target_db, the one with the greatest least
+   hand |S21| (lna_hand.s21, section II.B) over S21_CHECK_HZ wins.
 5. Spirals drawn by dalnac.inductor.sizing (best Q within Targets.max_outer_um); steps 3-4
    are solved twice, first with ideal spirals of Q Targets.q_spiral_est, then with the drawn
    spirals' shunts to the substrate, and the spirals drawn again; capacitors and resistors on
@@ -66,6 +67,10 @@ AUX_STEP_V = 0.005
 """Grid step of that search, V."""
 
 
+S21_CHECK_HZ = (3.1e9, 3.5e9, 3.9e9, 4.3e9, 4.8e9)
+"""Frequencies the sizing takes the least hand |S21| over, Hz (the band's edges and inside)."""
+
+
 class LnaSizingError(ValueError):
     """The hand equations have no solution for the targets."""
 
@@ -77,7 +82,7 @@ class Targets:
     f_low: float = 3.1e9            # band edges, Hz (specification [band])
     f_high: float = 4.8e9
     f_tone: float = 4.0e9           # two-tone frequency, Hz (specification [two_tone])
-    j1: float = 30e-6               # main device current density, A/um
+    j1: float = 34e-6               # main device current density, A/um
     q_in: float = 1.8               # input-match Q of eq. (5) the main width is chosen for
     l_um: float = 0.13              # channel length of every MOS, um
     finger_um: float = 2.0          # finger width, um
@@ -88,11 +93,14 @@ class Targets:
                                     # Cgs loads the input match and its noise adds
     v_x: float = 0.35               # design drain voltage of M1 (the cascode's source), V
     vcas: float = 1.0               # cascode gate bias, V
-    rf_grid_ohm: tuple = tuple(range(500, 2001, 50))   # Rf values tried, ohm
+    rf_grid_ohm: tuple = tuple(range(500, 2001, 100))  # Rf values tried, ohm
     f_match_grid_hz: tuple = tuple(f * 1e8 for f in range(31, 49))  # where Z_in = 50 ohm
-    s11_target_db: float = -12.0    # hand |S11| at the band edges (2 dB inside the row)
-    r_drain_ohm: float = 180.0      # load the output match presents at the drain, ohm
-    cin_x_ohm: float = 25.0         # |X(Cin)| at f_low, ohm
+    s11_target_db: float = -14.0    # hand |S11| at the band edges and centre (4 dB inside
+                                    # the row: the hand model's distance to .sp, see
+                                    # dalnac.lna_schematic)
+    r_drain_grid_ohm: tuple = tuple(range(100, 301, 20))  # drain loads the output match
+                                                          # is tried for, ohm
+    cin_x_ohm: float = 10.0         # |X(Cin)| at f_low, ohm
     ca_x_ohm: float = 25.0          # |X(Ca)| at f_low, ohm
     cf_x_frac: float = 0.05         # |X(Cf)| at f_low over Rf
     c_cas: float = 2e-12            # decoupling of the cascode's gate to VSS, F
@@ -214,11 +222,10 @@ def _ideal_spiral(l_h: float, q: float) -> lh.Spiral:
 def _network(t: Targets, m: DevicePoint, a: DevicePoint, c: DevicePoint, *, rf: float,
              z_lg, z_ls1, z_ls2, z_ld, cin: float, ca: float, cf: float, cout: float,
              rb: float, rba: float) -> lh.Network:
-    return lh.Network(cin=cin, z_lg=z_lg, rb=rb, gm1=m.gm, cgs1=m.cgs, cgd1=m.cgd,
-                      rg1=m.r_gate, z_ls1=z_ls1, z_ls2=z_ls2, ca=ca, rba=rba, gma=a.gm,
-                      cgsa=a.cgs, rga=a.r_gate, rf=rf, cf=cf, z_ld=z_ld,
-                      c_d=c.c_dd, g_cas=c.gm, c_x=c.cgs + m.c_dd, cout=cout,
-                      y_main=lh.device_y(m.y, m.f_hz), y_aux=lh.device_y(a.y, a.f_hz))
+    return lh.Network(cin=cin, z_lg=z_lg, rb=rb, cgs1=m.cgs, z_ls1=z_ls1, z_ls2=z_ls2, ca=ca,
+                      rba=rba, rf=rf, cf=cf, z_ld=z_ld, c_d=c.c_dd, cout=cout,
+                      y_main=lh.device_y(m.y, m.f_hz), y_aux=lh.device_y(a.y, a.f_hz),
+                      y_cas=lh.device_y(c.y, c.f_hz))
 
 
 def aux_cancellation_vgs(main: lh.Poly, aux_sweep, aux_w_um: float, z_s: complex,
@@ -296,28 +303,40 @@ def _input_network(t, m, a, c, rf, cf, cin, ca, z_ld, cout, ls, lg, templates) -
                     ca=ca, cf=cf, cout=cout, rb=t.rb_ohm, rba=t.rb_ohm)
 
 
-def _match(t: Targets, typ: "CornerDesign", cin, ca, cout, z_ld, templates: dict) -> tuple:
-    """Step 3: (rf, cf, ls, lg, f_match, worst hand |S11| dB)."""
+def _match(t: Targets, typ: "CornerDesign", cin, ca, templates: dict) -> tuple:
+    """Steps 3 and 4: (rf, cf, ls, lg, f_match, worst hand |S11| dB, r_p, cout, ld, least hand
+    |S21| dB over S21_CHECK_HZ), the candidate with the greatest least |S21| among those whose
+    worst |S11| is at or below Targets.s11_target_db."""
     chosen = None
-    for rf in t.rf_grid_ohm:
-        cf = 1 / (2 * math.pi * t.f_low * t.cf_x_frac * rf)
-        best = None
-        for f_m in t.f_match_grid_hz:
-            try:
-                ls, lg = _solve_input(t, typ.main, typ.aux, typ.cas, rf, cf, cin, ca, z_ld,
-                                      cout, f_m, templates)
-            except LnaSizingError:
+    c_d = typ.cas.c_dd
+    if "LD" in templates:
+        c_d += templates["LD"][0].shunt_b(t.f0).imag / (2 * math.pi * t.f0)
+    for r_p in t.r_drain_grid_ohm:
+        cout, ld = _output(t, c_d, r_p)
+        z_ld = _spiral_like(ld, templates.get("LD"), t.q_spiral_est)
+        for rf in t.rf_grid_ohm:
+            cf = 1 / (2 * math.pi * t.f_low * t.cf_x_frac * rf)
+            best = None
+            for f_m in t.f_match_grid_hz:
+                try:
+                    ls, lg = _solve_input(t, typ.main, typ.aux, typ.cas, rf, cf, cin, ca, z_ld,
+                                          cout, f_m, templates)
+                except LnaSizingError:
+                    continue
+                n = _input_network(t, typ.main, typ.aux, typ.cas, rf, cf, cin, ca, z_ld, cout,
+                                   ls, lg, templates)
+                worst = max(lh.s11_db(n, f) for f in (t.f_low, t.f0, t.f_high))
+                if best is None or worst < best[5]:
+                    best = (rf, cf, ls, lg, f_m, worst, n)
+            if best is None or best[5] > t.s11_target_db:
                 continue
-            n = _input_network(t, typ.main, typ.aux, typ.cas, rf, cf, cin, ca, z_ld, cout, ls,
-                               lg, templates)
-            worst = max(lh.s11_db(n, f) for f in (t.f_low, t.f0, t.f_high))
-            if best is None or worst < best[-1]:
-                best = (rf, cf, ls, lg, f_m, worst)
-        if best is not None and best[-1] <= t.s11_target_db:
-            chosen = best
+            gain = min(lh.s21_db(best[6], f) for f in S21_CHECK_HZ)
+            if chosen is None or gain > chosen[-1]:
+                chosen = (*best[:6], r_p, cout, ld, gain)
     if chosen is None:
-        raise LnaSizingError(f"no Rf in {t.rf_grid_ohm[0]}-{t.rf_grid_ohm[-1]} ohm gives a hand "
-                             f"|S11| at or below {t.s11_target_db} dB at both band edges")
+        raise LnaSizingError(f"no Rf in {t.rf_grid_ohm[0]}-{t.rf_grid_ohm[-1]} ohm and drain "
+                             f"load in {t.r_drain_grid_ohm[0]}-{t.r_drain_grid_ohm[-1]} ohm "
+                             f"gives a hand |S11| at or below {t.s11_target_db} dB in the band")
     return chosen
 
 
@@ -335,12 +354,12 @@ def _templates(spirals: dict) -> dict:
     return out
 
 
-def _output(t: Targets, c_d: float) -> tuple[float, float]:
-    """Cout and Ld of the output L-match (step 4), F and H."""
+def _output(t: Targets, c_d: float, r_p: float) -> tuple[float, float]:
+    """Cout and Ld of the output L-match (step 4) to ``r_p`` ohm at the drain, F and H."""
     w0 = 2 * math.pi * t.f0
-    q_out = math.sqrt(t.r_drain_ohm / lh.Z0 - 1)
+    q_out = math.sqrt(r_p / lh.Z0 - 1)
     cout = 1 / (w0 * lh.Z0 * q_out)
-    x_p = t.r_drain_ohm / q_out
+    x_p = r_p / q_out
     ld = 1 / (w0 * (w0 * c_d + 1 / x_p))
     return cout, ld
 
@@ -404,16 +423,10 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
                        _ideal_spiral(t.ls2_h, t.q_spiral_est).series(t.f_tone))
     cin = 1 / (2 * math.pi * t.f_low * t.cin_x_ohm)
     ca = 1 / (2 * math.pi * t.f_low * t.ca_x_ohm)
-    # step 3 (and 4's Ld) twice: with ideal spirals, then with the drawn spirals' shunts
-    w0c = 2 * math.pi * t.f0
+    # steps 3 and 4 twice: with ideal spirals, then with the drawn spirals' shunts
     templates: dict = {}
     for _pass in range(2):
-        c_d = typ.cas.c_dd
-        if "LD" in templates:
-            c_d += templates["LD"][0].shunt_b(t.f0).imag / w0c
-        cout, ld = _output(t, c_d)
-        z_ld = _spiral_like(ld, templates.get("LD"), t.q_spiral_est)
-        rf, cf, ls, lg, f_match, edges = _match(t, typ, cin, ca, cout, z_ld, templates)
+        rf, cf, ls, lg, f_match, edges, r_p, cout, ld, gain = _match(t, typ, cin, ca, templates)
         spirals = _draw(t, {"LG": lg, "LD": ld, "LS1": ls - t.ls2_h, "LS2": t.ls2_h})
         templates = _templates(spirals)
     # step 5: resistors and capacitors
@@ -432,6 +445,7 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
                             "aux_w_rule_um": w_aux_rule,
                             "aux_g3_peak_per_um": g3_peak, "ls_solved_h": ls, "lg_solved_h": lg,
                             "ld_solved_h": ld, "rf_solved_ohm": rf, "s11_worst_solved_db": edges,
+                            "r_drain_ohm": r_p, "s21_least_solved_db": gain,
                             "f_match_hz": f_match,
                             "q_in_eq5": 1 / (2 * w0 * lh.Z0 * typ.main.cgs),
                             "f0_eq6_hz": lh.f0_in(ls + lg, typ.main.cgs)})

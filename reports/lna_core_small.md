@@ -1,16 +1,16 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit 049e23ed74d3f39f2dae9001c79af1aac4e787d7, finished 2026-12-17T23:51:51+00:00 (UTC) on 1 cores. Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build --corners ci` at commit 94a164ff4b10e90bdde55b1d0955128dc8802479, finished 2026-12-18T01:42:25+00:00 (UTC) on 3 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
-| gen | generate GDS and netlist from one Cell object | PASS | 6.8 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
-| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 12.9 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 3.5 | match (wrapped in a positional parent, device sizes compared) |
+| gen | generate GDS and netlist from one Cell object | PASS | 3.0 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
+| drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 13.6 | 0 violation(s) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 3.6 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 88.6 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
-| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 3.3 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
-| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 1618.4 | 3 corners simulated on the extracted (RC) netlist |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 85.2 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 1.7 | 3 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.42 mV (mos_ff/res_bcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 593.5 | 3 corners simulated on the extracted (RC) netlist |
 | judge | judge against the specification; met-record regression check | PASS | 0.1 | judged; no regression of a met row |
 
 ## Sign-off

@@ -1,17 +1,17 @@
 # lna_core_small: flow report
 
-Run: `python -m dalnac.flow lna_core_small --build build/corners --corners full` at commit 049e23ed74d3f39f2dae9001c79af1aac4e787d7, finished 2026-12-17T23:59:15+00:00 (UTC) on 5 cores. Figures below come from that run.
+Run: `python -m dalnac.flow lna_core_small --build build/corners --corners full` at commit 94a164ff4b10e90bdde55b1d0955128dc8802479, finished 2026-12-18T02:09:02+00:00 (UTC) on 5 cores. Figures below come from that run.
 
 | step | what ran | verdict | time (s) | result |
 |---|---|---|---|---|
 | gen | generate GDS and netlist from one Cell object | PASS | 2.1 | 121 devices, 177.8 x 97.6 um (0.0173 mm2), pins IN OUT VDD VSS VB VCAS |
 | drc | kit KLayout DRC, all tables + extra + antenna rules, no density | PASS | 14.0 | 0 violation(s) |
-| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 4.1 | match (wrapped in a positional parent, device sizes compared) |
+| lvs | kit KLayout LVS (deep), cell wrapped in a positional parent; verdict from .lvsdb | PASS | 3.6 | match (wrapped in a positional parent, device sizes compared) |
 | guard | dalnac guard-ring rule (KLayout Python) | PASS | 0.0 | 2 array(s) checked, all in closed rings |
-| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 86.8 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
-| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 8.4 | 17 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.92 mV (mos_ff/res_wcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
-| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 2059.8 | 17 corners simulated on the extracted (RC) netlist |
-| judge | judge against the specification; met-record regression check | PASS | 0.4 | judged; no regression of a met row |
+| pex | klayout-pex 2.5D extraction, RC mode, --blackbox True | PASS | 83.8 | RC: 4013 R, 9857 C; C(IN) = 13.22 fF, C(OUT) = 35.34 fF |
+| drift | post-layout DC drift: extracted .op against the schematic's, each corner | PASS | 7.7 | 17 corners, all hold: supply -1.87 % (mos_ff/res_bcs/cap_bcs), Vgs -2.92 mV (mos_ff/res_wcs/cap_bcs), Vds -4.11 mV (mos_ff/res_bcs/cap_bcs) |
+| sim | ngspice benches on the RC netlist (.sp, .noise, .ac, .op; two-tone .tran on the reduced RC netlist) | PASS | 2186.3 | 17 corners simulated on the extracted (RC) netlist |
+| judge | judge against the specification; met-record regression check | PASS | 0.3 | judged; no regression of a met row |
 
 ## Sign-off
 
