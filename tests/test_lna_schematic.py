@@ -230,3 +230,40 @@ def test_report_refuses_a_record_without_a_section():
     with pytest.raises(KeyError, match="no section 'devices'"):
         render({"provenance": {}, "sizing": {}, "corners": [], "aux_study": [],
                 "failures": [], "misses": []})
+
+
+def test_corner_worst_both_orders():
+    """Least S21, greatest S11 and NF inside the band (edges included, outside ignored), least
+    K and greatest |Delta| over the sweep, with the values in either order."""
+    from dalnac.figures import Corner, CornerFigures, Sweep
+    from dalnac.lna_report import corner_worst
+
+    f = [3.0, 3.1, 4.0, 4.8, 5.0]
+    for order in (1, -1):
+        def sw(vals):
+            return Sweep(f[::order], vals[::order])
+        fig = CornerFigures(Corner("mos_tt", "res_typ", "cap_typ"),
+                            s21_db=sw([0.0, 11.0, 13.0, 12.0, 1.0]),
+                            s11_db=sw([-1.0, -12.0, -20.0, -11.0, -2.0]),
+                            nf_db=sw([9.0, 2.5, 2.0, 3.0, 8.0]),
+                            k=sw([3.0, 1.2, 1.5, 2.0, 1.9]), delta=sw([0.1, 0.5, 0.3, 0.2, 0.4]),
+                            iip3_dbm=3.0, pdc_mw=9.0)
+        assert corner_worst(fig, 3.1, 4.8) == {"s21_min": 11.0, "s11_max": -11.0, "nf_max": 3.0,
+                                               "k_min": 1.2, "delta_max": 0.5}
+
+
+def test_hand_worst_and_least_both_orders(monkeypatch):
+    values = {1.0: -12.0, 2.0: -20.0, 3.0: -11.0}
+    monkeypatch.setattr(lh, "s11_db", lambda n, f: values[f])
+    monkeypatch.setattr(lh, "s21_db", lambda n, f: -values[f])
+    for freqs in ((1.0, 2.0, 3.0), (3.0, 2.0, 1.0)):
+        assert lh.worst_s11_db(None, freqs) == -11.0
+        assert lh.least_s21_db(None, freqs) == 11.0
+
+
+def test_aux_g3_peak_is_the_greatest(sizes):
+    sw = sizes.corners["mos_tt"].sweeps["aux"]
+    peak = lna_sizing.aux_g3_peak(sw)
+    lo, hi = lna_sizing.AUX_SEARCH_V
+    assert peak == sizes.notes["aux_g3_peak_per_um"]
+    assert peak > sw.at(lo)["g3"] and peak > sw.at(hi)["g3"] and peak > 0

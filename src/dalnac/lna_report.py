@@ -25,6 +25,19 @@ def _f(v: float, nd: int = 3) -> str:
     return f"{v:.{nd}f}"
 
 
+def corner_worst(fig: CornerFigures, low_ghz: float, high_ghz: float) -> dict[str, float]:
+    """Worst of each figure at one corner: least S21, greatest S11 and NF over the band
+    (low_ghz..high_ghz, edges included), least K and greatest |Delta| over the whole sweep."""
+    def band(sw):
+        vals = [v for f, v in zip(sw.freq_ghz, sw.values) if low_ghz - 1e-9 <= f <= high_ghz + 1e-9]
+        if not vals:
+            raise ValueError(f"no point of the sweep in {low_ghz}-{high_ghz} GHz")
+        return vals
+    return {"s21_min": min(band(fig.s21_db)), "s11_max": max(band(fig.s11_db)),
+            "nf_max": max(band(fig.nf_db)), "k_min": min(fig.k.values),
+            "delta_max": max(fig.delta.values)}
+
+
 def least_iip3(study: list[dict]) -> dict:
     """The point of the auxiliary-bias study with the least IIP3."""
     if not study:
@@ -107,6 +120,16 @@ def render(rec: dict) -> str:
                      f"{c['aux']['i_d'] * 1e3:.3f} | {c['main']['g3']:+.4g} | {c['aux']['g3']:+.4g} | "
                      f"{h['main_dbm']:.2f} / {h['pair_dbm']:.2f} / {h['pair_feedback_dbm']:.2f} | "
                      f"{s11} |")
+    lines += ["", "Device physics per um from the DC sweeps (one cell, VDS = V_X "
+              f"{t['v_x']:g} V; g_k the Taylor coefficients of Id in Vgs, eqs. (41)-(42)):", "",
+              "| MOS | device | VGS/V | J/(uA/um) | g1/(mS/um) | g2/(mA/V2/um) | g3/(mA/V3/um) |",
+              "|---|---|---|---|---|---|---|"]
+    for m, c in s["corners"].items():
+        for key in ("main", "aux"):
+            d = c[key]
+            u = d["per_um"]
+            lines.append(f"| {m} | {key} | {d['vgs']:.4f} | {u['j'] * 1e6:.3f} | "
+                         f"{u['g1'] * 1e3:.4f} | {u['g2'] * 1e3:.4f} | {u['g3'] * 1e3:+.4f} |")
     # cross-checks
     lines += ["", "## Cross-checks", "", "Devices (two-tone at 100/110 MHz, 5 mV per tone, against "
               "sqrt(4/3 |g1/g3|) of the DC sweep; typical corner):", "",
@@ -135,7 +158,16 @@ def render(rec: dict) -> str:
                       f"{d['hand_db']:+.2f} dB to IIP3 by hand and {d['sim_db']:+.2f} dB in the "
                       "two-tone bench (VAUX at the cancellation point against VAUX = 0): "
                       f"{'same sign: pass' if d['ok'] else 'FAIL'}.", ""]
-    lines += ["IIP3 at 4 GHz, hand (pair under feedback, eq. (40)) against the two-tone bench, "
+    lines += ["Hand figures beside the simulated ones at every corner run (hand: the corner's MOS "
+              "point, resistors and capacitors at their typical values):", "",
+              "| corner | f/GHz | S11 hand/dB | S11 .sp/dB | S21 hand/dB | S21 .sp/dB |",
+              "|---|---|---|---|---|---|"]
+    for c in rec["corners"]:
+        for f, h in c["hand_vs_sim"].items():
+            lines.append(f"| {c['corner']} | {float(f) / 1e9:g} | {h['s11_hand_db']:.2f} | "
+                         f"{h['s11_sim_db']:.2f} | {h['s21_hand_db']:.2f} | "
+                         f"{h['s21_sim_db']:.2f} |")
+    lines += ["", "IIP3 at 4 GHz, hand (pair under feedback, eq. (40)) against the two-tone bench, "
               "every corner (the typical corner's difference is checked against "
               f"{rec['corners'][0]['iip3']['tol_db']:g} dB):", "",
               "| corner | hand/dBm | two-tone/dBm | hand - sim/dB |", "|---|---|---|---|"]
@@ -151,11 +183,11 @@ def render(rec: dict) -> str:
     lim = load_limits()
     lo, hi = lim.band.low_ghz, lim.band.high_ghz
     for c, fg in zip(rec["corners"], figs):
-        band = lambda sw: [v for f, v in zip(sw.freq_ghz, sw.values) if lo - 1e-9 <= f <= hi + 1e-9]
+        w = corner_worst(fg, lo, hi)
         lines.append(f"| {c['corner']} | {c['bias']['VB']:.4f} | {c['bias']['VAUX']:.4f} | "
-                     f"{min(band(fg.s21_db)):.2f} | {max(band(fg.s11_db)):.2f} | "
-                     f"{max(band(fg.nf_db)):.2f} | {fg.iip3_dbm:.2f} | {fg.pdc_mw:.2f} | "
-                     f"{min(fg.k.values):.3f} | {max(fg.delta.values):.3f} |")
+                     f"{w['s21_min']:.2f} | {w['s11_max']:.2f} | {w['nf_max']:.2f} | "
+                     f"{fg.iip3_dbm:.2f} | {fg.pdc_mw:.2f} | {w['k_min']:.3f} | "
+                     f"{w['delta_max']:.3f} |")
     lines += ["", "Worst over the corners run, against the specification's rows (pre-layout):", "",
               "| kind | row | worst | corner | f/GHz | limit | margin | pre-layout |",
               "|---|---|---|---|---|---|---|---|"]

@@ -80,6 +80,21 @@ def _zin(network: skrf.Network, f_hz: float) -> complex:
     return complex(lh.Z0 * (1 + s11) / (1 - s11))
 
 
+def hand_vs_sim(n: lh.Network, net: skrf.Network) -> dict:
+    """|S11| and |S21| (dB) by hand (lna_hand, at the corner's MOS point; resistors and
+    capacitors at their typical values) and from .sp at each of S11_CHECK_HZ."""
+    out = {}
+    for f in S11_CHECK_HZ:
+        k = int(np.argmin(np.abs(net.f - f)))
+        if abs(net.f[k] - f) > 1.0:
+            raise BenchError(f"hand against .sp: {f:g} Hz is not on the .sp grid")
+        out[str(f)] = {"s11_hand_db": lh.s11_db(n, f),
+                       "s11_sim_db": float(20 * np.log10(abs(net.s[k, 0, 0]))),
+                       "s21_hand_db": lh.s21_db(n, f),
+                       "s21_sim_db": float(20 * np.log10(abs(net.s[k, 1, 0])))}
+    return out
+
+
 def s11_check(z_hand: dict[float, complex], z_sim: dict[float, complex],
               tol: float = S11_HAND_TOL) -> dict:
     """Hand against simulated input impedance at each frequency: relative distance, the worst
@@ -196,7 +211,8 @@ def run(build: Path, corner_set: str, workers: int, command: str) -> int:
                  "iip3": iip3_check(hand.pair_feedback_dbm, fig.iip3_dbm),
                  "iip3_hand": {"main_dbm": hand.main_dbm, "pair_dbm": hand.pair_dbm,
                                "pair_feedback_dbm": hand.pair_feedback_dbm},
-                 "s11_hand_db": {str(f): v for f, v in cd.s11_db.items()}}
+                 "s11_hand_db": {str(f): v for f, v in cd.s11_db.items()},
+                 "hand_vs_sim": hand_vs_sim(lna_sizing.network(sizes, cd), net)}
         if c == limits.corners.typical:
             n = lna_sizing.network(sizes, cd)
             z_hand = {f: lh.z_in(n, f) for f in S11_CHECK_HZ}
@@ -242,7 +258,8 @@ def summary(rec: dict) -> dict:
             for r in prelayout_table(figs) if r[1]}
     return {"provenance": rec["provenance"], "corner_set": rec["corner_set"],
             "rows_prelayout": rows,
-            "checks": {c["corner"]: {k: c[k] for k in ("iip3", "s11_check", "ds_check") if k in c}
+            "checks": {c["corner"]: {k: c[k] for k in ("iip3", "s11_check", "ds_check",
+                                                       "hand_vs_sim") if k in c}
                        for c in rec["corners"]},
             "devices": rec["devices"], "aux_study": rec["aux_study"],
             "failures": rec["failures"], "misses": rec["misses"]}
@@ -259,7 +276,9 @@ def sizing_record(s: lna_sizing.LnaSizes) -> dict:
         "spirals": {k: asdict(v) for k, v in s.spirals.items()},
         "notes": s.notes,
         "corners": {m: {"vb": c.vb, "vaux": c.vaux,
-                        "main": _point(c.main), "aux": _point(c.aux), "cas": _point(c.cas),
+                        "main": _point(c.main, s.m1.total_um),
+                        "aux": _point(c.aux, s.ma.total_um),
+                        "cas": _point(c.cas, s.m2.total_um),
                         "s11_hand_db": {str(f): v for f, v in c.s11_db.items()},
                         "iip3_hand": {"main_dbm": c.iip3.main_dbm, "pair_dbm": c.iip3.pair_dbm,
                                       "pair_feedback_dbm": c.iip3.pair_feedback_dbm,
@@ -271,10 +290,14 @@ def sizing_record(s: lna_sizing.LnaSizes) -> dict:
     }
 
 
-def _point(p: lna_sizing.DevicePoint) -> dict:
+def _point(p: lna_sizing.DevicePoint, width_um: float) -> dict:
+    """A device point as numbers: whole-device values and the DC sweep's per um (A/um, A/V/um,
+    A/V^2/um, A/V^3/um)."""
     return {"vgs": p.vgs, "vds": p.vds, "g1": p.poly.g1, "g2": p.poly.g2, "g3": p.poly.g3,
             "gm": p.gm, "cgs": p.cgs, "cgd": p.cgd, "c_dd": p.c_dd, "r_gate": p.r_gate,
-            "i_d": p.i_d}
+            "i_d": p.i_d, "width_um": width_um,
+            "per_um": {"j": p.i_d / width_um, "g1": p.poly.g1 / width_um,
+                       "g2": p.poly.g2 / width_um, "g3": p.poly.g3 / width_um}}
 
 
 def _json(obj):

@@ -209,6 +209,16 @@ def s11_db(n: Network, f: float) -> float:
     return 20 * math.log10(max(abs((z - n.r_src) / (z + n.r_src)), 1e-15))
 
 
+def worst_s11_db(n: Network, freqs) -> float:
+    """The greatest hand |S11| (dB) over ``freqs`` (Hz)."""
+    return max(s11_db(n, f) for f in freqs)
+
+
+def least_s21_db(n: Network, freqs) -> float:
+    """The least hand |S21| (dB) over ``freqs`` (Hz)."""
+    return min(s21_db(n, f) for f in freqs)
+
+
 def gate_gain(n: Network, f: float) -> complex:
     """v_G1 per volt of the source's EMF (50 ohm source), plain ratio."""
     s = 2j * math.pi * f
@@ -370,5 +380,5 @@ def ideal_spiral(l_h: float, q: float) -> Spiral:
 
 __all__ = ["Network", "Poly", "Iip3Hand", "z_drain", "z_gate", "z_in", "s11_db",
            "gate_gain", "q_in", "f0_in", "a_iip3", "g3_feedback", "a_iip3_feedback", "iip3_dbm",
-           "iip3", "s21", "s21_db", "gate_parts", "degenerated", "cascode", "device_y", "g3_pair_feedback", "a_iip3_pair_feedback", "with_aux_g3_negated", "Spiral",
+           "iip3", "s21", "s21_db", "worst_s11_db", "least_s21_db", "gate_parts", "degenerated", "cascode", "device_y", "g3_pair_feedback", "a_iip3_pair_feedback", "with_aux_g3_negated", "Spiral",
            "spiral", "ideal_spiral", "z_source", "z_tap"]

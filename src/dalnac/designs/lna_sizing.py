@@ -253,6 +253,12 @@ def aux_cancellation_vgs(main: lh.Poly, aux_sweep, aux_w_um: float, z_s: complex
     return float(res.x)
 
 
+def aux_g3_peak(aux_sweep) -> float:
+    """The auxiliary cell's greatest g3 per um over AUX_SEARCH_V (A/V^3/um)."""
+    lo, hi = AUX_SEARCH_V
+    return max(aux_sweep.at(v)["g3"] for v in np.arange(lo, hi + AUX_STEP_V / 2, AUX_STEP_V))
+
+
 def _cells(total_um: float, cell_um: float, finger_um: float, l_um: float) -> Cells:
     count = max(1, round(total_um / cell_um))
     return Cells(count, cell_um, int(round(cell_um / finger_um)), l_um)
@@ -325,12 +331,12 @@ def _match(t: Targets, typ: "CornerDesign", cin, ca, templates: dict) -> tuple:
                     continue
                 n = _input_network(t, typ.main, typ.aux, typ.cas, rf, cf, cin, ca, z_ld, cout,
                                    ls, lg, templates)
-                worst = max(lh.s11_db(n, f) for f in (t.f_low, t.f0, t.f_high))
+                worst = lh.worst_s11_db(n, (t.f_low, t.f0, t.f_high))
                 if best is None or worst < best[5]:
                     best = (rf, cf, ls, lg, f_m, worst, n)
             if best is None or best[5] > t.s11_target_db:
                 continue
-            gain = min(lh.s21_db(best[6], f) for f in S21_CHECK_HZ)
+            gain = lh.least_s21_db(best[6], S21_CHECK_HZ)
             if chosen is None or gain > chosen[-1]:
                 chosen = (*best[:6], r_p, cout, ld, gain)
     if chosen is None:
@@ -407,7 +413,7 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
     main_poly = lh.Poly(main_at["g1"], main_at["g2"], main_at["g3"]).scaled(m1.total_um)
     ma_probe = Cells(1, t.cell_a_um, int(round(t.cell_a_um / t.finger_um)), t.l_um)
     aux_sw = dev.run_dc_sweep(ma_probe.spec(), TYPICAL, t.v_x, work_dir / "probe_aux_dc")
-    g3_peak = max(aux_sw.at(v)["g3"] for v in np.arange(0.25, 0.70, 0.005))
+    g3_peak = aux_g3_peak(aux_sw)
     need = -lh.g3_feedback(main_poly,
                            _ideal_spiral(ls_guess, t.q_spiral_est).series(t.f_tone)).real
     if need <= 0:
