@@ -11,7 +11,7 @@ limits is `src/dalnac/limits.toml`, and a test keeps the two equal.
 ## Two commands on a fresh machine
 
 ```sh
-make setup lna      # install, then generate, sign off, extract, simulate and judge the LNA core
+make setup lna      # install; the stand-in core through the flow; the LNA schematic (sizing, benches)
 make test           # the tests (pytest); .ci/run calls this after `make setup lna`
 ```
 
@@ -43,8 +43,11 @@ command and the commit that made them.
 | sim | ngspice benches on the RC netlist at the typical corner and two extremes: `.sp` 0.1-20 GHz (S21, S11, K, \|Delta\|, Touchstone read with scikit-rf), `.noise` (NF), `.op` (PDC), and the two-tone `.tran` at 4 GHz (IIP3) on the reduced RC netlist (below) | a crash or a run with no data raises; the cross-checks (NF `.noise` against `.sp`, S21 `.sp` against `.ac`, ground current against the sources') and the reduced netlist's S21, S11 and NF against the full one's (0.05 dB) must hold |
 | judge | `python -m dalnac.judge`: worst value, corner, frequency, limit, margin per row, then the list of unmet figures. The specification is about the LNA; `lna_core_small`'s table is printed under a STAND-IN heading and none of its rows leaves the list | a row that a record of this cell in `reports/met.toml` holds met, now missed, fails; an earlier run's `judge.txt` is removed as the flow starts |
 
+`make lna` then runs `make schematic`: the LNA's circuit before layout (below).
+
 Other targets: `make drc`, `make lvs`, `make guard`, `make pex`, `make drift` (generation plus
-those steps), `make corners` (all 17 corner combinations of the specification), `make judge`,
+those steps), `make corners` (all 17 corner combinations of the specification, for the stand-in's
+flow and the LNA schematic), `make schematic-corners`, `make judge`,
 `make bench` and `make shortcuts` (below), `make inductors` (the spiral cells' reports).
 
 ### The two-tone bench on the RC netlist
@@ -121,6 +124,77 @@ holds is missing from the extraction. `ind_nmos` (`designs/ind_nmos.py`, an nmos
 schematic's with the same model (|S21| at 4 GHz within `S21_TOL_DB` = 0.3 dB; the drift and
 judge steps are recorded as not applicable to it).
 
+## The LNA's circuit (before layout)
+
+`designs/lna.py` describes the UWB LNA as a schematic cell of the compiler (ports with no
+shapes: `Cell.add_port`; the GDS writer refuses such a cell): one `Cell` object, one netlist
+per view, no hand-written netlist. `lna.spice` is the kit's LVS form; `lna.sim.spice` puts each
+spiral's lumped model in place of its `L` line and writes `rfmode=1` on every MOS line (the kit
+model's RF form: a fixed 40 ohm gate resistance per instance, non-quasi-static charge, bulk and
+junction resistances), which the LVS form does not carry.
+
+Topology ("An Ultra-wideband Low-power Low-noise Amplifier Linearized by Adjusted Derivative
+Superposition and Feedback Techniques", section II, Fig. 1): IN - CIN - LG - G1; main device M1
+(8 cells of 30 um, 15 fingers each) from X to S1, LS1 from S1 to the tap T, LS2 from T to VSS;
+cascode M2 (as M1) from D to X, gate VCAS (decoupled by CCAS); auxiliary device MA (4 cells of
+28 um) from X to T, its gate GA AC-coupled to G1 through CA and biased from VAUX through RBA;
+RF + CF from D to G1; LD from VDD to D; COUT from D to OUT; RB from VB to G1. Spirals are
+inductor2 with the project's model, resistors rppd, capacitors cap_cmim. No damping resistor:
+K holds without one. Bias comes from the pins VB, VCAS, VAUX (the bias cell is a later issue):
+VB at each MOS corner is the Vgs that carries J1 = 34 uA/um (what a current mirror would set),
+VAUX the g3 cancellation point at that corner, VCAS 1.0 V.
+
+Sizing (`designs/lna_sizing.py`, each step citing the paper's section) from device physics:
+`benches/device.py` runs the kit's cells in ngspice at each MOS corner: DC sweeps of Id(Vgs)
+give g1, g2, g3 per um (Taylor coefficients, Savitzky-Golay derivatives; the paper's eqs.
+(41)-(42)), `.ac` gives each device's 3x3 Y (gate, drain, bulk against the source) at the bias,
+and a low-frequency two-tone run of a device checks sqrt(4/3 |g1/g3|) and the sign of g3. The
+main width comes from the input match's Q (eq. (5)); the auxiliary width from the in-phase g3
+it must cancel, capped at half the main width (the uncapped rule asks about 250 um: reported);
+Ls, Lg and Rf from Z_in = 50 ohm (eqs. (1), (4), (6)) and the output match's drain load from
+the greatest hand |S21| (section II.B) under a hand |S11| target of -14 dB, solved first with
+ideal spirals, then with the drawn spirals' pis; spirals drawn by the inductor sizing. LS2 is the
+least spiral the inductor sizing draws (40 pH, Q 1.4), not the 20-40 pH TopMetal2 strip the
+issue mentions: no strip model exists yet.
+
+Hand models (`designs/lna_hand.py`): Z_in, S11 and S21 from the node equations of the devices'
+own Y with their degeneration, the cascode loaded by the drain network, the Miller branch of Rf
+and each spiral's pi; IIP3 of the main device alone, of the derivative-superposition pair
+(eq. (39)) and of the pair under the degeneration with its second-order term (eq. (40)), referred
+to the input through the gate's voltage gain. Their limits are written in the module.
+
+`make schematic` (`python -m dalnac.lna_schematic --corners ci`, part of `make lna` and so of
+CI) sizes the LNA, writes both netlists, runs the device cross-checks, every bench of the corner
+runner on the schematic netlist at the CI corners, and the cross-checks below; `make
+schematic-corners` does the same at all 17 combinations (also part of `make corners`) and copies
+its report to `reports/lna_schematic.md` and its summary to `reports/lna_schematic.json`.
+
+| cross-check | limit | recorded (typical corner, 17-corner run) |
+|---|---|---|
+| device two-tone against sqrt(4/3 \|g1/g3\|) of the DC sweep, main and auxiliary device | 0.25 dB, g1 2 %, g3 5 %, sign of g3 | -0.0005 dB and -0.0026 dB |
+| input impedance, hand against `.sp`, at 3.1, 4.0, 4.8 GHz | 25 % of \|Z\| | worst 16.6 % (4.8 GHz) |
+| IIP3, hand (pair under feedback) against the two-tone bench | 1.8 dB (typical corner; every corner reported) | -0.05 dB (hand 3.66, two-tone 3.70 dBm); ss/wcs/wcs +1.91 dB, ff/bcs/bcs -1.37 dB |
+| what the auxiliary device adds to IIP3, hand against two-tone (VAUX at the cancellation point against 0 V) | same sign | +0.96 dB and +0.75 dB |
+
+`tests/test_lna_schematic.py` shows each check failing on its hand figure doubled or halved,
+and the DS check failing with the auxiliary device's g3 negated in the hand model (its hand gain
+turns negative at every corner); the committed record's hand figures must equal what the
+sizing computes now.
+
+Pre-layout figures of the schematic, worst over band and all 17 corner combinations
+(`python -m dalnac.lna_schematic --build build --corners full` at commit 814b3ae,
+`reports/lna_schematic.md`): S21 11.01 dB (ss/bcs/wcs, 4.8 GHz), S11 -10.64 dB (ff/wcs/wcs,
+4.8 GHz), NF 2.94 dB (ss/bcs/wcs, 4.8 GHz), IIP3 +2.03 dBm (ss/wcs/bcs), PDC 9.75 mW (ff, no
+bias cell), K 1.45 and \|Delta\| 0.968. Every binding row holds there; they are pre-layout
+figures and the judge's rows, which are about the extracted LNA, stay in the list of unmet
+figures. The hand S21 sits 0.3-1.8 dB above `.sp`.
+
+AUX_STRONG_INVERSION: the study at the typical corner moves VAUX from the cancellation point
+(0.49 V, IIP3 +3.70 dBm) to 0.6, 0.7, 0.8 and 0.9 V: IIP3 falls to +0.04 dBm at 0.8 V, far
+above the row's -8 dBm (the degeneration and the main device, not the auxiliary one, set it).
+The fault is therefore not planted and stays on the list with that figure (`built.toml`); the
+design is not made weaker to catch it.
+
 ## Layout of the house
 
 - `src/dalnac/pdk.py`: every kit fact (paths, layers, grid, rule values read from the kit's
@@ -133,14 +207,19 @@ judge steps are recorded as not applicable to it).
   simulation netlist with the spiral's model in place of each inductor line).
 - `src/dalnac/designs/`: hand models, sizing, branch currents from the schematic's operating
   point (`op_currents.py`), and the designs (`lna_core_small.py`, the spiral cells
-  `inductors.py`, `ind_nmos.py`).
+  `inductors.py`, `ind_nmos.py`; the LNA's schematic `lna.py`, its sizing `lna_sizing.py` and
+  hand models `lna_hand.py`).
 - `src/dalnac/signoff/`: DRC, LVS, guard-ring rule and extraction wrappers (`stitch.py`: the
   cut view of a cell with spirals and the model stitched back); each parses the tool's own
   report and raises when it cannot.
 - `src/dalnac/inductor/`: the spiral's drawn geometry and centre line, its lumped model,
   sizing, the partial-inductance, square-count and two-port checks, and its report.
 - `src/dalnac/benches/`: ngspice control scripts rendered from jinja2 templates, runners and
-  readers; the DC drift gate (`drift.py`) and the transient's netlist reduction (`reduce.py`).
+  readers; the DC drift gate (`drift.py`), the transient's netlist reduction (`reduce.py`) and
+  the device runs behind the sizing (`device.py`: DC sweeps, Y matrices, device two-tone). A
+  DUT's bias pins are any of VB, VCAS, VAUX.
+- `src/dalnac/lna_schematic.py` (`make schematic`), `src/dalnac/lna_report.py`: the LNA's
+  pre-layout run and its report.
 - `src/dalnac/benchmark.py` (`make bench`), `src/dalnac/shortcuts.py` (`make shortcuts`),
   `src/dalnac/provenance.py` (command and commit of every record).
 - `src/dalnac/judge.py`, `spec.py`, `limits.toml`, `built.toml`: the specification judge;
@@ -165,12 +244,13 @@ All the named Python packages are served by PyPI here; none was replaced.
 
 ## Status
 
-The specification's rows are about the LNA, which does not exist yet: every binding row, AREA
-and Monte Carlo are on the list of unmet figures that CI prints. The spine cell
+The specification's rows are about the extracted LNA; the LNA exists as a schematic only (no
+layout, no extraction; its pre-layout figures are above), so every binding row, AREA and Monte
+Carlo are on the list of unmet figures that CI prints. The spine cell
 `lna_core_small` (no inductors, no auxiliary device, bench sources for VB and VCAS) is a
 stand-in; its figures are printed as the stand-in's and never count as met. From the run
 recorded in `reports/lna_core_small.md` (`python -m dalnac.flow lna_core_small --build build
---corners ci` at commit 049e23e, RC-extracted netlist, typical corner and the two CI extremes),
+--corners ci` at commit 94a164f, RC-extracted netlist, typical corner and the two CI extremes),
 worst over band and corners:
 
 | row | stand-in's worst | limit | stand-in's verdict |
@@ -226,7 +306,8 @@ CMIM_SPACING ("a spacing cut in one cap_cmim array") is not planted: no cap_cmim
 yet to cut, so it stays on the list. The patch that moves the lone cap CF 0.1 um from a Metal5
 pad is kept as a DRC case under its own name (`tests/cases/patches/cf_metal5_space.patch`,
 `tests/test_drc_patches.py`): M5.b and TM1.b fire, only beside the moved plate.
-LS_TAP_SHORT and AUX_STRONG_INVERSION need the LNA's inductors and auxiliary device.
+LS_TAP_SHORT (caught by LVS) waits for the LNA's layout; AUX_STRONG_INVERSION is not caught by
+the IIP3 row on the LNA schematic (above) and stays on the list with its measured figure.
 
 ### CI time
 
