@@ -145,16 +145,23 @@ def _corner_job(sim_netlist: Path, corner: Corner, bias: dict, run_dir: Path, jo
                       ports=lna.PINS, jobs=jobs)
 
 
-def aux_study(sim_netlist: Path, sizes: lna_sizing.LnaSizes, run_dir: Path, workers: int,
-              corner_set: str) -> list:
-    """IIP3 (two-tone bench) at the typical corner with VAUX at the cancellation point and at
-    each of AUX_STUDY_VGS_V[corner_set]; the auxiliary device's drain current at each from its
-    sweep."""
-    corner = load_limits().corners.typical
-    cd = sizes.corners[lna_sizing.TYPICAL]
-    spec = TwoToneSpec.from_limits(load_limits().two_tone)
-    points = [cd.vaux, *AUX_STUDY_VGS_V[corner_set]]
+def study_row(sizes: lna_sizing.LnaSizes, vaux: float, iip3_dbm: float) -> dict:
+    """One point of the auxiliary-bias study: VAUX (V), IIP3 (dBm), and the auxiliary device's
+    drain current (A) and g3 (A/V^3) there from its typical-corner sweep (0 at VAUX = 0)."""
+    sw = sizes.corners[lna_sizing.TYPICAL].sweeps["aux"]
+    at = sw.at(vaux) if vaux > 0 else {"id": 0.0, "g3": 0.0}
+    return {"vaux": vaux, "iip3_dbm": iip3_dbm, "i_aux_a": at["id"] * sizes.ma.total_um,
+            "g3_aux": at["g3"] * sizes.ma.total_um}
 
+
+def aux_study_points(sim_netlist: Path, sizes: lna_sizing.LnaSizes, run_dir: Path,
+                     workers: int, corner_set: str) -> list:
+    """IIP3 (two-tone bench) at the typical corner with VAUX at each of
+    AUX_STUDY_VGS_V[corner_set], ``workers`` ngspice runs at once (the cancellation point itself
+    is the typical corner's own bench)."""
+    corner = load_limits().corners.typical
+    spec = TwoToneSpec.from_limits(load_limits().two_tone)
+    points = list(AUX_STUDY_VGS_V[corner_set])
     jobs = max(1, workers // len(points))
 
     def one(v: float) -> dict:
@@ -164,9 +171,7 @@ def aux_study(sim_netlist: Path, sizes: lna_sizing.LnaSizes, run_dir: Path, work
                                  ports=lna.PINS)
         res = measure_iip3(bench, run_dir / f"vaux_{v:.4f}" / "tran", spec, TwoToneConfig(),
                            jobs=jobs)
-        j = cd.sweeps["aux"].at(v)["id"] if v > 0 else 0.0
-        return {"vaux": v, "iip3_dbm": res.iip3_dbm, "i_aux_a": j * sizes.ma.total_um,
-                "g3_aux": (cd.sweeps["aux"].at(v)["g3"] * sizes.ma.total_um if v > 0 else 0.0)}
+        return study_row(sizes, v, res.iip3_dbm)
 
     with cf.ThreadPoolExecutor(max_workers=min(len(points), max(1, workers))) as pool:
         return list(pool.map(one, points))
@@ -193,14 +198,23 @@ def run(build: Path, corner_set: str, workers: int, command: str) -> int:
     for key, res in devices.items():
         if not res["passed"]:
             failures.append(f"device {key}: {', '.join(res['causes'])}")
-    # benches at every corner, each with its MOS corner's bias; then the auxiliary-bias study
+    # benches at every corner, each with its MOS corner's bias; the auxiliary-bias study (its
+    # cancellation point is the typical corner's own bench) on the cores the corners leave, or
+    # after them
     procs = min(workers, len(corners))
     jobs = max(1, workers // procs)
+    spare = workers - procs * jobs
     with cf.ProcessPoolExecutor(max_workers=procs) as pool:
         futs = [pool.submit(_corner_job, sim, c, sizes.bias(c.mos), out / corner_tag(c), jobs)
                 for c in corners]
-        figs: list[CornerFigures] = [f.result() for f in futs]
-    study = aux_study(sim, sizes, out / "aux_study", workers, corner_set)
+        with cf.ThreadPoolExecutor(max_workers=1) as side:
+            study_off = side.submit(aux_study_points, sim, sizes, out / "aux_study",
+                                    max(1, spare), corner_set) if spare > 0 else None
+            figs: list[CornerFigures] = [f.result() for f in futs]
+            typ_iip3 = figs[corners.index(limits.corners.typical)].iip3_dbm
+            study = (study_off.result() if study_off is not None else
+                     aux_study_points(sim, sizes, out / "aux_study", workers, corner_set))
+    study = [study_row(sizes, sizes.corners[lna_sizing.TYPICAL].vaux, typ_iip3)] + study
     # hand against simulation
     per_corner = []
     for c, fig in zip(corners, figs):
