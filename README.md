@@ -189,9 +189,11 @@ bias cell), K 1.45 and \|Delta\| 0.968. Every binding row holds there; they are 
 figures and the judge's rows, which are about the extracted LNA, stay in the list of unmet
 figures. The hand S21 sits 0.3-1.8 dB above `.sp`.
 
-AUX_STRONG_INVERSION: the study at the typical corner moves VAUX from the cancellation point
+AUX_STRONG_INVERSION: the study at the typical corner (`make schematic-corners`; CI runs only
+its VAUX = 0 V point, for the DS check) moves VAUX from the cancellation point
 (0.49 V, IIP3 +3.70 dBm) to 0.6, 0.7, 0.8 and 0.9 V: IIP3 falls to +0.04 dBm at 0.8 V, far
-above the row's -8 dBm (the degeneration and the main device, not the auxiliary one, set it).
+above the row's -8 dBm; with the auxiliary device off (VAUX 0 V) it is +2.95 dBm, so over the
+whole study the auxiliary device moves IIP3 by less than 4 dB.
 The fault is therefore not planted and stays on the list with that figure (`built.toml`); the
 design is not made weaker to catch it.
 
@@ -318,12 +320,16 @@ HOME=<empty dir>`), each run pinned with `taskset`:
 |---|---|---|---|---|---|
 | 7530dea | 2 | 2436 s | about 23 min (1230 s) | 1015 s | another job on other cores |
 | 80881bb | 4 | 2062 s | about 17 min (803 s) | 1024 s | a 4-core `make corners` and other test runs |
+| 9c83117 | 8 | 1975 s | 765 s: the stand-in's flow (benches 380 s), then the LNA schematic at the CI corners (270 s) | 1164 s | nothing |
 
 The commit after 80881bb added tests (each fault test's cause, the S11 hand model on the RC
 netlist, count-bounded ngspice cases, garbled inputs): the whole suite took 1222 s on 4 cores
 beside other jobs, and the CI-corner flow 29 min on 2 cores beside a 6-core `make corners`.
 With the spiral inductors' tests (at 049e23e) the whole suite took 1128 s on 2 cores, and the
 CI-corner flow 29 min on one core beside a 5-core `make corners`.
-On 2 cores a whole run therefore takes about 45-50 minutes, inside CI's 60; the flow's benches
-(three corners, one worker each) and the fault tests' flow copies (two cores each) are what
-the time goes to.
+Before the LNA schematic, a 2-core whole run was estimated at 45-50 minutes. The schematic's
+CI run adds three corners' benches and one more two-tone measurement (270 s on 8 cores, about
+1000 s of ngspice time), which on 2 cores is estimated at 15 more minutes: a 2-core run would
+then take about 60-65 minutes, past CI's 60; with 4 cores or more it fits (not run on 2 or 4
+cores at this commit). The flow's benches (three corners, one worker each) and the fault
+tests' flow copies (two cores each) are what the time goes to.
