@@ -9,7 +9,6 @@ hand figure is doubled, halved or (for the auxiliary device's g3) negated.
 """
 from __future__ import annotations
 
-import dataclasses
 import json
 import math
 from pathlib import Path
@@ -87,6 +86,7 @@ def test_bias_per_corner(sizes):
 def test_main_width_from_eq5(sizes):
     t = sizes.targets
     w1 = 1 / (2 * 2 * math.pi * t.f0 * lh.Z0 * t.q_in * sizes.notes["cgs_per_um"])
+    assert lh.q_in(sizes.notes["cgs_per_um"] * w1, t.f0) == pytest.approx(t.q_in)
     assert sizes.notes["w1_eq5_um"] == pytest.approx(w1)
     assert sizes.m1.count == round(w1 / t.cell1_um)
 

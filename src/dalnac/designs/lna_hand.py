@@ -56,7 +56,6 @@ class Network:
     cin: float          # input DC block IN -> N1, F
     z_lg: object        # gate spiral N1 (LA) -> G1 (LB), Spiral
     rb: float           # bias resistor VB -> G1 (VB an AC ground), ohm
-    cgs1: float         # main device gate-source capacitance, F (Q_in of eq. (5))
     z_ls1: object       # spiral M1 source S1 (LA) -> tap T (LB), Spiral
     z_ls2: object       # spiral tap T (LA) -> VSS (LB), Spiral
     ca: float           # auxiliary coupling capacitor G1 -> GA, F
@@ -81,10 +80,6 @@ class Spiral:
     series: object
     shunt_a: object
     shunt_b: object
-
-
-def _par(*z: complex) -> complex:
-    return 1 / sum(1 / x for x in z)
 
 
 def z_source(n: Network, f: float) -> complex:
@@ -241,9 +236,9 @@ def s21_db(n: Network, f: float) -> float:
     return 20 * math.log10(abs(s21(n, f)))
 
 
-def q_in(n: Network, f0: float) -> float:
-    """Input-match Q of eq. (5): 1 / (2 omega_0 Rs Cgs)."""
-    return 1 / (2 * 2 * math.pi * f0 * n.r_src * n.cgs1)
+def q_in(cgs: float, f0: float, r_src: float = Z0) -> float:
+    """Input-match Q of eq. (5): 1 / (2 omega_0 Rs Cgs); ``cgs`` in F, ``f0`` in Hz."""
+    return 1 / (2 * 2 * math.pi * f0 * r_src * cgs)
 
 
 def f0_in(l_series: float, cgs: float) -> float:
@@ -280,16 +275,6 @@ def g3_feedback(p: Poly, z_s: complex) -> complex:
     g3 - 2 g2^2 Z_s / (1 + T0), T0 = g1 Z_s, A/V^3 (complex)."""
     t0 = p.g1 * z_s
     return p.g3 - 2 * p.g2 ** 2 * z_s / (1 + t0)
-
-
-def a_iip3_feedback(p: Poly, z_s: complex) -> float:
-    """Eq. (40): gate amplitude at the intercept under series feedback Z_s, V:
-    sqrt(4/3 |g1 (1 + T0)^3 / g3_feedback|)."""
-    t0 = p.g1 * z_s
-    g3 = g3_feedback(p, z_s)
-    if g3 == 0:
-        return math.inf
-    return math.sqrt(4 / 3 * abs(p.g1 * (1 + t0) ** 3 / g3))
 
 
 def iip3_dbm(a_gate_v: float, h: complex, r_src: float = Z0) -> float:
@@ -379,6 +364,6 @@ def ideal_spiral(l_h: float, q: float) -> Spiral:
 
 
 __all__ = ["Network", "Poly", "Iip3Hand", "z_drain", "z_gate", "z_in", "s11_db",
-           "gate_gain", "q_in", "f0_in", "a_iip3", "g3_feedback", "a_iip3_feedback", "iip3_dbm",
+           "gate_gain", "q_in", "f0_in", "a_iip3", "g3_feedback", "iip3_dbm",
            "iip3", "s21", "s21_db", "worst_s11_db", "least_s21_db", "gate_parts", "degenerated", "cascode", "device_y", "g3_pair_feedback", "a_iip3_pair_feedback", "with_aux_g3_negated", "Spiral",
            "spiral", "ideal_spiral", "z_source", "z_tap"]

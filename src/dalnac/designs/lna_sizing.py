@@ -214,15 +214,11 @@ def _point(cells: Cells, mos: str, vgs: float, vds: float, sweep, run_dir: Path,
                        i_d=at["id"] * w, y=np.array(ss.y3), f_hz=f_hz)
 
 
-def _ideal_spiral(l_h: float, q: float) -> lh.Spiral:
-    return lh.ideal_spiral(l_h, q)
-
-
 # -- the sizing --------------------------------------------------------------------------------
 def _network(t: Targets, m: DevicePoint, a: DevicePoint, c: DevicePoint, *, rf: float,
              z_lg, z_ls1, z_ls2, z_ld, cin: float, ca: float, cf: float, cout: float,
              rb: float, rba: float) -> lh.Network:
-    return lh.Network(cin=cin, z_lg=z_lg, rb=rb, cgs1=m.cgs, z_ls1=z_ls1, z_ls2=z_ls2, ca=ca,
+    return lh.Network(cin=cin, z_lg=z_lg, rb=rb, z_ls1=z_ls1, z_ls2=z_ls2, ca=ca,
                       rba=rba, rf=rf, cf=cf, z_ld=z_ld, c_d=c.c_dd, cout=cout,
                       y_main=lh.device_y(m.y, m.f_hz), y_aux=lh.device_y(a.y, a.f_hz),
                       y_cas=lh.device_y(c.y, c.f_hz))
@@ -278,7 +274,7 @@ def _spiral_like(l_h: float, template, q: float) -> lh.Spiral:
     quality ``q``; else the template's pi (a drawn spiral: (lna_hand.Spiral, its L in H)) with
     its series branch scaled to ``l_h`` and its shunts kept."""
     if template is None:
-        return _ideal_spiral(l_h, q)
+        return lh.ideal_spiral(l_h, q)
     pi, l0 = template
     return lh.Spiral(lambda f: pi.series(f) * l_h / l0, pi.shunt_a, pi.shunt_b)
 
@@ -396,14 +392,13 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
         with tempfile.TemporaryDirectory(prefix="lna_sizing_") as tmp:
             return size_lna(t, Path(tmp))
     work_dir = Path(work_dir)
-    w0 = 2 * math.pi * t.f0
     # step 1: main width from Q_in and Cgs per um (typical corner, at J1)
     probe = Cells(1, t.cell1_um, int(round(t.cell1_um / t.finger_um)), t.l_um)
     sw = dev.run_dc_sweep(probe.spec(), TYPICAL, t.v_x, work_dir / "probe_dc")
     ss = dev.run_small_signal(probe.spec(), TYPICAL, sw.vgs_at_density(t.j1), t.v_x, t.f0,
                               work_dir / "probe_ac")
     cgs_per_um = ss.cgs / probe.total_um
-    w1 = 1 / (2 * w0 * lh.Z0 * t.q_in * cgs_per_um)
+    w1 = lh.q_in(cgs_per_um, t.f0) / t.q_in         # eq. (5) solved for the width, um
     m1 = _cells(w1, t.cell1_um, t.finger_um, t.l_um)
     m2 = m1                                          # the cascode as wide as the main device
     # step 2: auxiliary width from the in-phase g3 it must cancel (typical corner), with the
@@ -415,7 +410,7 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
     aux_sw = dev.run_dc_sweep(ma_probe.spec(), TYPICAL, t.v_x, work_dir / "probe_aux_dc")
     g3_peak = aux_g3_peak(aux_sw)
     need = -lh.g3_feedback(main_poly,
-                           _ideal_spiral(ls_guess, t.q_spiral_est).series(t.f_tone)).real
+                           lh.ideal_spiral(ls_guess, t.q_spiral_est).series(t.f_tone)).real
     if need <= 0:
         raise LnaSizingError(f"the main device's in-phase g3 under feedback is {-need:.3g} "
                              "A/V^3 (not negative): nothing for the auxiliary device to cancel")
@@ -424,9 +419,9 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
     ma = Cells(max(1, int(w_aux // t.cell_a_um)), t.cell_a_um,
                int(round(t.cell_a_um / t.finger_um)), t.l_um)
     # typical-corner device points for the solve
-    z_s_guess = _ideal_spiral(ls_guess, t.q_spiral_est).series(t.f_tone)
+    z_s_guess = lh.ideal_spiral(ls_guess, t.q_spiral_est).series(t.f_tone)
     typ = characterise(t, m1, ma, m2, TYPICAL, work_dir / TYPICAL / "draft", z_s_guess,
-                       _ideal_spiral(t.ls2_h, t.q_spiral_est).series(t.f_tone))
+                       lh.ideal_spiral(t.ls2_h, t.q_spiral_est).series(t.f_tone))
     cin = 1 / (2 * math.pi * t.f_low * t.cin_x_ohm)
     ca = 1 / (2 * math.pi * t.f_low * t.ca_x_ohm)
     # steps 3 and 4 twice: with ideal spirals, then with the drawn spirals' shunts
@@ -453,7 +448,7 @@ def size_lna(t: Targets = Targets(), work_dir: Path | None = None) -> LnaSizes:
                             "ld_solved_h": ld, "rf_solved_ohm": rf, "s11_worst_solved_db": edges,
                             "r_drain_ohm": r_p, "s21_least_solved_db": gain,
                             "f_match_hz": f_match,
-                            "q_in_eq5": 1 / (2 * w0 * lh.Z0 * typ.main.cgs),
+                            "q_in_eq5": lh.q_in(typ.main.cgs, t.f0),
                             "f0_eq6_hz": lh.f0_in(ls + lg, typ.main.cgs)})
     # per-corner bias and hand figures on the drawn values
     draft = network(sizes, typ)
