@@ -4,25 +4,26 @@ export PDK := ihp-sg13g2
 export PDK_ROOT  # from the environment: the folder holding ihp-sg13g2
 CELL ?= lna_core_small
 BUILD ?= build
-INDUCTORS := ind_0n3 ind_1n0 ind_2n5
 VENV := .venv
 PY := $(VENV)/bin/python
 FLOW := $(PY) -m dalnac.flow $(CELL) --build $(BUILD)
+SPIRALS = $(shell $(PY) -c "from dalnac.inductor.report import SPIRALS; print(*SPIRALS)" 2>/dev/null)
 
-.PHONY: setup lna schematic schematic-corners drc lvs guard pex drift corners judge report bench shortcuts inductors test clean
+.PHONY: setup lna schematic schematic-corners spirals drc lvs guard pex drift corners judge report bench shortcuts inductors test clean
 
 setup:
 	bash scripts/setup.sh
 
-lna:            ## generate, sign off, extract, simulate at the CI corners, judge; the LNA schematic
+lna:            ## generate, sign off, extract, simulate at the CI corners, judge; the LNA schematic; every spiral's checks
 	$(FLOW) --corners ci
 	$(MAKE) schematic
+	$(MAKE) spirals
 
 schematic:      ## the LNA before layout: sizing, cross-checks, benches at the CI corners
 	$(PY) -m dalnac.lna_schematic --build $(BUILD) --corners ci
 
-schematic-corners:  ## the same at all 17 corner combinations; report into reports/
-	$(PY) -m dalnac.lna_schematic --build $(BUILD) --corners full
+schematic-corners:  ## the same at all 17 corner combinations, beside the committed record; report into reports/
+	$(PY) -m dalnac.lna_schematic --build $(BUILD) --corners full --before reports/lna_schematic.json
 	cp $(BUILD)/lna_schematic/lna_schematic.md reports/lna_schematic.md
 	cp $(BUILD)/lna_schematic/summary.json reports/lna_schematic.json
 
@@ -66,8 +67,11 @@ shortcuts:      ## the two-tone shortcuts against the full RC netlist (typical c
 	cp $(BUILD)/$(CELL)/shortcuts.md reports/$(CELL)_shortcuts.md
 	cp $(BUILD)/$(CELL)/shortcuts.json reports/$(CELL)_shortcuts.json
 
-inductors:      ## each inductor cell's model, L/R_dc/Q/self-resonance and cross-checks (reports/<cell>.md)
-	set -e; for c in $(INDUCTORS); do \
-	  $(PY) -m dalnac.inductor.report $$c --build $(BUILD); \
-	  cp $(BUILD)/$$c/inductor.md reports/$$c.md; \
-	done
+spirals:        ## every spiral (the inductor cells, the LNA's four, the kit's EM example) through every check
+	$(PY) -m dalnac.inductor.report --all --build $(BUILD) > $(BUILD)/spirals.txt || { tail -40 $(BUILD)/spirals.txt; exit 1; }
+	test -n "$(SPIRALS)"
+	set -e; for n in $(SPIRALS); do printf '%s: ' $$n; grep '^Verdict' $(BUILD)/$$n/inductor.md; done
+
+inductors: spirals  ## the same, each report copied into reports/<spiral>.md (committed)
+	test -n "$(SPIRALS)"
+	set -e; for n in $(SPIRALS); do cp $(BUILD)/$$n/inductor.md reports/$$n.md; done

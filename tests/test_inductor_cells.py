@@ -18,7 +18,7 @@ import pytest
 from dalnac import pdk
 from dalnac.designs.inductors import (MAX_OUTER_UM, PINS, TARGET_NH, inductor_cell,
                                       inductor_cells, inductor_sizes, outer_diameter_um, sized)
-from dalnac.inductor import checks, geometry, model, partial, path, sizing
+from dalnac.inductor import geometry, model, sizing
 from dalnac.layout import router
 from dalnac.layout.cell import Cell, DescriptionError, Device
 from dalnac.layout.inductor import STUB_UM, inductor_params, place_inductor
@@ -177,9 +177,9 @@ def test_netlist_line_is_the_lvs_form():
 
 def test_sizes_are_the_sizings_best_q_within_the_area():
     """Each cell's size is the candidate of highest model Q at sizing.F_Q_HZ among all that
-    draw its target within MAX_OUTER_UM; its model L is the target within sizing.L_REL_TOL and
-    the partial-inductance sum over the drawn centre line (an independent method) is within
-    checks.L_REL_TOL of it; d is on the PCell's step and at least the kit's least d."""
+    draw its target within MAX_OUTER_UM; its model L is the target within sizing.L_REL_TOL
+    (the model against the independent filament solve: tests/test_inductor_model.py); d is on
+    the PCell's step and at least the kit's least d."""
     assert sorted(TARGET_NH.values()) == [0.3, 1.0, 2.5]
     for name, (w, s, d, nr) in INDUCTOR_SIZES.items():
         target = TARGET_NH[name] * 1e-9
@@ -189,8 +189,6 @@ def test_sizes_are_the_sizings_best_q_within_the_area():
         drawn = geometry.draw(w, s, d, nr)
         assert drawn.d_out <= MAX_OUTER_UM
         assert model.build(drawn).l_h == pytest.approx(target, rel=sizing.L_REL_TOL), name
-        assert partial.partial_l(path.centre_path(drawn)) == pytest.approx(
-            target, rel=checks.L_REL_TOL), name
         assert d >= pdk.inductor_min_d_um(w, s, nr)
         assert round(d / pdk.INDUCTOR_WD_STEP_UM, 6) == round(d / pdk.INDUCTOR_WD_STEP_UM)
 

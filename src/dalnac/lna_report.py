@@ -64,6 +64,25 @@ def prelayout_table(figs: list[CornerFigures]) -> list[list[str]]:
     return out
 
 
+def before_after(before: dict, rows: list[list[str]], corner_set: str) -> list[str]:
+    """Lines of the table that sets each row's worst figure and margin beside an earlier run's
+    (``before``: lna_schematic.before_rows)."""
+    out = ["", f"Each row before and after, against the run `{before['command']}` at commit "
+           f"{before['commit']} (corner set `{before['corner_set']}`; this run: `{corner_set}`):",
+           "", "| row | before: worst | before: margin | after: worst | after: margin | "
+           "margin change |", "|---|---|---|---|---|---|"]
+    for r in rows:
+        if not r[1] or r[1] not in before["rows"]:
+            continue
+        b = before["rows"][r[1]]
+        try:
+            change = f"{float(r[6]) - float(b['margin']):+.3g}"
+        except ValueError:
+            change = "-"
+        out.append(f"| {r[1]} | {b['worst']} | {b['margin']} | {r[2]} | {r[6]} | {change} |")
+    return out
+
+
 def render(rec: dict) -> str:
     """The report text of record ``rec``."""
     for key in SECTIONS:
@@ -192,6 +211,8 @@ def render(rec: dict) -> str:
               "| kind | row | worst | corner | f/GHz | limit | margin | pre-layout |",
               "|---|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(r) + " |" for r in prelayout_table(figs)]
+    if "before" in rec:
+        lines += before_after(rec["before"], prelayout_table(figs), rec["corner_set"])
     # aux study
     lines += ["", "## Auxiliary bias into strong inversion (typical corner, two-tone bench)", "",
               "| VAUX/V | I(MA)/mA (sweep) | g3 aux/(A/V3) | IIP3/dBm |", "|---|---|---|---|"]

@@ -177,8 +177,21 @@ def aux_study_points(sim_netlist: Path, sizes: lna_sizing.LnaSizes, run_dir: Pat
         return list(pool.map(one, points))
 
 
-def run(build: Path, corner_set: str, workers: int, command: str) -> int:
-    """Everything of the module docstring; returns the exit code."""
+def before_rows(path: Path) -> dict:
+    """The rows of an earlier summary (reports/lna_schematic.json as committed): its commit,
+    corner set and worst figure and margin per row, for the report's before/after table."""
+    data = json.loads(Path(path).read_text())
+    try:
+        return {"commit": data["provenance"]["commit"], "command": data["provenance"]["command"],
+                "corner_set": data["corner_set"], "rows": data["rows_prelayout"]}
+    except KeyError as exc:
+        raise ValueError(f"{path}: an earlier summary has no {exc}") from None
+
+
+def run(build: Path, corner_set: str, workers: int, command: str,
+        before: Path | None = None) -> int:
+    """Everything of the module docstring; returns the exit code. ``before``: an earlier
+    summary whose rows the report sets beside this run's."""
     out = (Path(build) / NAME).resolve()
     out.mkdir(parents=True, exist_ok=True)
     for stale in ("schematic.json", "summary.json", "lna_schematic.md"):
@@ -193,6 +206,8 @@ def run(build: Path, corner_set: str, workers: int, command: str) -> int:
     misses: list[str] = []
     record: dict = {"cell": lna.NAME, "corner_set": corner_set, "provenance": prov,
                     "netlists": {"lvs": str(spice), "sim": str(sim)}}
+    if before is not None:
+        record["before"] = before_rows(before)
     # devices
     devices = device_checks(sizes, out / "devices")
     for key, res in devices.items():
@@ -272,6 +287,7 @@ def summary(rec: dict) -> dict:
             for r in prelayout_table(figs) if r[1]}
     return {"provenance": rec["provenance"], "corner_set": rec["corner_set"],
             "rows_prelayout": rows,
+            "spirals": rec["sizing"]["spirals"],
             "checks": {c["corner"]: {k: c[k] for k in ("iip3", "s11_check", "ds_check",
                                                        "hand_vs_sim") if k in c}
                        for c in rec["corners"]},
@@ -331,11 +347,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", type=Path, default=Path("build"))
     ap.add_argument("--corners", choices=("ci", "full"), default="ci")
     ap.add_argument("--cores", type=int, default=None)
+    ap.add_argument("--before", type=Path, default=None,
+                    help="an earlier summary.json whose rows the report sets beside this run's")
     args = ap.parse_args(argv)
     os.environ["PDK"] = pdk.PDK_NAME
     command = "python -m dalnac.lna_schematic " + " ".join(sys.argv[1:] if argv is None else argv)
     try:
-        return run(args.build, args.corners, args.cores or available_cores(), command)
+        return run(args.build, args.corners, args.cores or available_cores(), command,
+                   args.before)
     except Exception as exc:      # a run that cannot be made is a failure, never a pass
         import traceback
         traceback.print_exc()

@@ -112,3 +112,22 @@ def figures(f_hz: np.ndarray, z: np.ndarray) -> Figures:
     return Figures(r_dc=float(z[0].real),
                    l_1ghz=float(at[0].imag / (2 * math.pi * FREQS_HZ[0])),
                    q=tuple(float(v.imag / v.real) for v in at), f_sr=float(f_sr))
+
+
+def model_figures(m, f_max_hz: float = 1e11) -> Figures:
+    """The same figures of a spiral model's one-port between LA and LB with the substrate open
+    (:meth:`dalnac.inductor.model.Model.z_diff`): R at 1 kHz, L and Q at FREQS_HZ, and the
+    lowest self-resonance up to ``f_max_hz`` (a 400-point log sweep, then bisection)."""
+    from scipy.optimize import brentq
+
+    z = m.z_diff(FREQS_HZ)
+    grid = np.geomspace(1e8, f_max_hz, 400)
+    im = m.z_diff(grid).imag
+    cross = np.nonzero((im[:-1] > 0) & (im[1:] <= 0))[0]
+    if not cross.size:
+        raise ReferenceError(f"the model's Im Z does not fall through zero up to {f_max_hz:g} Hz")
+    k = cross[0]
+    f_sr = brentq(lambda f: float(m.z_diff(f)[0].imag), grid[k], grid[k + 1], xtol=1.0)
+    return Figures(r_dc=float(m.z_diff(1e3)[0].real),
+                   l_1ghz=float(z[0].imag / (2 * math.pi * FREQS_HZ[0])),
+                   q=tuple(float(v.imag / v.real) for v in z), f_sr=float(f_sr))

@@ -4,8 +4,8 @@ For each turn count and width (s at the PCell's least, 2.1 um; a wider s is not 
 the least d is the kit's rule (:func:`dalnac.pdk.inductor_min_d_um`, the one place it is
 written) rounded up onto the PCell's 0.01 um step; a spiral drawn there that the PCell draws
 larger fails the sizing (the rule and the PCell disagree). d for the target
-comes from the model's ring expression (:func:`dalnac.inductor.model.rings_l`) plus the leads'
-inductance, which do not change with d. The spiral is then drawn at that d (on the PCell's
+comes from the model's closed form of the turns (:func:`dalnac.inductor.inductance.open_turns_l`)
+plus the leads' terms, corrected by drawing (see :func:`_d_for`). The spiral is then drawn at that d (on the PCell's
 0.01 um step) and its model gives L and Q at the frequency asked; among the candidates whose
 outer diameter fits, the one with the highest Q wins. Lengths in um, L in H, f in Hz.
 """
@@ -17,7 +17,8 @@ from dataclasses import dataclass
 from scipy.optimize import brentq
 
 from dalnac import pdk
-from dalnac.inductor import geometry, model
+from dalnac.inductor import geometry, inductance, model
+from dalnac.inductor.path import centre_path
 
 F_Q_HZ = 4e9
 """Frequency the sizing maximises Q at, Hz."""
@@ -27,6 +28,8 @@ WIDTHS_UM = tuple(float(w) for w in range(int(pdk.INDUCTOR_W_MIN_UM), 21))
 """Widths tried, um (from the PCell's least, 2 um; 20 um stays under the 30 um slit rule)."""
 L_REL_TOL = 0.005
 """A candidate's drawn model L must be this close to the target (relative)."""
+DRAW_STEPS = 4
+"""Drawings of a candidate at most while its d is corrected toward the target."""
 
 
 class SizingError(ValueError):
@@ -58,29 +61,49 @@ def least_d(w_um: float, s_um: float, nr_r: int) -> float:
 
 def _d_for(target_h: float, w: float, s: float, nr_r: int) -> float | None:
     """Inner diameter (um, on the PCell's step) for ``target_h``; None when even the least d
-    gives more. SizingError when the PCell draws the least d larger than asked."""
+    gives more. SizingError when the PCell draws the least d larger than asked.
+
+    The turns grow with d by the closed form of the open turns (inductance.open_turns_l, the
+    lead gap and the leads' own terms fixed at their least-d values); the spiral drawn at that
+    d gives its model L (model.inductance_parts, which also moves the leads' mutual with the
+    turns), and the target is corrected by the difference until the drawn L is within
+    L_REL_TOL / 4 (at most DRAW_STEPS drawings)."""
     d0 = least_d(w, s, nr_r)
     least = geometry.draw(w, s, d0, nr_r)
     if abs(least.d_in - d0) > geometry.GRID_UM / 2:
         raise SizingError(f"w={w} s={s} nr_r={nr_r}: asked the least d {d0} um "
                           f"(pdk.inductor_min_d_um), the PCell drew {least.d_in} um")
-    m0 = model.build(least)
-    centres = [x0 + x1 for x0, x1 in least.turns]
-    t = m0.t_um["TopMetal2"]
-
-    def excess(d: float) -> float:
-        grow = d - least.d_in
-        return model.rings_l([c + grow for c in centres], w, t) + m0.l_lead_h - target_h
-
-    if excess(least.d_in) > 0:
+    path = centre_path(least)
+    parts = model.inductance_parts(least, path)
+    if sum(parts) > target_h:
         return None
-    hi = least.d_in + 100.0
-    while excess(hi) < 0:
-        hi *= 2
-        if hi > 1e5:
-            raise SizingError(f"no d up to {hi} um reaches {target_h} H")
-    d = brentq(excess, least.d_in, hi, xtol=1e-4)
-    return max(round(round(d / geometry.GRID_UM) * geometry.GRID_UM, 6), d0)
+    centres = [x0 + x1 for x0, x1 in least.turns]
+    t = pdk.conductor_height("TopMetal2")[1]
+    gap = math.dist(path[0].b[:2], path[-1].a[:2])
+    fixed = parts[1] + parts[2]
+
+    def closed(d: float) -> float:
+        grow = d - least.d_in
+        return inductance.open_turns_l([c + grow for c in centres], w, t, gap) + fixed
+
+    aim = target_h
+    d = least.d_in
+    for _ in range(DRAW_STEPS):
+        hi = least.d_in + 100.0
+        while closed(hi) < aim:
+            hi *= 2
+            if hi > 1e5:
+                raise SizingError(f"no d up to {hi} um reaches {target_h} H")
+        if closed(least.d_in) >= aim:
+            d = least.d_in
+        else:
+            d = brentq(lambda x: closed(x) - aim, least.d_in, hi, xtol=1e-4)
+        d = max(round(round(d / geometry.GRID_UM) * geometry.GRID_UM, 6), d0)
+        drawn_l = sum(model.inductance_parts(geometry.draw(w, s, d, nr_r)))
+        if abs(drawn_l / target_h - 1) <= L_REL_TOL / 4:
+            break
+        aim += target_h - drawn_l
+    return d
 
 
 def candidates(target_h: float, f_q_hz: float = F_Q_HZ, max_outer_um: float | None = None,

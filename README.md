@@ -92,26 +92,87 @@ nr_r, which the PCell raises silently while its text keeps the asked d; w, s or 
 PCell's steps) is refused naming the field; `pdk.inductor_min_d_um` holds the PCell's rule and
 a test reads the drawn geometry back.
 
-`dalnac.inductor` is the project's own model of a drawn spiral, from closed forms and the kit's
-interconnect technology file for typical parasitics; **it is a model, not a measurement**, and
-its limits are written in `inductor/model.py` (no fringe or turn-to-turn capacitance, no
-proximity effect, no substrate return path or coupling to neighbours): L from rings of the
-drawn turns' areas (Grover's ring and coaxial-circle expressions; the project's references hold
-no spiral-inductance expression), series R from the TopMetal2/TopMetal1 sheet and TopVia2 cut
-resistances with a skin-effect ladder, the underpass-to-spiral capacitance, oxide capacitance
-of each half to the silicon, and a substrate R and C at each end (50 ohm cm, the process
-specification's substrate resistivity target; the kit gives no substrate network). `sizing.py`
-picks w, s, d, nr_r for a target L with the best model Q at 4 GHz within a 200 um outer
-diameter. Each model is checked against methods that share none of its formulas
-(`tests/test_inductor_model.py`): L against a partial-inductance sum over the drawn centre line
-(10 %), R_dc against a square count of the drawn polygons (5 %), and L, Q and self-resonance of
-an ngspice two-port of the model's subcircuit against the closed forms at 1 GHz. The patches
-`tests/cases/patches/inductor_l_halved.patch` and `inductor_r_doubled.patch` fail the
-partial-inductance and the square-count check respectively (`tests/test_inductor_patches.py`).
+### The model
+
+`dalnac.inductor.model` is the project's own lumped model of a drawn spiral, from closed forms
+and the kit's interconnect technology file for typical parasitics; **it is a model, not a
+measurement**, and its limits are written in each module:
+
+- L (`inductance.py`): each turn the ring of its octagon's area (Grover's ring and
+  coaxial-circle expressions), the innermost turn open over the gap where the leads join it
+  (a one-turn spiral was about 6 % high when the gap was counted in the ring and again in
+  the leads), the leads as bars with the strips' geometric mean distance, and the leads'
+  mutual with the turns (a Neumann integral with circles).
+- R at frequency (`crowding.py`, `eddy.py`, `series.py`): DC resistance from the ITF's sheet and
+  cut resistances; current crowding (skin effect across width and thickness and the proximity
+  of the other turns) from a two-dimensional solve of the turns' cross-section as coaxial
+  rings, the TopMetal1 pieces as a lone strip; the eddy loss in the 50 ohm cm silicon from the
+  rings' vector potential (small: 3 mohm at 4 GHz on the 2.5 nH cell). Into SPICE through a
+  Foster R-L ladder fitted to those figures (within 1 % up to 100 GHz). R/R_dc at 4 GHz is
+  now 1.4-1.5 on the multi-turn spirals (it was 1.08-1.14 with the slab skin effect alone).
+- C (`capacitance.py`): the coupling of neighbouring turns along their facing length, the
+  underpass crossings, and each piece's capacitance to the silicon (area, free edges, edges
+  beside a neighbour), from closed forms fitted to the project's two-dimensional field solve
+  of the ITF stack's cross-section (`field2d.py`, `python -m dalnac.inductor.field2d --fit`;
+  every fit within 2 % of the solve, `tests/test_inductor_capacitance.py`).
+- Network: the path cut into 2 nr_r + 2 sections (at least 4), each with its share of the
+  series branch; the capacitance to the silicon shared among the nodes by position, each node
+  with its share of the substrate network (Cox in series with Rsi || Csi, the disk-on-half-space
+  spreading resistance); a coupling between two places of the path between their nearest
+  nodes. Self-resonance and Q(f) come out of that network. The LNA's hand model takes each
+  spiral as the network's pi at each frequency.
+
+`sizing.py` picks w, s, d, nr_r for a target L with the best model Q at 4 GHz within a 200 um
+outer diameter.
+
+### Checks that share nothing with the model (`dalnac.inductor.checks`)
+
+| check | method | limit | why that limit |
+|---|---|---|---|
+| L at DC | `filament.py`: a partial-element solve of the drawn polygons read from a GDS with klayout.db (the method of FastHenry, in numpy) | 3 % | the ring of equal area stands for the octagon within about 1 %; the open ring, the bars and the circles add up to about 2 % |
+| the leads' own L | the same solve, the two lead pieces | 15 % | Grover's bar is for bars much longer than wide; a one-turn spiral's leads are 2-3 widths long (12 % high there) |
+| R_dc | the same solve at DC | 3 % | the same sheet and cut values; the centre line against the filaments at bends and pins |
+| R at 1, 4, 10 GHz | the same solve plus its own eddy loss | 10 % | the issue's limit |
+| C between the turns, C to the silicon | kpex CC on a copy cut once per turn into labelled nets, markers removed (`kpexcap.py`) | 20 % | kpex's 2.5D fringe rules differ from the field solve by about 10 % of a spiral's capacitance to the silicon |
+| L, Q, self-resonance | ngspice of the model's own subcircuit (`twoport.py`) | 3 %, 5 %, 5 % | the arithmetic and the SPICE form, not the physics |
+
+None of `filament.py`, `kpexcap.py` or `reference.py` imports the model's modules (a test holds
+that). Each check fails on its figure doubled or halved in a copy of the model, and just past
+its limit on either side (`tests/test_inductor_model.py`); labelled patches of the model's
+sources (`tests/cases/patches/inductor_*.patch`, `tests/test_inductor_patches.py`) show the L
+check failing on the leads' mutual with the wrong sign, on the spiral part or the lead part
+alone doubled and on d read as the outer diameter, and the R(f) check failing on the
+resistivity of the crowding solve doubled.
+
+Listed misses (in the list of unmet figures, `src/dalnac/built.toml`):
+- **C between the turns against kpex**: the model's is more than twice kpex's on every spiral of
+  two turns or more. kpex 0.6.12 halves the kit's TopMetal2 sidewall coefficient twice (its
+  `sidewall_and_fringe_extractor`), so its coupling of two turns 2.1 um apart (28 aF/um) is
+  below the sidewall's parallel plate alone (52 aF/um); the field solve gives 89 aF/um.
+- **Self-resonance of the kit's EM spiral**: see below.
+
+### The published reference
+
+The open kit's repository publishes openEMS results of its example `SG13_Octagon_L2n0` (w 12 um,
+s 3 um, d 200 um, two turns; four meshes): `tests/fixtures/ihp_openems_octagon_l2n0/` holds the
+four Touchstone files, unchanged, with `SOURCE.md` (where they come from, the set-up; EM
+simulation results, not measurements). `dalnac.inductor.reference` holds the model of that
+spiral (the one-port between the leads, substrate open) against the finest run, with limits
+written down before the comparison (their commit holds no comparison): R_dc 8 %, L at 1 GHz
+5 %, Q 10 % at 1 GHz, 15 % at 4 GHz, 20 % at 10 GHz, self-resonance 15 %. Every report sets
+these beside its own figures.
+
+### Reports and CI
+
+`make spirals` (part of `make lna`, so of CI) runs `python -m dalnac.inductor.report --all`:
+every spiral the project draws (`ind_0n3`, `ind_1n0`, `ind_2n5`, the LNA's `ind_lna_LG`,
+`ind_lna_LD`, `ind_lna_LS1`, `ind_lna_LS2`, and the EM example `ind_ref`) through every check;
+it fails when a check that is not a listed miss fails. `make inductors` copies each report to
+`reports/<spiral>.md`: L, Q at 1, 4 and 10 GHz and self-resonance from the model beside the
+filament solve, kpex and the published reference, and the run that made them.
 
 Cells: `ind_0n3`, `ind_1n0`, `ind_2n5` (about 0.3, 1 and 2.5 nH, `designs/inductors.py`), DRC
-and LVS clean (`tests/test_inductor_cells.py`); `make inductors` writes each one's report
-(`reports/ind_*.md`: L, R_dc, Q, self-resonance, the cross-checks, the run that made them).
+and LVS clean (`tests/test_inductor_cells.py`).
 
 Extraction of a cell with spirals (`signoff/stitch.py`): kpex cannot extract a spiral, so the
 flow extracts a cut view (each spiral and its markers removed, its leads kept to the cut), then
