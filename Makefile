@@ -7,6 +7,7 @@ BUILD ?= build
 VENV := .venv
 PY := $(VENV)/bin/python
 FLOW := $(PY) -m dalnac.flow $(CELL) --build $(BUILD)
+TEST_WORKERS ?= $(shell $(PY) -c "import os; print(max(1, min(4, len(os.sched_getaffinity(0)))))" 2>/dev/null || echo 1)
 SPIRALS = $(shell $(PY) -c "from dalnac.inductor.report import SPIRALS; print(*SPIRALS)" 2>/dev/null)
 
 .PHONY: setup lna schematic schematic-corners spirals drc lvs guard pex drift corners judge report bench shortcuts inductors test clean
@@ -52,8 +53,8 @@ judge:
 report:         ## copy the last run's report into reports/ (committed)
 	cp $(BUILD)/$(CELL)/report.md reports/$(CELL).md
 
-test:
-	$(PY) -m pytest -q -p no:cacheprovider tests
+test:           ## the tests, in TEST_WORKERS processes (the cores this process may use, at most 4); see tests/conftest.py
+	$(PY) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadgroup tests
 
 clean:
 	rm -rf $(BUILD)
@@ -68,7 +69,7 @@ shortcuts:      ## the two-tone shortcuts against the full RC netlist (typical c
 	cp $(BUILD)/$(CELL)/shortcuts.json reports/$(CELL)_shortcuts.json
 
 spirals:        ## every spiral (the inductor cells, the LNA's four, the kit's EM example) through every check
-	$(PY) -m dalnac.inductor.report --all --build $(BUILD) > $(BUILD)/spirals.txt || { tail -40 $(BUILD)/spirals.txt; exit 1; }
+	$(PY) -m dalnac.inductor.report --all --build $(BUILD) $(if $(wildcard $(BUILD)/lna_schematic/schematic.json),--lna-sizing $(BUILD)/lna_schematic/schematic.json) > $(BUILD)/spirals.txt || { tail -40 $(BUILD)/spirals.txt; exit 1; }
 	test -n "$(SPIRALS)"
 	set -e; for n in $(SPIRALS); do printf '%s: ' $$n; grep '^Verdict' $(BUILD)/$$n/inductor.md; done
 

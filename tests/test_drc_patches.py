@@ -20,6 +20,10 @@ from dalnac.layout.cell import Box
 from dalnac.signoff import drc
 from flowcopy import ROOT, copy_project, run_flow
 
+pytestmark = pytest.mark.xdist_group("clean_flow")
+"""Its tests share the session's clean flow copy (conftest.clean_flow): one test process
+runs them all (make test, --dist loadgroup), so the copy is made once."""
+
 PATCHES = ROOT / "tests" / "cases" / "patches"
 
 # patch stem -> (device whose left edge the patch moves, {rule: (plate index of

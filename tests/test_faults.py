@@ -30,6 +30,10 @@ from dalnac.signoff import lvs
 from dalnac.spec import load_limits, load_spec
 from flowcopy import FAULTS, copy_project, run_flow
 
+pytestmark = pytest.mark.xdist_group("clean_flow")
+"""Its tests share the session's clean flow copy (conftest.clean_flow): one test process
+runs them all (make test, --dist loadgroup), so the copy is made once."""
+
 CHECK_STEP = {"LVS": "lvs", "DRC": "drc", "GUARD_RING_RULE": "guard", "S11": "pex"}
 """The flow step each check needs; S11 is then judged here on the extracted netlist."""
 

@@ -308,8 +308,9 @@ def test_s21_difference_is_small_but_not_nothing(run, tmp_path):
         assert abs(row.diff_db["S21"]) < BARE_DB
 
 
-def _scaled_inductances(text: str, factor: float) -> str:
-    """The stitched netlist with every inductor of the spiral's model subcircuit times factor."""
+def _scaled_inductances(text: str, factor: float, expected: int) -> str:
+    """The stitched netlist with every inductor of the spiral's model subcircuit times factor;
+    ``expected``: how many inductors the model's subcircuit holds."""
     out, inside, n = [], False, 0
     for line in text.splitlines():
         if line.startswith(f".subckt {MODEL} "):
@@ -321,18 +322,21 @@ def _scaled_inductances(text: str, factor: float) -> str:
             line = " ".join(tok[:3] + [f"{float(tok[3]) * factor:.9g}"])
             n += 1
         out.append(line)
-    assert n == 13, n
+    assert n == expected, (n, expected)
     return "\n".join(out) + "\n"
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("factor, sign", [(2.0, 1), (0.5, -1)])
-def test_planted_inductance_moves_s21_past_the_tolerance(run, tmp_path, factor, sign):
+def test_planted_inductance_moves_s21_past_the_tolerance(run, cell, tmp_path, factor, sign):
     """The model's inductances doubled (halved) in a copy of the stitched netlist: |S21| at
     4 GHz rises (falls) past the tolerance; the sim step's gate fails on it."""
     _rc, rec, _folder = run
     text = Path(rec["steps"]["pex"]["data"]["netlist"]).read_text()
-    res = _bench(_copy(_scaled_inductances(text, factor), tmp_path, "planted"), tmp_path, "planted")
+    model = ind_model.from_params(next(d for d in cell.devices if d.model == pdk.INDUCTOR).params)
+    count = sum(1 for ln in model.subckt(MODEL).splitlines() if ln.startswith("L"))
+    res = _bench(_copy(_scaled_inductances(text, factor, count), tmp_path, "planted"), tmp_path,
+                 "planted")
     sch = read_touchstone(rec["steps"]["sim"]["data"]["touchstone"]["schematic"])
     chk = judge_s21(sch, res.network, ind_nmos.S21_CHECK_HZ, ind_nmos.S21_TOL_DB)
     print(f"L x {factor}: S21 at 4 GHz moved {chk.diff_db:+.3f} dB")

@@ -41,6 +41,10 @@ from dalnac.designs.sizing import InputNetwork, input_impedance, input_network, 
 from dalnac.figures import Corner
 from dalnac.signoff import pex
 
+pytestmark = pytest.mark.xdist_group("clean_flow")
+"""Its tests share the session's clean flow copy (conftest.clean_flow): one test process
+runs them all (make test, --dist loadgroup), so the copy is made once."""
+
 F_HZ = (3.1e9, 4.0e9, 4.8e9)
 """Both band edges and the middle of the band, Hz (points of the .sp grid)."""
 TOL = 0.02

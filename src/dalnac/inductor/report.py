@@ -3,6 +3,8 @@ figure, the published reference, and the run that made them.
 
     python -m dalnac.inductor.report ind_1n0 --build build     one spiral
     python -m dalnac.inductor.report --all --build build       every spiral (make inductors)
+    ... --lna-sizing build/lna_schematic/schematic.json       the LNA's spirals as that run
+                                                               drew them (make spirals)
 
 Spirals (SPIRALS): the three inductor cells (dalnac.designs.inductors, each sized by
 dalnac.inductor.sizing), the LNA's four spirals as its sizing draws them
@@ -61,6 +63,24 @@ METHOD = {
 }
 
 
+LNA_SIZING: dict = {}
+"""The LNA's spirals as an earlier run of its sizing drew them (set by --lna-sizing from that
+run's schematic.json: the sizing is not run again); empty: size the LNA here."""
+
+
+def lna_sizing_from(record: Path) -> dict:
+    """{'LG': (w, s, d, nr_r), ...} and the run they come from, read from an LNA schematic
+    record (dalnac.lna_schematic's schematic.json); ValueError when it holds no spirals."""
+    data = json.loads(Path(record).read_text())
+    try:
+        spirals = data["sizing"]["spirals"]
+        out = {k: (float(spirals[k]["w"]), float(spirals[k]["s"]), float(spirals[k]["d"]),
+                   int(spirals[k]["nr_r"])) for k in LNA}
+        return {"sizes": out, "record": str(record), "provenance": data["provenance"]}
+    except KeyError as exc:
+        raise ValueError(f"{record}: an LNA schematic record without {exc}") from None
+
+
 def size_of(name: str) -> tuple[float, float, float, int]:
     """(w, s, d um, nr_r) of spiral ``name``."""
     if name in CELLS:
@@ -68,6 +88,8 @@ def size_of(name: str) -> tuple[float, float, float, int]:
         c = inductors.sized(name)
         return c.w, c.s, c.d, c.nr_r
     if name.startswith("ind_lna_") and name[8:] in LNA:
+        if LNA_SIZING:
+            return LNA_SIZING["sizes"][name[8:]]
         from dalnac.designs import lna_sizing
         c = lna_sizing.sized().spirals[name[8:]]
         return c.w, c.s, c.d, c.nr_r
@@ -144,6 +166,12 @@ def run(name: str, build: Path, command: str | None = None, threads: int = 1) ->
     fz = np.array(checks.CHECK_HZ)
     record = {
         "spiral": name,
+        "sized_by": (f"the LNA sizing of the run {LNA_SIZING['provenance']['command']!r} at "
+                     f"commit {LNA_SIZING['provenance']['commit']} ({LNA_SIZING['record']})"
+                     if name.startswith("ind_lna_") and LNA_SIZING else
+                     "dalnac.designs.lna_sizing, run here" if name.startswith("ind_lna_") else
+                     "dalnac.designs.inductors (dalnac.inductor.sizing)" if name in CELLS else
+                     "the published EM example's drawing (dalnac.inductor.reference)"),
         "size": {"w_um": w, "s_um": s, "d_um": d, "nr_r": nr_r, "d_in_um": drawn.d_in,
                  "d_out_um": drawn.d_out},
         "model": {"l_h": m.l_h, "l_spiral_h": m.l_spiral_h, "l_lead_h": m.l_lead_h,
@@ -187,7 +215,8 @@ def render_md(record: dict) -> str:
         f"{prov['cores']} cores.", "",
         f"The kit's inductor2 with w = {sz['w_um']:g} um, s = {sz['s_um']:g} um, "
         f"d = {sz['d_um']:g} um, nr_r = {sz['nr_r']} (drawn: inner diameter "
-        f"{sz['d_in_um']:.3f} um, outer {sz['d_out_um']:.3f} um across flats).", "",
+        f"{sz['d_in_um']:.3f} um, outer {sz['d_out_um']:.3f} um across flats); sized by "
+        f"{record['sized_by']}.", "",
         "## Model beside its independent figures", "",
         "Model: dalnac.inductor.model (closed forms from the drawn spiral and the kit's ITF; "
         "not a measurement). Q and L of the one-port at LA with LB and the substrate grounded; "
@@ -206,11 +235,12 @@ def render_md(record: dict) -> str:
     for (name, q_m, q_f), f in zip(record["series_q"], ghz):
         lines.append(f"| Q_series at {f} | {q_m:.4g} | {q_f:.4g} | filament solve |")
     for k, f in enumerate(ghz):
-        lines.append(f"| Q at {f} (one-port) | {m['q'][k]:.4g} | see the two-port row and the "
-                     "published reference | |")
+        lines.append(f"| Q at {f} (one-port) | {m['q'][k]:.4g} | - | its losses: Q_series above; "
+                     "its arithmetic: the two-port check; the model on the kit's EM spiral: the "
+                     "published reference below |")
     lines += [
-        f"| self-resonance (one-port) | {m['f_sr_hz'] / 1e9:.4g} GHz | see the two-port row and "
-        "the published reference | |",
+        f"| self-resonance (one-port) | {m['f_sr_hz'] / 1e9:.4g} GHz | - | its capacitance: C "
+        "rows below; its arithmetic: the two-port check; the published reference below |",
         f"| C between the turns | {m['c_turns_f'] * 1e15:.4g} fF | "
         f"{kp['c_turns_f'] * 1e15:.4g} fF | kpex CC, {kp['pieces']} pieces |",
         f"| C to the silicon | {m['c_sub_f'] * 1e15:.4g} fF (area {m['c_sub_area_f'] * 1e15:.4g}, "
@@ -260,14 +290,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("spiral", nargs="?", choices=SPIRALS)
     ap.add_argument("--all", action="store_true", help="every spiral of SPIRALS")
     ap.add_argument("--build", type=Path, default=Path("build"))
+    ap.add_argument("--lna-sizing", type=Path, default=None,
+                    help="the LNA's spirals from this schematic.json (an LNA schematic run's) "
+                         "instead of sizing the LNA again")
     args = ap.parse_args(argv)
+    if args.lna_sizing is not None:
+        LNA_SIZING.update(lna_sizing_from(args.lna_sizing))
     if args.all == (args.spiral is not None):
         ap.error("name one spiral or --all")
     names = SPIRALS if args.all else (args.spiral,)
     status = 0
     for name in names:
-        cmd = (f"python -m dalnac.inductor.report --all --build {args.build}" if args.all
-               else None)
+        cmd = "python -m dalnac.inductor.report " + " ".join(
+            sys.argv[1:] if argv is None else argv)
         record = run(name, args.build, command=cmd)
         print(render_md(record), end="")
         status |= 0 if record["ok"] else 1

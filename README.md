@@ -275,8 +275,11 @@ design is not made weaker to catch it.
 - `src/dalnac/signoff/`: DRC, LVS, guard-ring rule and extraction wrappers (`stitch.py`: the
   cut view of a cell with spirals and the model stitched back); each parses the tool's own
   report and raises when it cannot.
-- `src/dalnac/inductor/`: the spiral's drawn geometry and centre line, its lumped model,
-  sizing, the partial-inductance, square-count and two-port checks, and its report.
+- `src/dalnac/inductor/`: the spiral's drawn geometry and centre line, its lumped model
+  (`inductance.py`, `crowding.py`, `eddy.py`, `series.py`, `capacitance.py` with the field
+  solve `field2d.py` it is fitted to, `model.py`), sizing; the independent checks
+  (`filament.py`, `kpexcap.py`, `reference.py`, `twoport.py`), their limits (`checks.py`) and
+  the per-spiral report (`report.py`).
 - `src/dalnac/benches/`: ngspice control scripts rendered from jinja2 templates, runners and
   readers; the DC drift gate (`drift.py`), the transient's netlist reduction (`reduce.py`) and
   the device runs behind the sizing (`device.py`: DC sweeps, Y matrices, device two-tone). A
@@ -287,12 +290,16 @@ design is not made weaker to catch it.
   `src/dalnac/provenance.py` (command and commit of every record).
 - `src/dalnac/judge.py`, `spec.py`, `limits.toml`, `built.toml`: the specification judge;
   `records.py`: the met records (`reports/met.toml`) and their freshness against git.
-- `tests/`: pytest; `tests/faults/` holds the planted faults of the specification as patches,
-  `tests/cases/` test inputs the project writes (`tests/cases/patches/` a DRC case applied as a
-  patch, `tests/cases/garbled/` damaged ngspice outputs). No file taken from elsewhere is used
-  yet, so there is no `tests/fixtures/`. `tests/conftest.py` runs one clean copy of the project
-  through gen, DRC, LVS, guard and RC extraction per session, for the fault tests' baseline and
-  the S11 hand-model test.
+- `tests/`: pytest (run by `make test` in up to four processes with pytest-xdist; tests that
+  share an expensive fixture stay in one process, `tests/conftest.py`); `tests/faults/` holds
+  the planted faults of the specification as patches,
+  `tests/cases/` test inputs the project writes (`tests/cases/patches/` a DRC case and the
+  spiral model's cases applied as patches, `tests/cases/garbled/` damaged ngspice outputs),
+  `tests/fixtures/` files taken from elsewhere (the kit's published EM results of its octagonal
+  spiral, with their source). `tests/conftest.py` runs one clean copy of the project through
+  gen, DRC, LVS, guard and RC extraction per session, for the fault tests' baseline and the S11
+  hand-model test, and makes each spiral's independent figures once (taken from the flow's own
+  `make spirals` records when they were made from the same commit).
 
 ## Tools and where they come from
 
@@ -300,7 +307,7 @@ design is not made weaker to catch it.
 |---|---|
 | ngspice 45, KLayout 0.30 (the kit's DRC and LVS decks run under `$PYTHON_EXE` or `python3` with the klayout module) | the machine image; `scripts/setup.sh` installs Debian's packages if they are missing |
 | IHP SG13G2 kit (PCells, decks, ngspice models) | `$PDK_ROOT/ihp-sg13g2` |
-| numpy, scipy, scikit-rf, jinja2, pytest, klayout (Python module) | PyPI, into `.venv` (Python 3.11) |
+| numpy, scipy, scikit-rf, jinja2, pytest, pytest-xdist, klayout (Python module) | PyPI, into `.venv` (Python 3.11) |
 | klayout-pex (`kpex` and its `netlist reduce`) | PyPI, into `.venv-kpex` (Python 3.12 where found, else 3.13 or 3.14: kpex needs >= 3.12) |
 
 All the named Python packages are served by PyPI here; none was replaced.
