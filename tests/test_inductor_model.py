@@ -22,7 +22,7 @@ import skrf
 
 from dalnac import pdk
 from dalnac.benches.runner import BenchError
-from dalnac.inductor import (capacitance, checks, crowding, eddy, geometry, inductance, model,
+from dalnac.inductor import (capacitance, checks, crowding, geometry, inductance, model,
                              path, report, series, sizing, twoport)
 
 TARGETS_H = (0.3e-9, 1e-9, 2.5e-9)

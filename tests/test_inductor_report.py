@@ -131,3 +131,22 @@ def test_unknown_spiral_is_refused(tmp_path):
         report.run("nokit", tmp_path)
     with pytest.raises(SystemExit):
         report.main(["--build", str(tmp_path)])
+
+
+@pytest.mark.parametrize("name", report.SPIRALS)
+def test_committed_report_is_this_models(name):
+    """reports/<spiral>.md (make inductors) holds the figures the model gives now for the
+    spiral as it is sized now: its size, L, R_dc, Q at 1, 4 and 10 GHz and self-resonance
+    (to the 4 digits it prints); a model or sizing changed without a new report fails here."""
+    path = ROOT / "reports" / f"{name}.md"
+    assert path.is_file(), f"{path} missing: run make inductors"
+    md = path.read_text()
+    w, s, d, nr_r = report.size_of(name)
+    assert f"w = {w:g} um, s = {s:g} um, d = {d:g} um, nr_r = {nr_r}" in md
+    m = model.build(geometry.draw(w, s, d, nr_r))
+    assert f"| L at DC | {m.l_h * 1e9:.4g} nH" in md
+    assert f"| R_dc | {m.r_dc:.4g} ohm |" in md
+    for f, q in zip(("1 GHz", "4 GHz", "10 GHz"), m.q(checks.CHECK_HZ)):
+        assert f"| Q at {f} (one-port) | {q:.4g} |" in md, (f, q)
+    assert f"| self-resonance (one-port) | {m.f_sr() / 1e9:.4g} GHz |" in md
+    assert "Verdict: every check within its limit or a listed miss." in md

@@ -27,9 +27,6 @@ spiral's own is absent; a second neighbour's coupling (1-6 % of c_tt) is left ou
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
-
-import numpy as np
 
 from dalnac import pdk
 

@@ -122,7 +122,6 @@ def _near_average(kernel, x, z, a, b, i, j, scale: float = 1.0) -> np.ndarray:
 
 def _inductance_matrix(x, z, a, b, ring: bool) -> np.ndarray:
     """Partial inductances of the cells: rings (H) or straight per metre (H/m)."""
-    n = x.size
     if ring:
         r = x * OCTAGON_TO_CIRCLE * 1e-6
         out = _maxwell(r[:, None], r[None, :], (z[:, None] - z[None, :]) * 1e-6)

@@ -324,7 +324,7 @@ def decompose(points, layer: str) -> list[Piece]:
     pieces = []
     for j, ia in enumerate(rail_a):
         ib = rail_b[len(rail_b) - 1 - j]
-        a0, a1 = pts[ia], pts[(ia + 1) % n]
+        a0 = pts[ia]
         b0, b1 = pts[ib], pts[(ib + 1) % n]                       # b1 faces a0
         u = unit[ia]
         nrm = np.array([-u[1], u[0]])

@@ -34,7 +34,7 @@ from pathlib import Path
 import numpy as np
 
 from dalnac import pdk
-from dalnac.inductor import checks, filament, geometry, kpexcap, model, reference, sizing, twoport
+from dalnac.inductor import checks, filament, geometry, kpexcap, model, reference, sizing
 from dalnac.layout import pcell_gds
 from dalnac.provenance import provenance
 

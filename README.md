@@ -214,9 +214,9 @@ main width comes from the input match's Q (eq. (5)); the auxiliary width from th
 it must cancel, capped at half the main width (the uncapped rule asks about 250 um: reported);
 Ls, Lg and Rf from Z_in = 50 ohm (eqs. (1), (4), (6)) and the output match's drain load from
 the greatest hand |S21| (section II.B) under a hand |S11| target of -14 dB, solved first with
-ideal spirals, then with the drawn spirals' pis; spirals drawn by the inductor sizing. LS2 is the
-least spiral the inductor sizing draws (40 pH, Q 1.4), not the 20-40 pH TopMetal2 strip the
-issue mentions: no strip model exists yet.
+ideal spirals, then with the drawn spirals' pis (each spiral's network as a pi at each
+frequency); spirals drawn by the inductor sizing. LS2 is the 40 pH the sizing asks for, which
+the least spiral the kit's PCell draws (w 2 um, one turn) reaches, so it stays a spiral.
 
 Hand models (`designs/lna_hand.py`): Z_in, S11 and S21 from the node equations of the devices'
 own Y with their degeneration, the cascode loaded by the drain network, the Miller branch of Rf
@@ -233,9 +233,9 @@ its report to `reports/lna_schematic.md` and its summary to `reports/lna_schemat
 | cross-check | limit | recorded (typical corner, 17-corner run) |
 |---|---|---|
 | device two-tone against sqrt(4/3 \|g1/g3\|) of the DC sweep, main and auxiliary device | 0.25 dB, g1 2 %, g3 5 %, sign of g3 | -0.0005 dB and -0.0026 dB |
-| input impedance, hand against `.sp`, at 3.1, 4.0, 4.8 GHz | 25 % of \|Z\| | worst 16.6 % (4.8 GHz) |
-| IIP3, hand (pair under feedback) against the two-tone bench | 1.8 dB (typical corner; every corner reported) | -0.05 dB (hand 3.66, two-tone 3.70 dBm); ss/wcs/wcs +1.91 dB, ff/bcs/bcs -1.37 dB |
-| what the auxiliary device adds to IIP3, hand against two-tone (VAUX at the cancellation point against 0 V) | same sign | +0.96 dB and +0.75 dB |
+| input impedance, hand against `.sp`, at 3.1, 4.0, 4.8 GHz | 25 % of \|Z\| | worst 15.9 % (4.8 GHz) |
+| IIP3, hand (pair under feedback) against the two-tone bench | 1.8 dB (typical corner; every corner reported) | +0.25 dB (hand 4.03, two-tone 3.78 dBm); ss/wcs/bcs +2.31 dB, ff/bcs/wcs -1.40 dB |
+| what the auxiliary device adds to IIP3, hand against two-tone (VAUX at the cancellation point against 0 V) | same sign | +0.97 dB and +0.72 dB |
 
 `tests/test_lna_schematic.py` shows each check failing on its hand figure doubled or halved,
 and the DS check failing with the auxiliary device's g3 negated in the hand model (its hand gain
@@ -243,17 +243,26 @@ turns negative at every corner); the committed record's hand figures must equal 
 sizing computes now.
 
 Pre-layout figures of the schematic, worst over band and all 17 corner combinations
-(`python -m dalnac.lna_schematic --build build --corners full` at commit 814b3ae,
-`reports/lna_schematic.md`): S21 11.01 dB (ss/bcs/wcs, 4.8 GHz), S11 -10.64 dB (ff/wcs/wcs,
-4.8 GHz), NF 2.94 dB (ss/bcs/wcs, 4.8 GHz), IIP3 +2.03 dBm (ss/wcs/bcs), PDC 9.75 mW (ff, no
-bias cell), K 1.45 and \|Delta\| 0.968. Every binding row holds there; they are pre-layout
-figures and the judge's rows, which are about the extracted LNA, stay in the list of unmet
-figures. The hand S21 sits 0.3-1.8 dB above `.sp`.
+(`python -m dalnac.lna_schematic --build build --corners full --before
+reports/lna_schematic.json` at commit b6d8d36, `reports/lna_schematic.md`, with the spirals'
+model with current crowding, eddy loss, turn-to-turn and fringe capacitance): S21 10.71 dB
+(ss/bcs/wcs, 4.8 GHz), S11 -10.74 dB (ff/wcs/wcs, 4.8 GHz), NF 3.14 dB (ss/bcs/wcs, 4.8 GHz),
+IIP3 +2.09 dBm (ss/wcs/bcs), PDC 9.75 mW (ff, no bias cell), K 1.53 and \|Delta\| 0.968. Every
+binding row holds there; they are pre-layout figures and the judge's rows, which are about the
+extracted LNA, stay in the list of unmet figures. The hand S21 sits 0.2-2.2 dB above `.sp`.
+
+Margins before and after the spiral model changed (the same run at 814b3ae against b6d8d36,
+the table in `reports/lna_schematic.md`): S21 +1.01 -> +0.71 dB (the spirals' loss at
+frequency: LG's and LD's Q at 4 GHz fell from 15-17 to 12), S11 +0.64 -> +0.74 dB, NF +1.06 ->
++0.87 dB, IIP3 +10.0 -> +10.1 dB, PDC unchanged, K 1.45 -> 1.53. The sizing drew LG and LD at
+2.52 nH (w 8 um, three turns, Q 12.0 at 4 GHz), LS1 0.281 nH (w 20 um, one turn, Q 13.7) and
+LS2 40 pH (w 2 um, the least spiral, Q 1.5); each goes through every spiral check in CI
+(`reports/ind_lna_*.md`).
 
 AUX_STRONG_INVERSION: the study at the typical corner (`make schematic-corners`; CI runs only
 its VAUX = 0 V point, for the DS check) moves VAUX from the cancellation point
-(0.49 V, IIP3 +3.70 dBm) to 0.6, 0.7, 0.8 and 0.9 V: IIP3 falls to +0.04 dBm at 0.8 V, far
-above the row's -8 dBm; with the auxiliary device off (VAUX 0 V) it is +2.95 dBm, so over the
+(0.49 V, IIP3 +3.78 dBm) to 0.6, 0.7, 0.8 and 0.9 V: IIP3 falls to +0.26 dBm at 0.8 V, far
+above the row's -8 dBm; with the auxiliary device off (VAUX 0 V) it is +3.06 dBm, so over the
 whole study the auxiliary device moves IIP3 by less than 4 dB.
 The fault is therefore not planted and stays on the list with that figure (`built.toml`); the
 design is not made weaker to catch it.
