@@ -1,37 +1,61 @@
-# Inductor cell ind_0n3
+# Spiral ind_0n3
 
-Run: `python -m dalnac.inductor.report ind_0n3 --build build` at commit 049e23ed74d3f39f2dae9001c79af1aac4e787d7, 2026-12-17T23:22:34+00:00 (UTC), 8 cores.
+Run: `python -m dalnac.inductor.report --all --build build --lna-sizing build/lna_schematic/schematic.json` at commit d4b1e357598357f5500252684d70e4976babf724, 2026-12-18T12:00:14+00:00 (UTC), 2 cores.
 
-## Size
+The kit's inductor2 with w = 20 um, s = 2.1 um, d = 139.36 um, nr_r = 1 (drawn: inner diameter 139.360 um, outer 179.360 um across flats); sized by dalnac.designs.inductors (dalnac.inductor.sizing).
 
-The kit's inductor2 with w = 20 um, s = 2.1 um, d = 134.47 um, nr_r = 1 (drawn: inner diameter 134.470 um, outer 174.470 um across flats). Sized by dalnac.inductor.sizing for L = 0.3 nH: the highest model Q at 4 GHz among spirals of outer diameter at most 200 um (searched: w 2-20 um in 19 steps, s 2.1 um, nr_r 1-6). w is the search's widest: a wider strip was not tried.
+## Model beside its independent figures
 
-## Model (dalnac.inductor.model: closed forms from the drawn spiral and the kit's ITF; not a measurement)
+Model: dalnac.inductor.model (closed forms from the drawn spiral and the kit's ITF; not a measurement). Q and L of the one-port at LA with LB and the substrate grounded; Q_series = omega L / R of the series branch alone.
 
-| figure | value |
-|---|---|
-| L (DC, LA to LB at the PCell's pins) | 0.3 nH (turns 0.2807, leads 0.01933) |
-| R_dc | 0.3145 ohm (TopMetal2 0.3145, TopMetal1 0, TopVia2 0) |
-| L at 4 GHz (Im Z11 / omega, LB grounded) | 0.3003 nH |
-| series R at 4 GHz (skin effect) | 0.3455 ohm |
-| Q at 4 GHz (Im Z11 / Re Z11, LB grounded) | 21.49 |
-| self-resonance (Im Z11 falls through 0, LB grounded) | 96.89 GHz |
-| Cs (LA-LB) | 0 fF |
-| Cox (LA end, LB end) | 18.18, 18.18 fF |
-| Rsi, Csi (each end) | 2790 ohm, 18.56 fF |
+| figure | model | independent | method |
+|---|---|---|---|
+| L at DC | 0.2997 nH (turns 0.2749, leads 0.01848, leads with turns 0.006287) | 0.2924 nH (leads 0.01648) | filament solve (550 filaments, 11 pieces) |
+| R_dc | 0.3234 ohm | 0.3195 ohm | filament solve |
+| R at 1 GHz | 0.3691 ohm (eddy 1.7e-05) | 0.3722 ohm (eddy 1.5e-05) | filament solve |
+| R at 4 GHz | 0.5045 ohm (eddy 0.00026) | 0.5331 ohm (eddy 0.00024) | filament solve |
+| R at 10 GHz | 0.7062 ohm (eddy 0.0017) | 0.7632 ohm (eddy 0.0015) | filament solve |
+| Q_series at 1 GHz | 5.009 | 4.834 | filament solve |
+| Q_series at 4 GHz | 14.24 | 13.04 | filament solve |
+| Q_series at 10 GHz | 25.09 | 22.38 | filament solve |
+| Q at 1 GHz (one-port) | 5.005 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 4 GHz (one-port) | 14.06 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 10 GHz (one-port) | 23.62 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| self-resonance (one-port) | 82.38 GHz | - | its capacitance: C rows below; its arithmetic: the two-port check; the published reference below |
+| C between the turns | 3.798 fF | 0 fF | kpex CC, 1 pieces |
+| C to the silicon | 72.74 fF (area 37.4, fringe 35.34) | 73.66 fF | kpex CC |
 
-Not in the model: the cell's two TopMetal2 lead stubs from the PCell's pins to the middle of the cell's pins LA and LB (10 um each; together 4.5 pH by the model's bar expression, mutual not subtracted, and 11 mohm); the limits named in dalnac.inductor.model (no fringe or turn-to-turn capacitance, no proximity effect, no coupling to neighbours).
+Network: 4 sections, 19 R-L sections of the series ladder; the turns' capacitance as an LA-LB capacitor of equal energy 3.29 fF; 0 fF falls within one node.
 
-## Cross-checks
+## Checks
 
 | check | model | reference | unit | error | limit | margin | method | verdict |
 |---|---|---|---|---|---|---|---|---|
-| L | 0.3 | 0.2982 | nH | +0.61% | 10% | +9.39% | partial-inductance sum over the drawn centre line (dalnac.inductor.partial) | pass |
-| R_dc | 0.3145 | 0.3145 | ohm | -0.02% | 5% | +4.98% | square count of the drawn polygons (dalnac.inductor.squares) | pass |
-| L(4 GHz) | 0.3003 | 0.3003 | nH | -0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
-| Q(4 GHz) | 21.49 | 21.49 |  | -0.01% | 5% | +4.99% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
-| f_SR | 96.89 | 96.89 | GHz | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
+| L | 0.2997 | 0.2924 | nH | +2.50% | 3% | +0.50% | filament solve of the drawn polygons (DC) | pass |
+| L_lead | 0.01848 | 0.01648 | nH | +12.17% | 15% | +2.83% | filament solve: the two lead pieces' own L | pass |
+| R_dc | 0.3234 | 0.3195 | ohm | +1.23% | 3% | +1.77% | filament solve (DC) | pass |
+| R(1 GHz) | 0.3691 | 0.3722 | ohm | -0.83% | 10% | +9.17% | filament solve + its eddy loss | pass |
+| R(4 GHz) | 0.5045 | 0.5331 | ohm | -5.35% | 10% | +4.65% | filament solve + its eddy loss | pass |
+| R(10 GHz) | 0.7062 | 0.7632 | ohm | -7.47% | 10% | +2.53% | filament solve + its eddy loss | pass |
+| C_sub | 72.74 | 73.66 | fF | -1.25% | 20% | +18.75% | kpex CC, copy cut once per turn | pass |
+| L(4 GHz) | 0.2866 | 0.2866 | nH | +0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit | pass |
+| Q(4 GHz) | 14.06 | 14.06 |  | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit | pass |
+| f_SR | 82.38 | 82.36 | GHz | +0.02% | 5% | +4.98% | ngspice .sp of the model's subcircuit | pass |
 
-error = model / reference - 1; margin = limit - |error| (negative: past the limit). L is compared with a partial-inductance sum over straight segments (it shares the straight-bar self-inductance the model uses for the leads, not the ring expression of the turns); R_dc with a square count of the drawn polygons (it shares the ITF's sheet and cut resistances, not the centre line). The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics). The run folder of the ngspice rows: build/ind_0n3/inductor_twoport.
+error = model / reference - 1; margin = limit - |error|. Limits and their reasons: dalnac.inductor.checks and dalnac.inductor.reference. The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics).
 
-Verdict: every cross-check within its limit.
+
+## The published reference
+
+The model of the kit's published EM spiral (SG13_Octagon_L2n0, w 12 um, s 3 um, d 200 um, 2 turns; tests/fixtures/ihp_openems_octagon_l2n0) against the finest EM run, the one-port between the leads with the substrate open; limits stated before the comparison (dalnac.inductor.reference):
+
+| figure | model | EM | unit | error | limit | EM runs' spread | verdict |
+|---|---|---|---|---|---|---|---|
+| R_dc | 1.679 | 1.641 | ohm | +2.28% | 8% | -4.9% .. -1.7% | pass |
+| L(1 GHz) | 1.675 | 1.68 | nH | -0.30% | 5% | -0.1% .. +0.0% | pass |
+| Q(1 GHz) | 5.669 | 6.204 |  | -8.62% | 10% | +0.5% .. +2.3% | pass |
+| Q(4 GHz) | 16.01 | 17.31 |  | -7.53% | 15% | -7.2% .. -5.3% | pass |
+| Q(10 GHz) | 23.12 | 21.87 |  | +5.69% | 20% | -6.3% .. -2.3% | pass |
+| f_SR | 26.27 | 22.84 | GHz | +15.03% | 15% | -4.0% .. -0.3% | listed miss |
+
+Verdict: every check within its limit or a listed miss.

@@ -1,37 +1,63 @@
-# Inductor cell ind_2n5
+# Spiral ind_2n5
 
-Run: `python -m dalnac.inductor.report ind_2n5 --build build` at commit 049e23ed74d3f39f2dae9001c79af1aac4e787d7, 2026-12-17T23:22:45+00:00 (UTC), 8 cores.
+Run: `python -m dalnac.inductor.report --all --build build --lna-sizing build/lna_schematic/schematic.json` at commit d4b1e357598357f5500252684d70e4976babf724, 2026-12-18T12:00:36+00:00 (UTC), 2 cores.
 
-## Size
+The kit's inductor2 with w = 8 um, s = 2.1 um, d = 141.33 um, nr_r = 3 (drawn: inner diameter 141.330 um, outer 197.770 um across flats); sized by dalnac.designs.inductors (dalnac.inductor.sizing).
 
-The kit's inductor2 with w = 8 um, s = 2.1 um, d = 138.69 um, nr_r = 3 (drawn: inner diameter 138.690 um, outer 195.130 um across flats). Sized by dalnac.inductor.sizing for L = 2.5 nH: the highest model Q at 4 GHz among spirals of outer diameter at most 200 um (searched: w 2-20 um in 19 steps, s 2.1 um, nr_r 1-6).
+## Model beside its independent figures
 
-## Model (dalnac.inductor.model: closed forms from the drawn spiral and the kit's ITF; not a measurement)
+Model: dalnac.inductor.model (closed forms from the drawn spiral and the kit's ITF; not a measurement). Q and L of the one-port at LA with LB and the substrate grounded; Q_series = omega L / R of the series branch alone.
 
-| figure | value |
-|---|---|
-| L (DC, LA to LB at the PCell's pins) | 2.5 nH (turns 2.447, leads 0.0527) |
-| R_dc | 2.954 ohm (TopMetal2 2.17, TopMetal1 0.3716, TopVia2 0.4125) |
-| L at 4 GHz (Im Z11 / omega, LB grounded) | 2.552 nH |
-| series R at 4 GHz (skin effect) | 3.174 ohm |
-| Q at 4 GHz (Im Z11 / Re Z11, LB grounded) | 17.19 |
-| self-resonance (Im Z11 falls through 0, LB grounded) | 28.65 GHz |
-| Cs (LA-LB) | 1.39 fF |
-| Cox (LA end, LB end) | 23.7, 23.7 fF |
-| Rsi, Csi (each end) | 2495 ohm, 20.76 fF |
+| figure | model | independent | method |
+|---|---|---|---|
+| L at DC | 2.499 nH (turns 2.397, leads 0.05267, leads with turns 0.04921) | 2.519 nH (leads 0.05123) | filament solve (1950 filaments, 39 pieces) |
+| R_dc | 2.99 ohm | 2.981 ohm | filament solve |
+| R at 1 GHz | 3.191 ohm (eddy 0.00018) | 3.199 ohm (eddy 0.00017) | filament solve |
+| R at 4 GHz | 4.263 ohm (eddy 0.0029) | 4.401 ohm (eddy 0.0027) | filament solve |
+| R at 10 GHz | 5.87 ohm (eddy 0.018) | 6.173 ohm (eddy 0.016) | filament solve |
+| Q_series at 1 GHz | 4.895 | 4.922 | filament solve |
+| Q_series at 4 GHz | 14.37 | 14 | filament solve |
+| Q_series at 10 GHz | 25.74 | 24.58 | filament solve |
+| Q at 1 GHz (one-port) | 4.839 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 4 GHz (one-port) | 11.97 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 10 GHz (one-port) | 9.155 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| self-resonance (one-port) | 14.6 GHz | - | its capacitance: C rows below; its arithmetic: the two-port check; the published reference below |
+| C between the turns | 108.9 fF | 43.45 fF | kpex CC, 3 pieces |
+| C to the silicon | 102.7 fF (area 47.29, fringe 55.42) | 117.2 fF | kpex CC |
 
-Not in the model: the cell's two TopMetal1 lead stubs from the PCell's pins to the middle of the cell's pins LA and LB (4 um each; together 1.8 pH by the model's bar expression, mutual not subtracted, and 18 mohm); the limits named in dalnac.inductor.model (no fringe or turn-to-turn capacitance, no proximity effect, no coupling to neighbours).
+Network: 8 sections, 14 R-L sections of the series ladder; the turns' capacitance as an LA-LB capacitor of equal energy 28.8 fF; 0 fF falls within one node.
 
-## Cross-checks
+## Checks
 
 | check | model | reference | unit | error | limit | margin | method | verdict |
 |---|---|---|---|---|---|---|---|---|
-| L | 2.5 | 2.479 | nH | +0.85% | 10% | +9.15% | partial-inductance sum over the drawn centre line (dalnac.inductor.partial) | pass |
-| R_dc | 2.954 | 2.954 | ohm | -0.02% | 5% | +4.98% | square count of the drawn polygons (dalnac.inductor.squares) | pass |
-| L(4 GHz) | 2.552 | 2.552 | nH | -0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
-| Q(4 GHz) | 17.19 | 17.19 |  | -0.01% | 5% | +4.99% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
-| f_SR | 28.65 | 28.65 | GHz | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit (dalnac.inductor.twoport) | pass |
+| L | 2.499 | 2.519 | nH | -0.80% | 3% | +2.20% | filament solve of the drawn polygons (DC) | pass |
+| L_lead | 0.05267 | 0.05123 | nH | +2.81% | 15% | +12.19% | filament solve: the two lead pieces' own L | pass |
+| R_dc | 2.99 | 2.981 | ohm | +0.29% | 3% | +2.71% | filament solve (DC) | pass |
+| R(1 GHz) | 3.191 | 3.199 | ohm | -0.24% | 10% | +9.76% | filament solve + its eddy loss | pass |
+| R(4 GHz) | 4.263 | 4.401 | ohm | -3.13% | 10% | +6.87% | filament solve + its eddy loss | pass |
+| R(10 GHz) | 5.87 | 6.173 | ohm | -4.91% | 10% | +5.09% | filament solve + its eddy loss | pass |
+| C_turns | 108.9 | 43.45 | fF | +150.71% | 20% | -130.71% | kpex CC, copy cut once per turn | listed miss |
+| C_sub | 102.7 | 117.2 | fF | -12.37% | 20% | +7.63% | kpex CC, copy cut once per turn | pass |
+| L(4 GHz) | 2.603 | 2.603 | nH | -0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit | pass |
+| Q(4 GHz) | 11.97 | 11.97 |  | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit | pass |
+| f_SR | 14.6 | 14.59 | GHz | +0.04% | 5% | +4.96% | ngspice .sp of the model's subcircuit | pass |
 
-error = model / reference - 1; margin = limit - |error| (negative: past the limit). L is compared with a partial-inductance sum over straight segments (it shares the straight-bar self-inductance the model uses for the leads, not the ring expression of the turns); R_dc with a square count of the drawn polygons (it shares the ITF's sheet and cut resistances, not the centre line). The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics). The run folder of the ngspice rows: build/ind_2n5/inductor_twoport.
+error = model / reference - 1; margin = limit - |error|. Limits and their reasons: dalnac.inductor.checks and dalnac.inductor.reference. The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics).
 
-Verdict: every cross-check within its limit.
+Listed miss C_turns: kpex 0.6.12 halves the kit's TopMetal2 sidewall coefficient (its sidewall_and_fringe_extractor divides the pair coefficient by 2 twice): its turn-to-turn capacitance is below the sidewall's parallel plate alone.
+
+## The published reference
+
+The model of the kit's published EM spiral (SG13_Octagon_L2n0, w 12 um, s 3 um, d 200 um, 2 turns; tests/fixtures/ihp_openems_octagon_l2n0) against the finest EM run, the one-port between the leads with the substrate open; limits stated before the comparison (dalnac.inductor.reference):
+
+| figure | model | EM | unit | error | limit | EM runs' spread | verdict |
+|---|---|---|---|---|---|---|---|
+| R_dc | 1.679 | 1.641 | ohm | +2.28% | 8% | -4.9% .. -1.7% | pass |
+| L(1 GHz) | 1.675 | 1.68 | nH | -0.30% | 5% | -0.1% .. +0.0% | pass |
+| Q(1 GHz) | 5.669 | 6.204 |  | -8.62% | 10% | +0.5% .. +2.3% | pass |
+| Q(4 GHz) | 16.01 | 17.31 |  | -7.53% | 15% | -7.2% .. -5.3% | pass |
+| Q(10 GHz) | 23.12 | 21.87 |  | +5.69% | 20% | -6.3% .. -2.3% | pass |
+| f_SR | 26.27 | 22.84 | GHz | +15.03% | 15% | -4.0% .. -0.3% | listed miss |
+
+Verdict: every check within its limit or a listed miss.

@@ -1,0 +1,63 @@
+# Spiral ind_lna_LD
+
+Run: `python -m dalnac.inductor.report --all --build build --lna-sizing build/lna_schematic/schematic.json` at commit d4b1e357598357f5500252684d70e4976babf724, 2026-12-18T12:00:57+00:00 (UTC), 2 cores.
+
+The kit's inductor2 with w = 8 um, s = 2.1 um, d = 142.56 um, nr_r = 3 (drawn: inner diameter 142.560 um, outer 199.000 um across flats); sized by the LNA sizing of the run 'python -m dalnac.lna_schematic --build build --corners full --before reports/lna_schematic.json' at commit b6d8d36be64e4ff012412d8ea6acfadc2147d1ef (build/lna_schematic/schematic.json).
+
+## Model beside its independent figures
+
+Model: dalnac.inductor.model (closed forms from the drawn spiral and the kit's ITF; not a measurement). Q and L of the one-port at LA with LB and the substrate grounded; Q_series = omega L / R of the series branch alone.
+
+| figure | model | independent | method |
+|---|---|---|---|
+| L at DC | 2.523 nH (turns 2.421, leads 0.05267, leads with turns 0.0491) | 2.544 nH (leads 0.05123) | filament solve (1950 filaments, 39 pieces) |
+| R_dc | 3.007 ohm | 2.998 ohm | filament solve |
+| R at 1 GHz | 3.209 ohm (eddy 0.00019) | 3.217 ohm (eddy 0.00017) | filament solve |
+| R at 4 GHz | 4.287 ohm (eddy 0.003) | 4.423 ohm (eddy 0.0027) | filament solve |
+| R at 10 GHz | 5.903 ohm (eddy 0.019) | 6.203 ohm (eddy 0.017) | filament solve |
+| Q_series at 1 GHz | 4.916 | 4.943 | filament solve |
+| Q_series at 4 GHz | 14.43 | 14.07 | filament solve |
+| Q_series at 10 GHz | 25.86 | 24.71 | filament solve |
+| Q at 1 GHz (one-port) | 4.859 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 4 GHz (one-port) | 11.98 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 10 GHz (one-port) | 8.991 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| self-resonance (one-port) | 14.47 GHz | - | its capacitance: C rows below; its arithmetic: the two-port check; the published reference below |
+| C between the turns | 109.7 fF | 43.68 fF | kpex CC, 3 pieces |
+| C to the silicon | 103.3 fF (area 47.6, fringe 55.72) | 117.9 fF | kpex CC |
+
+Network: 8 sections, 14 R-L sections of the series ladder; the turns' capacitance as an LA-LB capacitor of equal energy 29 fF; 0 fF falls within one node.
+
+## Checks
+
+| check | model | reference | unit | error | limit | margin | method | verdict |
+|---|---|---|---|---|---|---|---|---|
+| L | 2.523 | 2.544 | nH | -0.80% | 3% | +2.20% | filament solve of the drawn polygons (DC) | pass |
+| L_lead | 0.05267 | 0.05123 | nH | +2.81% | 15% | +12.19% | filament solve: the two lead pieces' own L | pass |
+| R_dc | 3.007 | 2.998 | ohm | +0.28% | 3% | +2.72% | filament solve (DC) | pass |
+| R(1 GHz) | 3.209 | 3.217 | ohm | -0.23% | 10% | +9.77% | filament solve + its eddy loss | pass |
+| R(4 GHz) | 4.287 | 4.423 | ohm | -3.09% | 10% | +6.91% | filament solve + its eddy loss | pass |
+| R(10 GHz) | 5.903 | 6.203 | ohm | -4.84% | 10% | +5.16% | filament solve + its eddy loss | pass |
+| C_turns | 109.7 | 43.68 | fF | +151.10% | 20% | -131.10% | kpex CC, copy cut once per turn | listed miss |
+| C_sub | 103.3 | 117.9 | fF | -12.38% | 20% | +7.62% | kpex CC, copy cut once per turn | pass |
+| L(4 GHz) | 2.632 | 2.632 | nH | -0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit | pass |
+| Q(4 GHz) | 11.98 | 11.98 |  | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit | pass |
+| f_SR | 14.47 | 14.47 | GHz | +0.04% | 5% | +4.96% | ngspice .sp of the model's subcircuit | pass |
+
+error = model / reference - 1; margin = limit - |error|. Limits and their reasons: dalnac.inductor.checks and dalnac.inductor.reference. The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics).
+
+Listed miss C_turns: kpex 0.6.12 halves the kit's TopMetal2 sidewall coefficient (its sidewall_and_fringe_extractor divides the pair coefficient by 2 twice): its turn-to-turn capacitance is below the sidewall's parallel plate alone.
+
+## The published reference
+
+The model of the kit's published EM spiral (SG13_Octagon_L2n0, w 12 um, s 3 um, d 200 um, 2 turns; tests/fixtures/ihp_openems_octagon_l2n0) against the finest EM run, the one-port between the leads with the substrate open; limits stated before the comparison (dalnac.inductor.reference):
+
+| figure | model | EM | unit | error | limit | EM runs' spread | verdict |
+|---|---|---|---|---|---|---|---|
+| R_dc | 1.679 | 1.641 | ohm | +2.28% | 8% | -4.9% .. -1.7% | pass |
+| L(1 GHz) | 1.675 | 1.68 | nH | -0.30% | 5% | -0.1% .. +0.0% | pass |
+| Q(1 GHz) | 5.669 | 6.204 |  | -8.62% | 10% | +0.5% .. +2.3% | pass |
+| Q(4 GHz) | 16.01 | 17.31 |  | -7.53% | 15% | -7.2% .. -5.3% | pass |
+| Q(10 GHz) | 23.12 | 21.87 |  | +5.69% | 20% | -6.3% .. -2.3% | pass |
+| f_SR | 26.27 | 22.84 | GHz | +15.03% | 15% | -4.0% .. -0.3% | listed miss |
+
+Verdict: every check within its limit or a listed miss.
