@@ -153,6 +153,16 @@ def _pcell_layout(params: dict) -> tuple[kdb.Layout, kdb.Cell]:
     return pcell_gds.flat_layout(pdk.INDUCTOR_PCELL, params, TOP_CELL)
 
 
+def _copy_layout(out_dir: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    """A new layout in the kit's units and technology with an empty top cell TOP_CELL, its
+    folder ``out_dir`` made."""
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = pdk.DBU_UM
+    ly.technology_name = pdk.TECH_NAME
+    return ly, ly.create_cell(TOP_CELL)
+
+
 def _read_cell(gds: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
     gds = Path(gds)
     if not gds.is_file():
@@ -318,11 +328,7 @@ def cut_copy(out_dir: Path, *, params: dict | None = None, gds: Path | None = No
     order = _chain(nets, leads, faces)
 
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    out = kdb.Layout()
-    out.dbu = pdk.DBU_UM
-    out.technology_name = pdk.TECH_NAME
-    cell_out = out.create_cell(TOP_CELL)
+    out, cell_out = _copy_layout(out_dir)
     for name, reg in (("TopMetal2", tm2_cut), ("TopMetal1", tm1_cut), ("TopVia2", via)):
         cell_out.shapes(out.layer(*pdk.layer(name))).insert(reg)
     label_li = out.layer(*LABEL_LAYER)
@@ -618,11 +624,7 @@ def line_pair_copy(out_dir: Path, w_um: float, s_um: float, length_um: float) ->
     T1 and T2, written as a copy :func:`extract` reads (a check of kpex's sidewall and fringe
     arithmetic on a shape whose answer is a formula)."""
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    ly = kdb.Layout()
-    ly.dbu = pdk.DBU_UM
-    ly.technology_name = pdk.TECH_NAME
-    top = ly.create_cell(TOP_CELL)
+    ly, top = _copy_layout(out_dir)
     w, s, length = pdk.to_dbu(w_um), pdk.to_dbu(s_um), pdk.to_dbu(length_um)
     li, lt = ly.layer(*pdk.layer("TopMetal2")), ly.layer(*LABEL_LAYER)
     pieces = []
