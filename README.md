@@ -11,7 +11,7 @@ limits is `src/dalnac/limits.toml`, and a test keeps the two equal.
 ## Two commands on a fresh machine
 
 ```sh
-make setup lna      # install; the stand-in core through the flow; the LNA schematic (sizing, benches)
+make setup lna      # install; the stand-in core through the flow; the LNA schematic (sizing, benches); the spirals
 make test           # the tests (pytest); .ci/run calls this after `make setup lna`
 ```
 
@@ -43,7 +43,8 @@ command and the commit that made them.
 | sim | ngspice benches on the RC netlist at the typical corner and two extremes: `.sp` 0.1-20 GHz (S21, S11, K, \|Delta\|, Touchstone read with scikit-rf), `.noise` (NF), `.op` (PDC), and the two-tone `.tran` at 4 GHz (IIP3) on the reduced RC netlist (below) | a crash or a run with no data raises; the cross-checks (NF `.noise` against `.sp`, S21 `.sp` against `.ac`, ground current against the sources') and the reduced netlist's S21, S11 and NF against the full one's (0.05 dB) must hold |
 | judge | `python -m dalnac.judge`: worst value, corner, frequency, limit, margin per row, then the list of unmet figures. The specification is about the LNA; `lna_core_small`'s table is printed under a STAND-IN heading and none of its rows leaves the list | a row that a record of this cell in `reports/met.toml` holds met, now missed, fails; an earlier run's `judge.txt` is removed as the flow starts |
 
-`make lna` then runs `make schematic`: the LNA's circuit before layout (below).
+`make lna` then runs `make schematic`: the LNA's circuit before layout (below), and `make spirals`:
+every spiral the project draws through every check of the spiral model (below).
 
 Other targets: `make drc`, `make lvs`, `make guard`, `make pex`, `make drift` (generation plus
 those steps), `make corners` (all 17 corner combinations of the specification, for the stand-in's
