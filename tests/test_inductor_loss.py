@@ -383,8 +383,9 @@ def test_k_eddy_integration_extent_is_enough(monkeypatch):
 # ---- series ladder -------------------------------------------------------------------------
 
 R_DC, L_DC = 2.0, 1.5e-9
-SECTIONS = ((0.4, series.TAUS_S[20]), (1.0, series.TAUS_S[30]), (0.3, series.TAUS_S[40]))
-"""Known Foster sections (R_k ohm, tau_k s): tau 1e-12, 1e-11 and 1e-10 s."""
+SECTIONS = ((0.4, series.TAUS_S[2]), (1.0, series.TAUS_S[4]), (0.3, series.TAUS_S[6]))
+"""Known Foster sections (R_k ohm, tau_k s) on the fit's own grid of time constants (about
+1.4e-12, 1.9e-11 and 2.7e-10 s)."""
 
 
 def foster_dz(sections, f):
@@ -403,7 +404,7 @@ def test_fit_reproduces_known_foster_sections():
     the target's; every section passive (R_k >= 0, L_k >= 0), the series inductance beside
     them positive, and Re Z >= R_dc from 1 Hz to 1 THz."""
     ladder = series.fit(R_DC, L_DC, lambda f: foster_dz(SECTIONS, f))
-    f = np.asarray(series.FIT_HZ)
+    f = np.asarray([v for v in series.FIT_HZ if v <= series.HELD_HZ])
     w = 2 * math.pi * f
     want = R_DC + 1j * w * L_DC + foster_dz(SECTIONS, f)
     got = ladder.z(f)

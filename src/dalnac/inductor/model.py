@@ -24,8 +24,11 @@ Every element comes from the drawn geometry (:mod:`dalnac.inductor.geometry`, it
   Csi = rho eps_si / Rsi, which holds for any electrode in a uniform lossy medium.
 
 Network: the path from LA to LB is cut into N_SECTIONS(nr_r) equal sections (its nodes at equal
-shares of the path's length); each section carries 1/N of the series branch (R_dc, the
-ladder, L); each piece's capacitance to the silicon goes to the nodes around it in proportion
+shares of the path's length); each section carries 1/N of R_dc and of the series L, and
+LADDER_COPIES sections spread along the path carry an equal share each of the ladder's R-L
+terms (a share of every term in every section would cost the transient benches a node per
+term per section; two shares move Q at 10 GHz by 1.4 % at most on the project's spirals
+against shares in every section); each piece's capacitance to the silicon goes to the nodes around it in proportion
 to where it lies (a linear share between the two nodes of its stretch), in series with its
 share of the substrate network (Rsi || Csi, split in the same proportion) to the SUB port; a
 coupling between two places on the path goes between their nearest nodes (one that falls on
@@ -61,6 +64,9 @@ METALS = ("TopMetal2", "TopMetal1")
 PAIR_TOL = 0.25
 """Two parallel TopMetal2 pieces face each other when their centre lines lie the turn pitch
 apart within this fraction of w."""
+LADDER_COPIES = 2
+"""Sections that carry a share of the ladder's R-L terms (at most the network's sections),
+spread evenly along the path."""
 SUBSTEPS = 16
 """Pieces a path segment is cut into to share its capacitance between nodes."""
 
@@ -129,6 +135,27 @@ class Model:
         """Series resistance at f, ohm."""
         return self.z_series(f_hz).real
 
+    def ladder_sections(self) -> tuple[int, ...]:
+        """The network sections that carry the ladder's R-L terms (each a share of them)."""
+        n = self.sections
+        return tuple(sorted({min(n - 1, (2 * j + 1) * n // (2 * LADDER_COPIES))
+                             for j in range(LADDER_COPIES)}))
+
+    def section_z(self, k: int, f_hz: float) -> complex:
+        """Series impedance of network section k at f, ohm: R_dc / N and the series L / N in
+        every section, and in each of ladder_sections() an equal share of the ladder's R-L
+        terms (the same time constants, so the shares add up to the ladder exactly)."""
+        n = self.sections
+        lad = self.ladder
+        jw = 2j * math.pi * float(f_hz)
+        z = lad.r_dc / n + jw * lad.l_series / n
+        carriers = self.ladder_sections()
+        if k in carriers:
+            share = 1 / len(carriers)
+            z += sum(rk * share * jw * lk * share / (rk * share + jw * lk * share)
+                     for rk, lk in lad.sections)
+        return complex(z)
+
     def y3(self, f_hz: float) -> np.ndarray:
         """3x3 admittance matrix of the ports LA, LB, SUB at one frequency, S."""
         n = self.sections
@@ -142,9 +169,8 @@ class Model:
             y[a, b] -= adm
             y[b, a] -= adm
 
-        y_sec = 1 / (self.ladder.z(f_hz)[0] / n)
         for k in range(n):
-            add(k, k + 1, y_sec)
+            add(k, k + 1, 1 / self.section_z(k, f_hz))
         sub = size - 1
         for k in range(n + 1):
             add(k, n + 1 + k, 1j * w * self.cox_f[k])
@@ -211,15 +237,17 @@ class Model:
                  f"* inductor2 w={self.w:g}u s={self.s:g}u d={self.d:g}u nr_r={self.nr_r}: "
                  "lumped model (dalnac.inductor.model), not a measurement",
                  f"* L={self.l_h:.6g} H (DC), R_dc={self.r_dc:.6g} ohm, {n} sections"]
+        carriers = self.ladder_sections()
         for k in range(n):
-            a = node[k]
-            lines.append(f"R{k} {a} s{k}_0 {lad.r_dc / n:.9g}")
+            lines.append(f"R{k} {node[k]} s{k}_0 {lad.r_dc / n:.9g}")
             here = f"s{k}_0"
-            for m, (rk, lk) in enumerate(lad.sections, start=1):
-                nxt = f"s{k}_{m}"
-                lines += [f"RK{k}_{m} {here} {nxt} {rk / n:.9g}",
-                          f"LK{k}_{m} {here} {nxt} {lk / n:.9g}"]
-                here = nxt
+            if k in carriers:
+                share = 1 / len(carriers)
+                for m, (rk, lk) in enumerate(lad.sections, start=1):
+                    nxt = f"s{k}_{m}"
+                    lines += [f"RK{k}_{m} {here} {nxt} {rk * share:.9g}",
+                              f"LK{k}_{m} {here} {nxt} {lk * share:.9g}"]
+                    here = nxt
             lines.append(f"LS{k} {here} {node[k + 1]} {lad.l_series / n:.9g}")
         for k in range(n + 1):
             lines += [f"COX{k} {node[k]} b{k} {self.cox_f[k]:.9g}",

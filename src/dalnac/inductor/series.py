@@ -21,13 +21,17 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import nnls
 
-FIT_HZ = tuple(float(f) for f in np.geomspace(1e8, 2e11, 34))
-"""Frequencies the ladder is fitted at (0.1-200 GHz, 10 a decade)."""
-HELD_HZ = 1e11
-"""The fit is held to FIT_REL_TOL up to this frequency (the octave above keeps the ladder's
-last sections from bending at the edge of the band that matters)."""
-TAUS_S = tuple(float(t) for t in np.geomspace(1e-14, 1e-8, 61))
-"""Time constants of the candidate sections (10 a decade)."""
+FIT_HZ = tuple(float(f) for f in np.geomspace(1e8, 6e10, 28))
+"""Frequencies the ladder is fitted at (0.1-60 GHz, 10 a decade)."""
+HELD_HZ = 4e10
+"""The fit is held to FIT_REL_TOL up to this frequency (the LNA's benches reach 20 GHz, the
+two-tone's third harmonic 12 GHz; the fit's points above keep its last terms from bending at
+the edge). Above it the ladder's R is an extrapolation; a spiral's self-resonance there rests
+on its L and C, not on R."""
+TAUS_S = tuple(float(t) for t in np.geomspace(1e-13, 1e-9, 10))
+"""Time constants of the candidate sections (2.5 a decade): few terms, each a node of every
+network section in the transient benches; the fit stays within FIT_REL_TOL (0.65 % at worst)
+with at most eight of them on every spiral the inductor sizing tries."""
 DROP_REL = 1e-6
 """A section whose R_k is below this fraction of R_dc is dropped (it moves nothing, and a
 resistor of 1e-15 ohm does not help a SPICE matrix)."""
