@@ -47,7 +47,8 @@ def spiral_checks(tmp_path_factory):
     dalnac.inductor.report.SPIRALS, each made once per session on first use. When the flow's
     own run (make spirals) left build/<name>/inductor.json made from this very commit (no
     changes beside it) for the same drawing, its filament and kpex figures are taken from
-    there instead of running both again."""
+    there instead of running both again; the LNA's spirals are sized as the flow's LNA
+    schematic run of this commit sized them (build/lna_schematic/schematic.json), else here."""
     import json
     from types import SimpleNamespace
 
@@ -58,6 +59,11 @@ def spiral_checks(tmp_path_factory):
     root = tmp_path_factory.mktemp("spirals")
     here = provenance.commit()
     cache: dict = {}
+    schematic = provenance.ROOT / "build" / "lna_schematic" / "schematic.json"
+    if not report.LNA_SIZING and "+" not in here and schematic.is_file():
+        made = report.lna_sizing_from(schematic)   # the LNA's spirals as the flow sized them
+        if made["provenance"]["commit"] == here:
+            report.LNA_SIZING.update(made)
 
     def from_build(name: str, size: tuple):
         rec_path = provenance.ROOT / "build" / name / "inductor.json"

@@ -214,17 +214,20 @@ def run(build: Path, corner_set: str, workers: int, command: str,
         if not res["passed"]:
             failures.append(f"device {key}: {', '.join(res['causes'])}")
     # benches at every corner, each with its MOS corner's bias; the auxiliary-bias study (its
-    # cancellation point is the typical corner's own bench) on the cores the corners leave, or
-    # after them
+    # cancellation point is the typical corner's own bench) beside them on the cores the
+    # corners leave (the spare ones, or those the corners' last round leaves idle: three
+    # corners on two cores leave one), else after them
     procs = min(workers, len(corners))
     jobs = max(1, workers // procs)
     spare = workers - procs * jobs
+    idle = (procs - len(corners) % procs) % procs
+    beside = max(spare, idle)
     with cf.ProcessPoolExecutor(max_workers=procs) as pool:
         futs = [pool.submit(_corner_job, sim, c, sizes.bias(c.mos), out / corner_tag(c), jobs)
                 for c in corners]
         with cf.ThreadPoolExecutor(max_workers=1) as side:
             study_off = side.submit(aux_study_points, sim, sizes, out / "aux_study",
-                                    max(1, spare), corner_set) if spare > 0 else None
+                                    beside, corner_set) if beside > 0 else None
             figs: list[CornerFigures] = [f.result() for f in futs]
             typ_iip3 = figs[corners.index(limits.corners.typical)].iip3_dbm
             study = (study_off.result() if study_off is not None else

@@ -142,8 +142,10 @@ that). Each check fails on its figure doubled or halved in a copy of the model, 
 its limit on either side (`tests/test_inductor_model.py`); labelled patches of the model's
 sources (`tests/cases/patches/inductor_*.patch`, `tests/test_inductor_patches.py`) show the L
 check failing on the leads' mutual with the wrong sign, on the spiral part or the lead part
-alone doubled and on d read as the outer diameter, and the R(f) check failing on the
-resistivity of the crowding solve doubled.
+alone doubled and on d read as the outer diameter (on the kit's EM spiral, which the sizing
+does not choose), and the R(f) check failing on the resistivity of the crowding solve doubled.
+That last one is run on `ind_1n0`; on the LNA's LS2 (2 um wide, little crowding) the same
+change moves R at 10 GHz by about 10 % and stays within the limit.
 
 Listed misses (in the list of unmet figures, `src/dalnac/built.toml`):
 - **C between the turns against kpex**: the model's is more than twice kpex's on every spiral of
@@ -245,19 +247,19 @@ sizing computes now.
 
 Pre-layout figures of the schematic, worst over band and all 17 corner combinations
 (`python -m dalnac.lna_schematic --build build --corners full --before
-reports/lna_schematic.json` at commit b6d8d36, `reports/lna_schematic.md`, with the spirals'
+reports/lna_schematic.json` at commit 892d125, `reports/lna_schematic.md`, with the spirals'
 model with current crowding, eddy loss, turn-to-turn and fringe capacitance): S21 10.71 dB
-(ss/bcs/wcs, 4.8 GHz), S11 -10.74 dB (ff/wcs/wcs, 4.8 GHz), NF 3.14 dB (ss/bcs/wcs, 4.8 GHz),
+(ss/bcs/wcs, 4.8 GHz), S11 -10.76 dB (ff/wcs/wcs, 4.8 GHz), NF 3.14 dB (ss/bcs/wcs, 4.8 GHz),
 IIP3 +2.09 dBm (ss/wcs/bcs), PDC 9.75 mW (ff, no bias cell), K 1.53 and \|Delta\| 0.968. Every
 binding row holds there; they are pre-layout figures and the judge's rows, which are about the
 extracted LNA, stay in the list of unmet figures. The hand S21 sits 0.2-2.2 dB above `.sp`.
 
-Margins before and after the spiral model changed (the same run at 814b3ae against b6d8d36,
-the table in `reports/lna_schematic.md`): S21 +1.01 -> +0.71 dB (the spirals' loss at
-frequency: LG's and LD's Q at 4 GHz fell from 15-17 to 12), S11 +0.64 -> +0.74 dB, NF +1.06 ->
-+0.87 dB, IIP3 +10.0 -> +10.1 dB, PDC unchanged, K 1.45 -> 1.53. The sizing drew LG and LD at
-2.52 nH (w 8 um, three turns, Q 12.0 at 4 GHz), LS1 0.281 nH (w 20 um, one turn, Q 13.7) and
-LS2 40 pH (w 2 um, the least spiral, Q 1.5); each goes through every spiral check in CI
+Margins before and after the spiral model changed (the same run at both commits,
+the table in `reports/lna_schematic.md`; 892d125 against 814b3ae): S21 +1.01 -> +0.71 dB (the
+spirals' loss at frequency: LG's and LD's Q at 4 GHz fell from 15-17 to 12), S11 +0.64 ->
++0.76 dB, NF +1.06 -> +0.86 dB, IIP3 +10.0 -> +10.1 dB, PDC unchanged, K 1.45 -> 1.53. The
+sizing drew LG and LD at 2.52 nH (w 8 um, three turns, Q 11.9 at 4 GHz), LS1 0.280 nH (w 20 um,
+one turn, Q 13.7) and LS2 40 pH (w 2 um, the least spiral, Q 1.5); each goes through every spiral check in CI
 (`reports/ind_lna_*.md`).
 
 AUX_STRONG_INVERSION: the study at the typical corner (`make schematic-corners`; CI runs only
