@@ -1,6 +1,6 @@
 # Spiral ind_2n5
 
-Run: `python -m dalnac.inductor.report --all --build build --lna-sizing build/lna_schematic/schematic.json` at commit d4b1e357598357f5500252684d70e4976babf724, 2026-12-18T12:00:36+00:00 (UTC), 2 cores.
+Run: `python -m dalnac.inductor.report --all --build build --lna-sizing build/lna_schematic/schematic.json` at commit debf309b80b8ff95b4e0db9b3a1efa1c8b7f7b04, 2026-12-18T13:11:31+00:00 (UTC), 2 cores.
 
 The kit's inductor2 with w = 8 um, s = 2.1 um, d = 141.33 um, nr_r = 3 (drawn: inner diameter 141.330 um, outer 197.770 um across flats); sized by dalnac.designs.inductors (dalnac.inductor.sizing).
 
@@ -12,20 +12,20 @@ Model: dalnac.inductor.model (closed forms from the drawn spiral and the kit's I
 |---|---|---|---|
 | L at DC | 2.499 nH (turns 2.397, leads 0.05267, leads with turns 0.04921) | 2.519 nH (leads 0.05123) | filament solve (1950 filaments, 39 pieces) |
 | R_dc | 2.99 ohm | 2.981 ohm | filament solve |
-| R at 1 GHz | 3.191 ohm (eddy 0.00018) | 3.199 ohm (eddy 0.00017) | filament solve |
-| R at 4 GHz | 4.263 ohm (eddy 0.0029) | 4.401 ohm (eddy 0.0027) | filament solve |
-| R at 10 GHz | 5.87 ohm (eddy 0.018) | 6.173 ohm (eddy 0.016) | filament solve |
-| Q_series at 1 GHz | 4.895 | 4.922 | filament solve |
-| Q_series at 4 GHz | 14.37 | 14 | filament solve |
-| Q_series at 10 GHz | 25.74 | 24.58 | filament solve |
-| Q at 1 GHz (one-port) | 4.839 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
-| Q at 4 GHz (one-port) | 11.97 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
-| Q at 10 GHz (one-port) | 9.155 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
-| self-resonance (one-port) | 14.6 GHz | - | its capacitance: C rows below; its arithmetic: the two-port check; the published reference below |
+| R at 1 GHz | 3.199 ohm (eddy 0.00018) | 3.199 ohm (eddy 0.00017) | filament solve |
+| R at 4 GHz | 4.265 ohm (eddy 0.0029) | 4.401 ohm (eddy 0.0027) | filament solve |
+| R at 10 GHz | 5.868 ohm (eddy 0.018) | 6.173 ohm (eddy 0.016) | filament solve |
+| Q_series at 1 GHz | 4.875 | 4.922 | filament solve |
+| Q_series at 4 GHz | 14.35 | 14 | filament solve |
+| Q_series at 10 GHz | 25.72 | 24.58 | filament solve |
+| Q at 1 GHz (one-port) | 4.819 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 4 GHz (one-port) | 11.91 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| Q at 10 GHz (one-port) | 9.033 | - | its losses: Q_series above; its arithmetic: the two-port check; the model on the kit's EM spiral: the published reference below |
+| self-resonance (one-port) | 14.62 GHz | - | its capacitance: C rows below; its arithmetic: the two-port check; the published reference below |
 | C between the turns | 108.9 fF | 43.45 fF | kpex CC, 3 pieces |
 | C to the silicon | 102.7 fF (area 47.29, fringe 55.42) | 117.2 fF | kpex CC |
 
-Network: 8 sections, 14 R-L sections of the series ladder; the turns' capacitance as an LA-LB capacitor of equal energy 28.8 fF; 0 fF falls within one node.
+Network: 8 sections, 6 R-L sections of the series ladder; the turns' capacitance as an LA-LB capacitor of equal energy 28.8 fF; 0 fF falls within one node.
 
 ## Checks
 
@@ -34,14 +34,14 @@ Network: 8 sections, 14 R-L sections of the series ladder; the turns' capacitanc
 | L | 2.499 | 2.519 | nH | -0.80% | 3% | +2.20% | filament solve of the drawn polygons (DC) | pass |
 | L_lead | 0.05267 | 0.05123 | nH | +2.81% | 15% | +12.19% | filament solve: the two lead pieces' own L | pass |
 | R_dc | 2.99 | 2.981 | ohm | +0.29% | 3% | +2.71% | filament solve (DC) | pass |
-| R(1 GHz) | 3.191 | 3.199 | ohm | -0.24% | 10% | +9.76% | filament solve + its eddy loss | pass |
-| R(4 GHz) | 4.263 | 4.401 | ohm | -3.13% | 10% | +6.87% | filament solve + its eddy loss | pass |
-| R(10 GHz) | 5.87 | 6.173 | ohm | -4.91% | 10% | +5.09% | filament solve + its eddy loss | pass |
+| R(1 GHz) | 3.199 | 3.199 | ohm | +0.02% | 10% | +9.98% | filament solve + its eddy loss | pass |
+| R(4 GHz) | 4.265 | 4.401 | ohm | -3.09% | 10% | +6.91% | filament solve + its eddy loss | pass |
+| R(10 GHz) | 5.868 | 6.173 | ohm | -4.94% | 10% | +5.06% | filament solve + its eddy loss | pass |
 | C_turns | 108.9 | 43.45 | fF | +150.71% | 20% | -130.71% | kpex CC, copy cut once per turn | listed miss |
 | C_sub | 102.7 | 117.2 | fF | -12.37% | 20% | +7.63% | kpex CC, copy cut once per turn | pass |
-| L(4 GHz) | 2.603 | 2.603 | nH | -0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit | pass |
-| Q(4 GHz) | 11.97 | 11.97 |  | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit | pass |
-| f_SR | 14.6 | 14.59 | GHz | +0.04% | 5% | +4.96% | ngspice .sp of the model's subcircuit | pass |
+| L(4 GHz) | 2.603 | 2.603 | nH | +0.00% | 3% | +3.00% | ngspice .sp of the model's subcircuit | pass |
+| Q(4 GHz) | 11.91 | 11.91 |  | +0.00% | 5% | +5.00% | ngspice .sp of the model's subcircuit | pass |
+| f_SR | 14.62 | 14.61 | GHz | +0.04% | 5% | +4.96% | ngspice .sp of the model's subcircuit | pass |
 
 error = model / reference - 1; margin = limit - |error|. Limits and their reasons: dalnac.inductor.checks and dalnac.inductor.reference. The ngspice rows compare the model's closed forms with its own subcircuit (the arithmetic and the SPICE form, not the physics).
 
@@ -54,10 +54,10 @@ The model of the kit's published EM spiral (SG13_Octagon_L2n0, w 12 um, s 3 um, 
 | figure | model | EM | unit | error | limit | EM runs' spread | verdict |
 |---|---|---|---|---|---|---|---|
 | R_dc | 1.679 | 1.641 | ohm | +2.28% | 8% | -4.9% .. -1.7% | pass |
-| L(1 GHz) | 1.675 | 1.68 | nH | -0.30% | 5% | -0.1% .. +0.0% | pass |
-| Q(1 GHz) | 5.669 | 6.204 |  | -8.62% | 10% | +0.5% .. +2.3% | pass |
-| Q(4 GHz) | 16.01 | 17.31 |  | -7.53% | 15% | -7.2% .. -5.3% | pass |
-| Q(10 GHz) | 23.12 | 21.87 |  | +5.69% | 20% | -6.3% .. -2.3% | pass |
-| f_SR | 26.27 | 22.84 | GHz | +15.03% | 15% | -4.0% .. -0.3% | listed miss |
+| L(1 GHz) | 1.675 | 1.68 | nH | -0.31% | 5% | -0.1% .. +0.0% | pass |
+| Q(1 GHz) | 5.665 | 6.204 |  | -8.69% | 10% | +0.5% .. +2.3% | pass |
+| Q(4 GHz) | 16 | 17.31 |  | -7.60% | 15% | -7.2% .. -5.3% | pass |
+| Q(10 GHz) | 22.99 | 21.87 |  | +5.12% | 20% | -6.3% .. -2.3% | pass |
+| f_SR | 26.31 | 22.84 | GHz | +15.22% | 15% | -4.0% .. -0.3% | listed miss |
 
 Verdict: every check within its limit or a listed miss.
