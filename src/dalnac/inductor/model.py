@@ -83,10 +83,12 @@ class Model:
     l_spiral_h, l_lead_h, m_lead_h: the turns (innermost open at the leads), the two leads,
     and twice the leads' mutual with the turns (in l_h); r_dc_ohm: DC resistance per part
     ('TopMetal2', 'TopMetal1', 'TopVia2'); ladder: the series branch; k_eddy: R_eddy = k omega^2
-    (ohm s^2, in the ladder); nodes: N + 1 network nodes, cox_f, rsi_ohm, csi_f per node;
-    couplings: (node i, node j, C) between nodes; c_tt_f: coupling of the turns (neighbours
-    and crossings) before it goes to nodes; c_internal_f: the part that falls within one node;
-    c_sub_area_f, c_sub_fringe_f: the capacitance to the silicon by its two terms."""
+    (ohm s^2, in the ladder); cox_f, rsi_ohm, csi_f: per node of the N + 1 network nodes (LA
+    first, LB last); couplings: (node i, node j, C) between nodes; c_tt_f: coupling of the
+    turns (neighbours and crossings) before it goes to nodes; c_internal_f: the part that falls
+    within one node; c_sub_area_f, c_sub_fringe_f: the capacitance to the silicon by its two
+    terms; cs_f: the turns' coupling as one LA-LB capacitor of equal energy (reported, not in
+    the network)."""
 
     w: float
     s: float
